@@ -1,0 +1,42 @@
+# joist-lna records
+
+PYTHON := .venv/bin/python
+SIGNOFF := signoff
+CONFIG := signoff/lna.toml
+TYPICAL := function power trim sparams noise linearity
+
+.PHONY: all venv test pytest signoff sparams noise linearity trim yin filter gmid clean
+
+all: venv
+	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
+
+venv: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
+test: pytest signoff
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	$(SIGNOFF) run $(CONFIG)
+
+sparams noise linearity trim: venv
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
+
+# core admittance at the pad, for the filter fit and the pad budget
+yin: venv
+	$(SIGNOFF) sim $(CONFIG) yin --corner tt,ss_hot,ff_cold,ss_cold
+
+filter: venv
+	$(PYTHON) -m joist_lna.filter --yin build/yin/core_yin_tt.csv --report doc/filter_fit.txt
+
+gmid: venv
+	$(SIGNOFF) sim $(CONFIG) gmid --corner tt,ss_hot,ff_cold,ss_cold
+
+clean:
+	rm -rf build

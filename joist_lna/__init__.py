@@ -1,0 +1,1 @@
+"""joist-lna: measurement, trim and design scripts for the UWB LNA."""

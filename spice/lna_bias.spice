@@ -1,0 +1,173 @@
+* lna_bias: trimmed bias generator of the joist-lna core
+
+.subckt lna_bias iref trim3 trim2 trim1 trim0 vg1 vg3 vg2 vcas bleed vgb vbt vdd vss
+
+* reference diode, 11 units
+xsref1 iref vdd ref1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1 $ always on, copies the drop of a trim switch
+xnref1 ref1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ IREF/11 a unit, L = 2 um for matching and output resistance
+xsref2 iref vdd ref2_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnref2 ref2_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsref3 iref vdd ref3_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnref3 ref3_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsref4 iref vdd ref4_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnref4 ref4_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsref5 iref vdd ref5_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnref5 ref5_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsref6 iref vdd ref6_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnref6 ref6_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsref7 iref vdd ref7_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnref7 ref7_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsref8 iref vdd ref8_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnref8 ref8_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsref9 iref vdd ref9_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnref9 ref9_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsref10 iref vdd ref10_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnref10 ref10_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsref11 iref vdd ref11_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnref11 ref11_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+
+* trim units, three always on
+xsfix1 trimmed vdd fix1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnfix1 fix1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsfix2 trimmed vdd fix2_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnfix2 fix2_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsfix3 trimmed vdd fix3_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnfix3 fix3_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+
+* trim units switched by the code, 1, 2, 4 and 8 a bit
+xsbit0_1 trimmed trim0 bit0_1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit0_1 bit0_1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit1_1 trimmed trim1 bit1_1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit1_1 bit1_1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit1_2 trimmed trim1 bit1_2_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit1_2 bit1_2_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit2_1 trimmed trim2 bit2_1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit2_1 bit2_1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit2_2 trimmed trim2 bit2_2_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit2_2 bit2_2_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit2_3 trimmed trim2 bit2_3_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit2_3 bit2_3_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit2_4 trimmed trim2 bit2_4_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit2_4 bit2_4_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit3_1 trimmed trim3 bit3_1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit3_1 bit3_1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit3_2 trimmed trim3 bit3_2_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit3_2 bit3_2_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit3_3 trimmed trim3 bit3_3_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit3_3 bit3_3_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit3_4 trimmed trim3 bit3_4_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit3_4 bit3_4_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit3_5 trimmed trim3 bit3_5_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit3_5 bit3_5_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit3_6 trimmed trim3 bit3_6_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit3_6 bit3_6_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit3_7 trimmed trim3 bit3_7_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit3_7 bit3_7_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsbit3_8 trimmed trim3 bit3_8_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnbit3_8 bit3_8_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+
+* untrimmed units
+xsfixed1 untrimmed vdd fixed1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnfixed1 fixed1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsfixed2 untrimmed vdd fixed2_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnfixed2 fixed2_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsfixed3 untrimmed vdd fixed3_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnfixed3 fixed3_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsfixed4 untrimmed vdd fixed4_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnfixed4 fixed4_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsshift1 shift_source vdd shift1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnshift1 shift1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsshift2 shift_source vdd shift2_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnshift2 shift2_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsshift3 shift_source vdd shift3_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnshift3 shift3_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsshift4 shift_source vdd shift4_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnshift4 shift4_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+
+* trimmed pMOS mirror
+xpdiode trimmed trimmed vdd vdd sg13_lv_pmos w=168u l=1u ng=21 $ 4.7 uA a finger at mid-scale, low density so the feeds stay saturated at 0.2 V
+xpfeed1 drain1 trimmed vdd vdd sg13_lv_pmos w=80u l=1u ng=10 $ M1 replica plus one shifter unit
+xpfeed3 drain3 trimmed vdd vdd sg13_lv_pmos w=168u l=1u ng=21 $ M3 replica plus two shifter units
+xpfeed2 cascode_top trimmed vdd vdd sg13_lv_pmos w=672u l=1u ng=84 $ M2 replica (7.4 mA in M2) plus four shifter units
+xpsink sink_gate trimmed vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ one finger a sink unit
+xpbleed_source bleed_mirror trimmed vdd vdd sg13_lv_pmos w=48u l=1u ng=6 $ 28 uA for the bleed reference
+
+* trimmed sinks for the level shifters
+xnsink_diode1 sink_gate sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 $ trim unit size, one pMOS finger each
+xnsink_diode2 sink_gate sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnsink1 vg1 sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 $ shifter current, a tenth of the M1 feed
+xnsink3a vg3 sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 $ two units for M3, same shifter density as M1
+xnsink3b vg3 sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnsink2a vg2 sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 $ four units for M2, which moves the shifter pole away from the loop crossover
+xnsink2b vg2 sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnsink2c vg2 sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnsink2d vg2 sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnsink_shift1 shift sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 $ four units, trimmed like the shifters so xpshift tracks them
+xnsink_shift2 shift sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnsink_shift3 shift sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnsink_shift4 shift sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1
+
+* M1 and M3 replicas
+* A plain diode would run the replica at VDS = VGS against about 1 V on the core,
+* and DIBL at L = 0.13 um then bends the trim by up to 20% at code 0. The pMOS
+* shifter instead holds each replica drain 0.2 V below vdd and drives the gate.
+xm1rep drain1 vg1 source1 vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one M1 finger, 1:20
+xshift1 vg1 shift drain1 drain1 sg13_lv_pmos w=16u l=0.5u ng=8 $ weak inversion, same density as xpshift
+xm3rep drain3 vg3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ two M3 fingers, 1:20
+xshift3 vg3 shift drain3 drain3 sg13_lv_pmos w=32u l=0.5u ng=16 $ twice xshift1 for twice the current
+xc1 vg1 vss cap_cmim w=30u l=30u $ 1.35 pF, dominant pole of the replica loop
+xc3 vg3 vss cap_cmim w=30u l=30u $ as xc1
+
+* shifter gate bias, 0.2 V below vdd plus one shifter VSG
+xrshift vdd shift_source vss rppd w=1u l=13.4u b=0 $ 3.5 kohm at 55 uA
+xpshift shift shift shift_source shift_source sg13_lv_pmos w=64u l=0.5u ng=32 $ four xshift1 at four times its current, so their VSG cancels
+xcs shift vdd cap_cmim w=20u l=20u $ 0.6 pF AC ground for the shifter gates, slewed by 19 uA at power-up
+
+* M1 replica source resistor, the down-bond's 0.55 ohm scaled by the ratio
+xrs1 source1 vss vss rsil w=4u l=4.4u b=0 $ 11 ohm
+
+* M2 replica under its own cascode, so it copies the VDS of M2
+xm2rep drain2 vg2 vss vss sg13_lv_nmos w=10u l=0.13u ng=5 $ five M2 fingers, 1:20
+xm2crep cascode_top vcas drain2 vss sg13_lv_nmos w=10u l=0.13u ng=5 $ same cut of M2C
+xshift2 vg2 shift cascode_top cascode_top sg13_lv_pmos w=64u l=0.5u ng=32 $ four times xshift1 for four times the current
+xc2 vg2 vss cap_cmim w=40u l=40u $ 2.4 pF, this loop has the largest gm
+
+* bleed
+xnbleed_diode bleed_mirror bleed_mirror vss vss sg13_lv_nmos w=80u l=1u ng=20 $ weak inversion, the sink must work at 0.17 V
+xnbleed_sink bleed_gate bleed_mirror vss vss sg13_lv_nmos w=80u l=1u ng=20 $ 1:1 copy
+xpbleed_ref bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=1.33u l=0.26u ng=1 $ one bleed finger
+xpbleed bleed bleed_gate vdd vdd sg13_lv_pmos w=53.2u l=0.26u ng=40 $ gm/ID near 4.7 for low noise, saturated down to 0.35 V
+xcb bleed_gate vdd cap_cmim w=30u l=30u $ filters the reference noise, which the 1:40 ratio multiplies
+
+* untrimmed pMOS mirror
+xpu_diode untrimmed untrimmed vdd vdd sg13_lv_pmos w=64u l=0.26u ng=4 $ 9.1 uA a finger, weak inversion for vcas headroom at ss
+xptail vbt untrimmed vdd vdd sg13_lv_pmos w=224u l=0.26u ng=14 $ 127 uA, 1:20 of the 2.5 mA tail
+xpcas vcas untrimmed vdd vdd sg13_lv_pmos w=64u l=0.26u ng=4 $ 36 uA
+xpfollower vgb untrimmed vdd vdd sg13_lv_pmos w=160u l=0.26u ng=10 $ 90 uA, the follower's current density in one finger
+
+* tail replica
+xtailrep vbt vbt vss vss sg13_lv_nmos w=2u l=0.26u ng=1 $ one tail finger, 1:20 of w=40u ng=20
+xct vbt vss cap_cmim w=20u l=20u $ 0.6 pF on each untrimmed output
+
+* cascode replica
+xcasrep vcas vcas cas_source vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one M2C finger near its mid-scale density
+xrcas cas_source vss vss rppd w=1u l=46u b=0 $ 12 kohm, about 0.43 V so that M2 keeps 0.3 V of VDS at 7.4 mA
+xcc vcas vss cap_cmim w=20u l=20u
+
+* follower replica
+* It aims the follower outputs at 0.4 V, as high as the 48 um followers allow
+* with vgb still below vdd at the slow corners.
+xfolrep vgb vgb follower_source vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one follower finger
+xrfol follower_source vss vss rppd w=1u l=17u b=0 $ 4.4 kohm, 0.4 V at 90 uA
+xcf vgb vss cap_cmim w=20u l=20u
+
+* estimated wire loads
+xw1 vg1 vss cparasitic c=20f
+xw3 vg3 vss cparasitic c=20f
+xw2 vg2 vss cparasitic c=20f
+xwc vcas vss cparasitic c=20f
+xwb bleed vss cparasitic c=20f
+xwg vgb vss cparasitic c=20f
+xwt vbt vss cparasitic c=20f
+
+.ends lna_bias

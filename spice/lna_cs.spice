@@ -1,0 +1,23 @@
+* lna_cs: common-source noise canceller with cascode
+
+.subckt lna_cs rfin d2 top2 vg2 vcas vss
+
+* canceller, gm2 = N/Rs = 60 mS
+xm2 s2 g2 vss vss sg13_lv_nmos w=200u l=0.13u ng=100 $ gm 60 mS at 7.5 mA, gm/ID 8 keeps Cgs near 0.26 pF
+xm2c d2 vcas s2 vss sg13_lv_nmos w=200u l=0.13u ng=100 $ cascode, keeps M2's Miller Cgd off the pad
+xcc vcas vss cap_cmim w=30u l=30u $ 1.35 pF local AC ground for the cascode gate
+
+* input coupling
+xc2 g2 rfin cap_cmim w=36u l=36u $ 2 pF, 8x the M2 gate load
+xrb2 vg2 g2 vss rppd w=0.5u l=19u b=0 $ 10 kohm bias feed
+
+* load, three units of the RL1:RL2 = 3:1 pair in parallel
+xrl2a top2 d2 vss rsil w=3u l=117u b=0 $ 275 ohm unit, same as RL1
+xrl2b top2 d2 vss rsil w=3u l=117u b=0
+xrl2c top2 d2 vss rsil w=3u l=117u b=0
+
+* wire loads and MIM bottom plates (estimates)
+xw1 d2 vss cparasitic c=15f
+xw2 s2 vss cparasitic c=8f
+xw3 g2 vss cparasitic c=15f
+.ends lna_cs

@@ -1,0 +1,214 @@
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from joist_lna import filter as lnafilter
+from joist_lna import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+PASSIVES = ROOT / "spice" / "passives.spice"
+SYNTHETIC = CASES / "filter_yin_synthetic.csv"
+
+# stand-in core: 20 mS in parallel with 0.30 pF
+CORE_G = 20e-3
+CORE_C = 0.30e-12
+
+
+def synthetic_yin():
+    freq = np.linspace(1e9, 20e9, 191)
+    yin = CORE_G + 2j * np.pi * freq * CORE_C
+    lnafilter.write_yin(SYNTHETIC, freq, yin)
+    return SYNTHETIC
+
+
+# synthesis
+
+def test_synthesis_gives_textbook_values():
+    # textbook values for exactly 1 nH at 5.67 GHz (joist-lna architecture, Input filter)
+    parts = lnafilter.synthesis(series_inductance=1e-9, f0_hz=5.67e9)
+    assert parts.l2 == 1e-9
+    assert parts.c2 == pytest.approx(0.79e-12, rel=0.01)
+    assert parts.c1 == pytest.approx(0.58e-12, rel=0.01)
+    assert parts.c3 == pytest.approx(0.58e-12, rel=0.01)
+    assert parts.l1 == pytest.approx(1.35e-9, rel=0.01)
+    assert parts.l3 == pytest.approx(1.35e-9, rel=0.01)
+
+
+def test_synthesis_without_fixed_wire_matches_band():
+    # a series arm of g2 R0 / (w2 - w1) puts the ripple edges on the band edges
+    series = 1.0967 * 50 / (2 * np.pi * 7.5e9)
+    parts = lnafilter.synthesis(series_inductance=series)
+    assert parts.bandwidth_hz == pytest.approx(7.5e9, rel=1e-9)
+    assert parts.f0_hz == pytest.approx(np.sqrt(3.1e9 * 10.6e9), rel=1e-12)
+
+
+def test_ideal_filter_ripple_reflection():
+    parts = lnafilter.synthesis(f0_hz=5.67e9)
+    freq = np.linspace(3.1e9, 10.6e9, 3001)
+    worst = lnafilter.db(lnafilter.ideal_filter_s11(freq, parts)).max()
+    assert lnafilter.ripple_reflection_db() == pytest.approx(-9.64, abs=0.01)
+    assert worst == pytest.approx(lnafilter.ripple_reflection_db(), abs=0.02)
+
+
+# Q models
+
+def ac_admittance(folder, element):
+    deck = f"""* admittance of one lumped part
+.include "{PASSIVES}"
+v1 a 0 dc 0 ac 1
+x1 a 0 {element}
+.control
+ac lin 751 3.1e9 10.6e9
+let y = -i(v1)
+wrdata y.txt y
+.endc
+.end
+"""
+    ngspice.run(deck, folder, name="part")
+    freq, values = ngspice.read_table(Path(folder) / "y.txt", 1)
+    return freq, values[:, 0]
+
+
+@pytest.mark.parametrize("kind, value, q", [
+    ("ind_q", 1e-9, 30.0),
+    ("ind_q", 0.5e-9, 30.0),
+    ("ind_q", 1e-9, 10.0),
+    ("cap_q", 0.5e-12, 30.0),
+])
+def test_q_model_in_ngspice(tmp_path, kind, value, q):
+    name = "l" if kind == "ind_q" else "c"
+    freq, y = ac_admittance(tmp_path, f"{kind} {name}={value:g} q={q:g}")
+    quality = lnafilter.quality(y)
+
+    def at(f_hz):
+        index = int(np.argmin(np.abs(freq - f_hz)))
+        assert abs(freq[index] - f_hz) < 1e3
+        return quality[index]
+
+    assert at(3.1e9) == pytest.approx(q, rel=0.01)
+    assert at(10.6e9) == pytest.approx(q, rel=0.01)
+    assert at(6.5e9) > q
+    assert np.all(quality >= q * (1 - 1e-6))
+
+    if kind == "ind_q":
+        model = lnafilter.inductor_admittance(freq, value, q)
+    else:
+        model = lnafilter.capacitor_admittance(freq, value, q)
+    np.testing.assert_allclose(y, model, rtol=1e-6)
+
+
+def test_q_model_formulas_are_exact():
+    freq = np.array([3.1e9, 10.6e9])
+    for q in (10.0, 30.0):
+        assert lnafilter.quality(lnafilter.inductor_admittance(freq, 2e-9, q)) == pytest.approx([q, q], rel=1e-12)
+        assert lnafilter.quality(lnafilter.capacitor_admittance(freq, 1e-12, q)) == pytest.approx([q, q], rel=1e-12)
+
+
+# fit
+
+@pytest.fixture(scope="module")
+def synthetic_fit():
+    freq, yin = lnafilter.read_yin(synthetic_yin())
+    return lnafilter.fit(freq, yin)
+
+
+def test_fit_meets_targets(synthetic_fit):
+    result = synthetic_fit
+    assert result.met
+    assert set(result.worst_s11_db) == {45.0, 50.0, 55.0}
+    for reading, worst in result.worst_s11_db.items():
+        assert worst <= -10.0, reading
+        assert result.pad_readings_ohm[reading] == pytest.approx(reading, abs=1e-6)
+    assert abs(result.pad_susceptance_s) < 2e-3
+    assert result.mim >= 0.1e-12 * (1 - 1e-9)
+    assert result.trace >= 0.0
+    assert result.mim_drawn == pytest.approx(result.mim, rel=0.01)
+
+
+def test_fit_is_repeatable(synthetic_fit):
+    freq, yin = lnafilter.read_yin(SYNTHETIC)
+    again = lnafilter.fit(freq, yin)
+    assert again.worst_s11_db == synthetic_fit.worst_s11_db
+    assert (again.l1, again.c1, again.c2, again.l3, again.mim) == (
+        synthetic_fit.l1, synthetic_fit.c1, synthetic_fit.c2, synthetic_fit.l3, synthetic_fit.mim)
+
+
+def test_generated_netlists_in_ngspice(tmp_path, synthetic_fit):
+    board = tmp_path / "board.spice"
+    mim = tmp_path / "input_mim.spice"
+    status = lnafilter.main(["--yin", str(SYNTHETIC), "--out-board", str(board), "--out-mim", str(mim),
+                             "--report", str(tmp_path / "report.txt")])
+    assert status == 0
+    for path in (board, mim):
+        first = path.read_text().splitlines()[0]
+        assert first.startswith("* generated by python -m joist_lna.filter --yin ")
+        assert str(SYNTHETIC) in path.read_text()
+    assert "worst S11 55 ohm" in (tmp_path / "report.txt").read_text()
+
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set, so cap_cmim can't be simulated"
+    models = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
+    assert models.is_file(), f"{models} is missing"
+
+    # S11 at the 50 ohm source for each pad reading, against the numpy model
+    freq = np.linspace(3.1e9, 10.6e9, 76)
+    for reading, scale in synthetic_fit.conductance_scale.items():
+        folder = tmp_path / f"r{reading:g}"
+        deck = f"""* fitted filter on the stand-in core
+.lib "{models}" cap_typ
+.include "{PASSIVES}"
+.include "{board}"
+.include "{mim}"
+vs in 0 dc 0 ac 1
+rs in src 50
+xboard src pad board_filter
+xdown pad downbond
+xmim pad 0 lna_pad_mim
+rcore pad 0 {1 / (CORE_G * scale):.9g}
+ccore pad 0 {CORE_C:g}
+.control
+ac lin 76 3.1e9 10.6e9
+let s11 = 2 * v(src) - 1
+wrdata s11.txt s11
+.endc
+.end
+"""
+        ngspice.run(deck, folder, name="filter")
+        simulated_freq, values = ngspice.read_table(folder / "s11.txt", 1)
+        np.testing.assert_allclose(simulated_freq, freq, rtol=1e-9)
+        simulated = lnafilter.db(values[:, 0])
+        assert simulated.max() <= -10.0, reading
+        assert simulated.max() == pytest.approx(synthetic_fit.worst_s11_db[reading], abs=0.3)
+
+
+def test_heavy_load_reports_best_case(tmp_path, capsys):
+    heavy = CASES / "filter_yin_heavy.csv"
+    freq = np.linspace(1e9, 20e9, 191)
+    lnafilter.write_yin(heavy, freq, CORE_G + 2j * np.pi * freq * 1e-12)
+    status = lnafilter.main(["--yin", str(heavy), "--out-board", str(tmp_path / "board.spice"),
+                             "--out-mim", str(tmp_path / "mim.spice")])
+    assert status == 1
+    assert "TARGET NOT MET: best worst-case S11 is" in capsys.readouterr().out
+    assert (tmp_path / "board.spice").is_file()
+
+
+# bad Yin files
+
+@pytest.mark.parametrize("name", [
+    "filter_yin_missing.csv",
+    "filter_yin_garbled.csv",
+    "filter_yin_bad_header.csv",
+    "filter_yin_short_band.csv",
+])
+def test_bad_yin_fails(tmp_path, capsys, name):
+    path = CASES / name
+    with pytest.raises(lnafilter.FilterError):
+        lnafilter.read_yin(path)
+    status = lnafilter.main(["--yin", str(path), "--out-board", str(tmp_path / "board.spice"),
+                             "--out-mim", str(tmp_path / "mim.spice")])
+    assert status != 0
+    assert "error:" in capsys.readouterr().err
+    assert not (tmp_path / "board.spice").exists()
