@@ -33,8 +33,10 @@ First review
      - With R3 = 400 ohm and about 55 fF on the M1 gate the boost pole sits near
        7 GHz, so Re(Yin) falls across the band and trimmed S11 misses.
      - high
-     - gm3 of about 20 mS with R3 near 115 ohm. Core Re(Yin) is held within
-       5% over the band.
+     - gm3 of about 17 mS with R3 near 115 ohm (A = 2), so the boost pole is
+       above 20 GHz. Core Re(Yin) was to stay within 5% over the band. It
+       rises by 9.5% either side instead, through the CG drain load, and that
+       is still open.
      - ``yin`` bench (``core_g_spread_pct``), s11_trimmed row.
    * - 3
      - NF at 3.1 GHz and ss_hot reaches 5.5 to 6.6 dB: a lossy L3 model, boost
@@ -118,9 +120,10 @@ Second review
      - high
      - The trim procedure reads the 16 codes at 27 C and 1.2 V on the corner's
        process and sample, and every bench then holds that code at the
-       corner's own temperature and supply. A temperature slope of the trimmed
-       reference that keeps gm flat is not built yet and is on the pending
-       list.
+       corner's own temperature and supply. With the code held, Re(Zin) stays
+       between 46.0 and 51.3 ohm over the four corners in the trim bench, so
+       no temperature slope was added to the reference. The case was not
+       re-run at 120 C on a fast process, which no corner holds.
      - trim, sparams and noise at ss_hot, ff_cold and ss_cold.
    * - 2
      - The only configuration is of kind models, so the extracted core is

@@ -309,6 +309,7 @@ wrdata down.txt v(downref)
     pad_susceptance = (1 / pad[:, 0]).imag
     print(f"trim_code = {code}")
     print(f"core_g_6g5_ms = {np.interp(6.5e9, freq, core.real) * 1e3:.4f}")
+    # half the in-band range of Re(Yin), as a share of its mid value
     print(f"core_g_spread_pct = {100 * (conductance.max() - conductance.min()) / (conductance.max() + conductance.min()):.3f}")
     print(f"pad_node_pf = {np.interp(6.5e9, freq, capacitance) * 1e12:.4f}")
     print(f"mim_pf = {np.interp(6.5e9, freq, mim_y.imag / omega) * 1e12:.4f}")

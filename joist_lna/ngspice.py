@@ -13,10 +13,12 @@ class SimulationError(RuntimeError):
 
 
 # Lines that make a run worthless; a failed measure is among them, because
-# ngspice keeps the old value of a measure that found nothing.
+# ngspice keeps the old value of a measure that found nothing. A singular
+# matrix met during gmin or source stepping is not, because ngspice goes on to
+# the next stepping method and aborts the analysis only if that fails too.
 FATAL = re.compile(
     r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|"
-    r"no such vector|unable to open|singular matrix|failed!|cannot open|"
+    r"no such vector|unable to open|iteration limit reached|failed!|cannot open|"
     r"is not a valid .* line|undefined parameter|too (few|many) parameters|"
     r"could not find a valid modelname|unknown subckt",
     re.I | re.M,

@@ -3,23 +3,23 @@
 .subckt lna_cg rfin d1 top1 vg1 vg3 vdd vss
 
 * common-gate device
-xm1 d1 g1 rfin vss sg13_lv_nmos w=40u l=0.13u ng=20 $ about 9 mS at 1 mA, gm/ID 9 for fT near 30 GHz
+xm1 d1 g1 rfin vss sg13_lv_nmos w=40u l=0.13u ng=20 $ gm 8 mS at 0.8 mA, gm/ID 10, so gm1(1+A) near 25 mS before ro and body effect
 
 * boost amplifier, A = gm3 R3 = 2
-xm3 d3 g3 vss vss sg13_lv_nmos w=80u l=0.13u ng=40 $ gm 20 mS at 2.5 mA, high gm3 keeps boost noise off the CG gate
+xm3 d3 g3 vss vss sg13_lv_nmos w=80u l=0.13u ng=40 $ gm 17 mS at 1.7 mA, high gm3 keeps boost noise off the CG gate
 xr3 vdd d3 vss rppd w=4u l=1.5u b=0 $ 115 ohm, boost pole above 20 GHz with about 60 fF on g1
-xc3 g3 rfin cap_cmim w=26u l=26u $ 1 pF, 8x the M3 gate load
+xc3 rfin g3 cap_cmim w=26u l=26u $ 1 pF, 8x the M3 gate load, bottom plate on the gate
 xrb3 vg3 g3 vss rppd w=0.5u l=19u b=0 $ 10 kohm bias feed, corner at 30 MHz
 xc1 g1 d3 cap_cmim w=20u l=20u $ 0.6 pF onto the M1 gate, 8x its load
 xrb1 vg1 g1 vss rppd w=0.5u l=19u b=0 $ 10 kohm bias feed
 
 * load, one unit of the RL1:RL2 = 3:1 pair
-xrl1 top1 d1 vss rsil w=3u l=117u b=0 $ 275 ohm unit, 0.23 mA/um at 0.7 mA
+xrl1 top1 d1 vss rsil w=3u l=117u b=0 $ 275 ohm unit, gain 2 RL1/Rs before the buffer
 
-* wire loads and MIM bottom plates (estimates)
-xw1 d1 vss cparasitic c=8f
-xw2 g1 vss cparasitic c=6f
-xw3 d3 vss cparasitic c=6f
-xw4 g3 vss cparasitic c=10f
+* wire loads, plus 1% of each MIM on its bottom plate (estimates)
+xw1 d1 vss cparasitic c=10f
+xw2 g1 vss cparasitic c=5f
+xw3 d3 vss cparasitic c=11f
+xw4 g3 vss cparasitic c=15f
 xw5 rfin vss cparasitic c=10f
 .ends lna_cg

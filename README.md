@@ -30,19 +30,19 @@ not met yet, with its figure.
 
 | Figure | Limit | tt | Bench |
 |---|---|---|---|
-| Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 14.35 dB | sparams |
-| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 16.20 dB | function |
-| S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.63 dB | sparams |
-| S11 at mid-scale code (printed) | at most -8 dB | -10.63 dB | sparams |
-| Noise figure, 3.1 to 10.6 GHz (worst, at 3.1 GHz) | at most 5.5 dB | 5.26 dB | noise |
-| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | -1.63 dBm | linearity |
-| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 51.36 ohm | trim |
+| Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 14.12 dB | sparams |
+| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 16.04 dB | function |
+| S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.39 dB | sparams |
+| S11 at mid-scale code (printed) | at most -8 dB | -10.39 dB | sparams |
+| Noise figure, 3.1 to 10.6 GHz (worst, at 3.1 GHz) | at most 5.5 dB | 5.38 dB | noise |
+| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | -1.51 dBm | linearity |
+| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 51.31 ohm | trim |
 | Supply power with IREF, mid-scale code | at most 24 mW | 18.62 mW | power |
-| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 12.63 | sparams |
-| Rollett \|delta\|, 0.1 to 20 GHz, all 16 codes (most) | below 1 | 0.454 | sparams |
+| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 13.30 | sparams |
+| Rollett \|delta\|, 0.1 to 20 GHz, all 16 codes (most) | below 1 | 0.450 | sparams |
 
-Over the four corners the gain at ss_hot (10.4 dB) and the noise figure at
-ss_hot (7.40 dB) are missed, and both stand on the pending list. The stretch
+Over the four corners the gain at ss_hot (10.2 dB) and the noise figure at
+ss_hot (7.47 dB) are missed, and both stand on the pending list. The stretch
 noise figure of 4.5 dB is missed at tt too.
 
 ## Set-up
