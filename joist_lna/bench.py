@@ -83,14 +83,14 @@ def at_trim(code):
             f"op\nlet supply = -i(vsup)\necho supply_at_trim {code} $&supply\n")
 
 
-def supplies(text):
-    """{code: supply current at the trim conditions} that a deck printed."""
+def echoed(text, tag):
+    """{code: value} of the lines 'tag code value' that a deck echoed."""
     values = {}
-    for code, value in re.findall(r"(?m)^supply_at_trim\s+(\d+)\s+(\S+)\s*$", text):
+    for code, value in re.findall(rf"(?m)^{tag}\s+(\d+)\s+(\S+)\s*$", text):
         try:
             values[int(code)] = float(value)
         except ValueError as error:
-            raise ngspice.SimulationError(f"supply current of code {code} is not a number: {value!r}") from error
+            raise ngspice.SimulationError(f"{tag} of code {code} is not a number: {value!r}") from error
     return values
 
 
@@ -102,22 +102,17 @@ def search(setup):
                   "let zre = real(v(rfin))", f"echo trim_reading {code} $&zre"]
     deck = circuit(setup, MID_CODE, TRIM_DRIVE) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     text = ngspice.run(deck, setup.folder, "trim_search")
-    found = {}
-    for code, value in re.findall(r"(?m)^trim_reading\s+(\d+)\s+(\S+)\s*$", text):
-        try:
-            found[int(code)] = float(value)
-        except ValueError as error:
-            raise ngspice.SimulationError(f"trim reading of code {code} is not a number: {value!r}") from error
-    if sorted(found) != list(CODES) or sorted(supplies(text)) != list(CODES):
+    found, supplies = echoed(text, "trim_reading"), echoed(text, "supply_at_trim")
+    if sorted(found) != list(CODES) or sorted(supplies) != list(CODES):
         raise ngspice.SimulationError(f"the trim search read codes {sorted(found)}, not all 16")
     code = measure.pick_trim(found)
-    return code, found, supplies(text)[code]
+    return code, found, supplies[code]
 
 
 def same_die(text, code, supply):
     """A later deck reads the supply current at the trim conditions again, which shows that
     it simulated the same sample and code as the search."""
-    again = supplies(text).get(code)
+    again = echoed(text, "supply_at_trim").get(code)
     if again is None or not math.isclose(supply, again, rel_tol=1e-6):
         raise ngspice.SimulationError(f"code {code} drew {supply} A in the search and {again} A later")
 
