@@ -28,8 +28,8 @@ Replica bias bent by DIBL
 -------------------------
 
 The first bias generator set vg1, vg3 and vg2 from plain diode-connected
-replicas at 1:20. The core currents then missed (3 + code)/11 by +22% at
-code 0 and -5% at code 15 at tt.
+replicas at 1:20. In a scratch bench with stand-in core devices, the core
+currents then missed (3 + code)/11 by +22% at code 0 and -5% at code 15 at tt.
 
 Cause: a diode replica runs at VDS = VGS, about 0.55 V, while M1 and M3 sit
 near 1.0 V. At L = 0.13 um the drain voltage moves the threshold enough to
@@ -38,7 +38,9 @@ bend the trim.
 Fix: a small pMOS shifter holds each of the M1 and M3 replica drains 0.2 V
 below VDD and drives the replica gate, and the M2 replica sits under its own
 copy of the cascode, so that it copies the VDS of M2. The worst trim error in
-the bias bench is now 0.7% at tt and 2.1% at ss_hot. The three loops were
+the bias bench (``signoff sim signoff/lna.toml bias``) is now 2.9% at tt, 1.3%
+at ss_hot, 4.5% at ff_cold and 2.0% at ss_cold, after the start-up fix below
+moved the shifter bias. The three loops were
 checked for phase margin (61 degrees or more, crossovers from 12 to 146 MHz)
 in a scratch deck that broke each loop at its replica gate. That deck was not
 kept, so the loop stability is on the pending list.
@@ -56,13 +58,15 @@ vg3 and vg2 stayed near ground until it arrived.
 
 Fix: four sink units on that line, the shifter diode four times wider to keep
 its current density, and 0.6 pF in place of 1.35 pF. The supply current now
-settles within 1.5% by 150 ns, and the function tone starts at 150 ns.
+settles within 1.5% by 150 ns (power bench, ``supply_start_ma`` against
+``supply_ma``), and the function tone starts at 150 ns.
 
 CG output too slow for the buffer
 ---------------------------------
 
 With only shunt peaking and 120 um followers, the gain from the pad fell from
-14 dB at 3.1 GHz to 5.6 dB at 10.6 GHz.
+13.2 dB at 3.1 GHz to 5.6 dB at 10.6 GHz, in a scratch sparams run with ideal
+bias voltages in place of the bias block.
 
 Cause: the follower's Cgd and its partly bootstrapped Cgs loaded the 275 ohm
 CG output with about 60 fF through the coupling capacitor, which put the pole
@@ -70,8 +74,9 @@ near 5 GHz.
 
 Fix: followers cut to 48 um, and a series spiral between each drain and its
 buffer input (1.5 nH on the CS side, 4.5 nH on the CG side) with 1.1 nH and
-3.3 nH of shunt peaking. The spirals keep ZL1 = 3 ZL2. A sweep of the series
-and shunt spirals at 0.9 to 1.5 nH and 0.7 to 1.1 nH picked the flattest pair.
+3.3 nH of shunt peaking. The spirals keep ZL1 = 3 ZL2. A scratch AC sweep of
+the series and shunt spirals at 0.3 to 1.5 nH and 0.3 to 1.1 nH, with ideal
+bias, picked the flattest pair.
 
 Temperature lost at reset
 -------------------------
@@ -134,10 +139,11 @@ are from the same commands at the other corners.
 Open at the corners
 -------------------
 
-The bias bench shows M2 with 0.19 to 0.25 V of VDS at code 15, 20 mV short of
-saturation at tt. A code that high is picked only at slow corners, where the
-CS output has the least headroom, so this belongs with review finding 9 and
-the bleed share.
+At code 15 the bias bench leaves a device out of saturation at every corner:
+M2 (0.25 V of VDS, 23 mV short at tt, 19 mV at ff_cold) or the M2 replica's
+shifter (68 mV short at ss_hot, 41 mV at ss_cold). A code that high is picked
+only at slow corners, where the CS output has the least headroom, so this
+belongs with review finding 9 and the bleed share.
 
 Attempts at missed limits
 -------------------------
@@ -145,10 +151,12 @@ Attempts at missed limits
 Noise figure at tt against the stretch row of 4.5 dB, at 3.1 GHz where it is
 worst (``signoff sim signoff/lna.toml noise --corner tt``):
 
-1. First whole circuit: 5.26 dB. A breakdown at 3.1 GHz gave the source 28%
-   of the output noise, M2 15%, RL1 13%, the boost (M3 and R3) 9%, the
-   buffer 13% and the filter's own losses about 10%. At 6.1 GHz the source
-   has 41%, so the band edge costs about 1.5 dB through the filter.
+1. First whole circuit: 5.26 dB. A per-device breakdown of ngspice's .noise
+   at 3.1 GHz, in a scratch copy of the noise deck, gave the source 28% of
+   the output noise, M2 15%, RL1 13%, the boost (M3 and R3) 9%, the buffer
+   13% and the filter's own losses about 10%. The same breakdown on the
+   current design gives the source 27% at 3.1 GHz and 41% at 6.1 GHz, so the
+   band edge is about 1.8 dB worse than mid-band.
 2. Buffer tails at L = 0.6 um to cut their noise current: 5.18 dB, but the
    worst-case gain fell from 14.35 to 13.85 dB. Not kept.
 3. Wire and MIM bottom-plate estimates made consistent (1% of each MIM on its
