@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/lna.toml
 TYPICAL := function power trim sparams noise linearity
 
-.PHONY: all venv test pytest signoff sparams noise linearity trim yin filter gmid clean
+.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid clean
 
 all: venv
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -25,7 +25,7 @@ pytest: venv
 signoff: venv
 	$(SIGNOFF) run $(CONFIG)
 
-sparams noise linearity trim: venv
+sparams noise linearity trim loops: venv
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # core admittance at the pad, for the filter fit and the pad budget
