@@ -4,8 +4,10 @@ PYTHON := .venv/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/lna.toml
 TYPICAL := function power trim sparams noise linearity
+EVERY_CORNER := tt,ss_hot,ff_cold,ss_cold
+CORNERS := tt,ss_hot
 
-.PHONY: all venv test pytest signoff sparams noise linearity trim yin filter gmid clean
+.PHONY: all venv test pytest signoff sparams noise linearity trim yin filter gmid oppoint noise-breakdown clean
 
 all: venv
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -37,6 +39,19 @@ filter: venv
 
 gmid: venv
 	$(SIGNOFF) sim $(CONFIG) gmid --corner tt,ss_hot,ff_cold,ss_cold
+
+# design records, on the schematic because an extracted core is renumbered
+oppoint: venv
+	rm -f build/records/oppoint_*.json
+	$(SIGNOFF) sim $(CONFIG) oppoint --corner $(EVERY_CORNER) --samples 0 --schematic -j 2
+	$(PYTHON) -m joist_lna.records write oppoint --corners $(EVERY_CORNER) \
+		--command "make oppoint" --output doc/operating_points.txt
+
+noise-breakdown: venv
+	rm -f build/records/noisebreak_*.json
+	$(SIGNOFF) sim $(CONFIG) noisebreak --corner $(CORNERS) --samples 0 --schematic -j 2
+	$(PYTHON) -m joist_lna.records write noisebreak --corners $(CORNERS) \
+		--command "make noise-breakdown CORNERS=$(CORNERS)" --output doc/noise_breakdown.txt
 
 clean:
 	rm -rf build

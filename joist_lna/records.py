@@ -1,0 +1,507 @@
+"""Design records: operating points over the trim codes, and the noise breakdown by device."""
+
+import argparse
+import fnmatch
+import json
+import math
+import os
+import sys
+import textwrap
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, measure, ngspice
+
+RECORDS = bench.ROOT / "build" / "records"
+
+# operating points
+OPPOINT_CODES = (0, 8, 15)
+RAMP = 10e-9
+# Code 0 is still settling at 300 ns (the bleed moves 9 mV from 250 ns at tt),
+# so the operating point is read at 500 ns.
+READ_AT = 500e-9
+SETTLE_WINDOW = 100e-9
+SETTLE_MARGIN_MV = 2.0
+SETTLE_SUPPLY = 0.01
+QUANTITIES = ("vds", "vdss", "gm", "ids")
+DEVICES = (
+    ("m1", "xdut.xcore.xcg.xm1", "nmos", "common gate"),
+    ("m3", "xdut.xcore.xcg.xm3", "nmos", "boost"),
+    ("m2", "xdut.xcore.xcs.xm2", "nmos", "canceller"),
+    ("m2c", "xdut.xcore.xcs.xm2c", "nmos", "cascode of M2"),
+    ("mp", "xdut.xbuf.xmp", "nmos", "follower, outp"),
+    ("mn", "xdut.xbuf.xmn", "nmos", "follower, outn"),
+    ("tp", "xdut.xbuf.xtp", "nmos", "tail of mp"),
+    ("tn", "xdut.xbuf.xtn", "nmos", "tail of mn"),
+    ("bleed", "xdut.xbias.xpbleed", "pmos", "bleed into the CS load"),
+)
+
+# noise breakdown
+NOISE_FREQS = (3.1e9, 6.5e9, 10.6e9)
+SPECTRUM_PLOT = "Noise Spectral Density Curves"
+SUM_TOLERANCE = 1e-4
+NF_TOLERANCE_DB = 0.01
+OTHER = "other"
+GROUPS = (
+    ("source", "source resistor", ("rs",)),
+    ("filter", "board filter and down-bond", ("xfilt", "xdown")),
+    ("m1", "M1", ("xdut.xcore.xcg.xm1",)),
+    ("m3", "M3", ("xdut.xcore.xcg.xm3",)),
+    ("r3", "R3", ("xdut.xcore.xcg.xr3",)),
+    ("feeds", "bias feed resistors", ("xdut.xcore.xcg.xrb1", "xdut.xcore.xcg.xrb3", "xdut.xcore.xcs.xrb2")),
+    ("m2", "M2", ("xdut.xcore.xcs.xm2",)),
+    ("m2c", "M2C", ("xdut.xcore.xcs.xm2c",)),
+    ("rl1", "RL1", ("xdut.xcore.xcg.xrl1",)),
+    ("rl2", "RL2", ("xdut.xcore.xcs.xrl2*",)),
+    ("spirals", "spiral resistances", ("xdut.xsh*", "xdut.xse*")),
+    ("buffer", "buffer followers, tails and feeds", ("xdut.xbuf.xmp", "xdut.xbuf.xmn", "xdut.xbuf.xtp",
+                                                      "xdut.xbuf.xtn", "xdut.xbuf.xrp", "xdut.xbuf.xrn")),
+    ("bias", "bias block", ("xdut.xbias",)),
+)
+GROUP_TITLES = {key: title for key, title, _ in GROUPS} | {OTHER: "other (MIM series resistance, trim pin resistors)"}
+
+
+class RecordError(ValueError):
+    pass
+
+
+def frequency_tag(freq):
+    return f"{freq / 1e9:g}".replace(".", "g")
+
+
+def corner_name(environ=os.environ):
+    name = environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise RecordError("SIGNOFF_CORNER is not set; run the bench through the sign-off command")
+    return name
+
+
+def save_record(kind, corner, content):
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    path = RECORDS / f"{kind}_{corner}.json"
+    path.write_text(json.dumps(content, indent=1) + "\n")
+    return path
+
+
+# operating point after power-up
+
+def device_vector(path, kind, quantity):
+    return f"@n.{path}.nsg13_lv_{kind}[{quantity}]"
+
+
+def power_up(setup, code):
+    """Control lines that set a code at the corner and ramp the supply, IREF and trim pins from zero."""
+    lines = [bench.corner_lines(setup, code).rstrip()]
+
+    # The DC values go to zero first, because ngspice takes them for the
+    # transient's initial point and would start from a powered circuit.
+    ramps = [("vsup", setup.vdd), ("iref", bench.IREF)]
+    ramps += [(f"vt{bit}", setup.vdd * ((code >> bit) & 1)) for bit in range(4)]
+    for source, level in ramps:
+        lines += [f"alter {source} dc = 0", f"alter @{source}[pwl] = [ 0 0 {RAMP:g} {level:g} ]"]
+    return "\n".join(lines) + "\n"
+
+
+def reading(time, values, at=READ_AT, window=SETTLE_WINDOW):
+    """Values at the end of a transient, which must stop at `at`, and how far each moved over the window before."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.ndim == 1:
+        values = values[:, None]
+    if time.ndim != 1 or len(time) != len(values) or len(time) < 2:
+        raise RecordError(f"a transient of {len(time)} points and {len(values)} rows")
+    if not math.isclose(time[-1], at, rel_tol=1e-6):
+        raise RecordError(f"the transient ends at {time[-1]:.4g} s, not at {at:.4g} s")
+    if time[0] > at - window or np.any(np.diff(time) < 0):
+        raise RecordError("the transient does not cover the settling window in order")
+    if not np.all(np.isfinite(values)):
+        raise RecordError("the transient holds a value that is not finite")
+    before = np.array([np.interp(at - window, time, column) for column in values.T])
+    return values[-1], values[-1] - before
+
+
+def least_margin(margins):
+    """(margin, device, code) of the least of {(device, code): margin}."""
+    if not margins:
+        raise RecordError("no margins to compare")
+    for key, value in margins.items():
+        if not math.isfinite(value):
+            raise RecordError(f"the margin of {key} is {value}")
+    key = min(sorted(margins), key=lambda each: margins[each])
+    return margins[key], key[0], key[1]
+
+
+def operating_point(setup, code):
+    vectors = [device_vector(path, kind, quantity) for _, path, kind, _ in DEVICES for quantity in QUANTITIES]
+    table = f"op_code{code}.txt"
+    lines = (power_up(setup, code) + f"save vsup#branch {' '.join(vectors)}\n"
+             f"tran 100p {READ_AT:g} 0 1n\nlet supply = -i(vsup)\nwrdata {table} supply {' '.join(vectors)}\n")
+    return lines, table
+
+
+def read_operating_point(path, code):
+    time, values = ngspice.read_table(path, 1 + len(DEVICES) * len(QUANTITIES))
+    final, change = reading(time, values.real)
+    supply, supply_change = final[0], change[0]
+    if not supply > 0 or abs(supply_change) > SETTLE_SUPPLY * supply:
+        raise RecordError(f"code {code}: supply {supply * 1e3:.3f} mA moved {supply_change * 1e3:.3f} mA "
+                          f"in the last {SETTLE_WINDOW * 1e9:g} ns")
+    devices = {}
+    for index, (name, _, _, _) in enumerate(DEVICES):
+        vds, vdss, gm, ids = final[1 + 4 * index:5 + 4 * index]
+        moved = change[1 + 4 * index] - change[2 + 4 * index]
+        if abs(moved) * 1e3 > SETTLE_MARGIN_MV:
+            raise RecordError(f"code {code}: the margin of {name} moved {moved * 1e3:.2f} mV "
+                              f"in the last {SETTLE_WINDOW * 1e9:g} ns")
+        devices[name] = {"margin_mv": (vds - vdss) * 1e3, "gm_ms": gm * 1e3, "id_ma": ids * 1e3}
+    return {"supply_ma": supply * 1e3, "devices": devices}
+
+
+def oppoint(setup):
+    code, found, supply = bench.search(setup)
+    codes = sorted(set(OPPOINT_CODES) | {code})
+    control, tables = [bench.at_trim(code)], {}
+    for each in codes:
+        lines, tables[each] = operating_point(setup, each)
+        control.append(lines)
+    deck = bench.circuit(setup, code, "rs src 0 50\nxfilt src rfin board_filter")
+    deck += ".control\n" + "".join(control) + ".endc\n.end\n"
+    text = ngspice.run(deck, setup.folder, "oppoint", outputs=list(tables.values()))
+    bench.same_die(text, code, supply)
+
+    points = {each: read_operating_point(setup.folder / tables[each], each) for each in codes}
+    margins = {(name, each): points[each]["devices"][name]["margin_mv"] for each in codes for name, _, _, _ in DEVICES}
+    worst, worst_device, worst_code = least_margin(margins)
+
+    print(f"trim_code = {code}")
+    for each in codes:
+        for name, values in points[each]["devices"].items():
+            print(f"{name}_vds_margin_code{each}_mv = {values['margin_mv']:.2f}")
+            print(f"{name}_gm_code{each}_ms = {values['gm_ms']:.3f}")
+            print(f"{name}_id_code{each}_ma = {values['id_ma']:.4f}")
+        print(f"supply_code{each}_ma = {points[each]['supply_ma']:.4f}")
+    print(f"vds_margin_min_mv = {worst:.2f}")
+    print(f"vds_margin_min_code = {worst_code}")
+    print(f"least margin: {worst_device} at code {worst_code}")
+
+    corner = corner_name()
+    path = save_record("oppoint", corner, {
+        "bench": "oppoint", "corner": corner, "vdd": setup.vdd, "temp": setup.temp, "trim_code": code,
+        "codes": {str(each): points[each] for each in codes},
+        "least": {"margin_mv": worst, "device": worst_device, "code": worst_code}})
+    print(f"written: {path.relative_to(bench.ROOT)}")
+
+
+# noise breakdown
+
+def read_raw(path):
+    """(plot name, vector names, values of shape (points, vectors)) of an ngspice ASCII raw file of real data."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    fields = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+        finish = lines.index("Values:")
+    except (KeyError, ValueError) as error:
+        raise RecordError(f"{path}: not an ASCII raw file ({error})") from error
+    if fields.get("Flags") != "real":
+        raise RecordError(f"{path}: flags {fields.get('Flags')!r}, not real data")
+
+    names = []
+    for line in lines[start:finish]:
+        words = line.split("\t")
+        if len(words) < 4 or words[1].strip() != str(len(names)):
+            raise RecordError(f"{path}: variable line {line[:60]!r} is out of order")
+        names.append(words[2])
+    if len(names) != count:
+        raise RecordError(f"{path}: {len(names)} variables listed, {count} announced")
+
+    numbers = []
+    for line in lines[finish + 1:]:
+        words = line.split()
+        if not words:
+            continue
+        if len(words) == 2:
+            if int(float(words[0])) != len(numbers) // count:
+                raise RecordError(f"{path}: point {words[0]} is out of order")
+        elif len(words) != 1:
+            raise RecordError(f"{path}: not a value line: {line[:60]!r}")
+        try:
+            numbers.append(float(words[-1]))
+        except ValueError as error:
+            raise RecordError(f"{path}: not a number: {words[-1]!r}") from error
+    if len(numbers) != count * points:
+        raise RecordError(f"{path}: {len(numbers)} values, not {points} points of {count} variables")
+    values = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise RecordError(f"{path}: holds a value that is not finite")
+    return fields.get("Plotname", ""), names, values
+
+
+def instance(vector):
+    """The instance path of an output noise vector: onoise_n.xdut.xm1.nsg13_lv_nmos gives xdut.xm1.nsg13_lv_nmos."""
+    name = vector[len("onoise_"):]
+    if len(name) > 2 and name[1] == "." and name[0].isalpha():
+        return name[2:]
+    return name
+
+
+def device_noise(names, row):
+    """({instance: output noise in V^2/Hz}, total in V^2/Hz) from one point of a noise spectrum plot.
+
+    A device's own vector is the sum of its parts, which ngspice lists
+    beside it as the same name plus a suffix (_thermal, _idid, _body ...).
+    """
+    if len(names) != len(row):
+        raise RecordError(f"{len(names)} names for {len(row)} values")
+    known = set(names)
+    if "onoise_spectrum" not in known:
+        raise RecordError("the plot holds no onoise_spectrum")
+    total = float(row[names.index("onoise_spectrum")]) ** 2
+    devices = {}
+    for name, value in zip(names, row):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        if "_" in name[len("onoise_"):] and name.rsplit("_", 1)[0] in known:
+            continue
+        path = instance(name)
+        if path in devices:
+            raise RecordError(f"two noise vectors for {path}")
+        devices[path] = float(value) ** 2
+    if not devices or not total > 0:
+        raise RecordError("the plot holds no device noise")
+    summed = sum(devices.values())
+    if abs(summed / total - 1) > SUM_TOLERANCE:
+        raise RecordError(f"the devices add up to {100 * summed / total:.3f}% of the output noise")
+    return devices, total
+
+
+def group_of(path, groups=GROUPS):
+    found = [key for key, _, patterns in groups
+             if any(fnmatch.fnmatchcase(path, pattern) or fnmatch.fnmatchcase(path, pattern + ".*")
+                    for pattern in patterns)]
+    if len(found) > 1:
+        raise RecordError(f"{path} falls in the groups {', '.join(found)}")
+    return found[0] if found else OTHER
+
+
+def shares(devices, total, groups=GROUPS):
+    """{group: share of the output noise in %}, largest first. Every named group must make noise."""
+    grouped = {key: 0.0 for key, _, _ in groups} | {OTHER: 0.0}
+    for path, value in devices.items():
+        if value < 0:
+            raise RecordError(f"{path} makes negative noise")
+        grouped[group_of(path, groups)] += 100 * value / total
+    silent = [key for key, _, _ in groups if not grouped[key] > 0]
+    if silent:
+        raise RecordError(f"no noise from {', '.join(silent)}: the instance is missing or silent")
+    if abs(sum(grouped.values()) - 100) > 100 * SUM_TOLERANCE:
+        raise RecordError(f"the shares add up to {sum(grouped.values()):.3f}%")
+    return dict(sorted(grouped.items(), key=lambda item: (-item[1], item[0])))
+
+
+def breakdown(path, freq):
+    """Noise figure, group shares and device shares at one frequency, from a raw file of one noise spectrum."""
+    plot, names, values = read_raw(path)
+    if plot != SPECTRUM_PLOT:
+        raise RecordError(f"{path} holds the plot {plot!r}, not the noise spectrum")
+    if names[:1] != ["frequency"] or "inoise_spectrum" not in names:
+        raise RecordError(f"{path} holds no frequency or inoise_spectrum")
+    rows = np.flatnonzero(np.isclose(values[:, 0], freq, rtol=1e-9, atol=0))
+    if len(rows) != 1:
+        raise RecordError(f"{path} holds {len(rows)} points at {freq:g} Hz")
+    row = values[rows[0]]
+    devices, total = device_noise(names, row)
+    grouped = shares(devices, total)
+
+    # The source sits at 290 K, so its share alone gives the noise figure too.
+    figure = float(measure.noise_figure_db(row[names.index("inoise_spectrum")]))
+    from_share = 10 * math.log10(100 / grouped["source"])
+    if abs(figure - from_share) > NF_TOLERANCE_DB:
+        raise RecordError(f"NF {figure:.3f} dB from inoise but {from_share:.3f} dB from the source's share")
+    owners = {}
+    for path, value in devices.items():
+        owner = path.rsplit(".", 1)[0]
+        owners[owner] = owners.get(owner, 0.0) + 100 * value / total
+    return {"freq_hz": freq, "nf_db": figure, "groups": grouped,
+            "devices": dict(sorted(owners.items(), key=lambda item: (-item[1], item[0])))}
+
+
+def noisebreak(setup):
+    code, found, supply = bench.search(setup)
+    control = [bench.at_trim(code), bench.corner_lines(setup, code), "set filetype=ascii\n"]
+    files = []
+
+    # The trailing 1 (points per summary) makes ngspice keep every device's
+    # contribution. A run of one point makes no integrated plot, so its
+    # spectrum stays the current plot.
+    for freq in NOISE_FREQS:
+        files.append(f"noise_{frequency_tag(freq)}.raw")
+        control.append(f"noise v(outp,outn) vs lin 1 {freq:g} {freq:g} 1\nwrite {files[-1]} all\n")
+    deck = bench.circuit(setup, code, bench.source(setup, "vs emf 0 dc 0 ac 1"))
+    deck += ".control\n" + "".join(control) + ".endc\n.end\n"
+    bench.same_die(ngspice.run(deck, setup.folder, "noisebreak", outputs=files), code, supply)
+    points = [breakdown(setup.folder / name, freq) for name, freq in zip(files, NOISE_FREQS)]
+
+    print(f"trim_code = {code}")
+    for point in points:
+        tag = frequency_tag(point["freq_hz"])
+        print(f"nf_{tag}_db = {point['nf_db']:.4f}")
+        for key, share in point["groups"].items():
+            print(f"share_{key}_{tag}_pct = {share:.3f}")
+
+    corner = corner_name()
+    path = save_record("noisebreak", corner, {
+        "bench": "noisebreak", "corner": corner, "vdd": setup.vdd, "temp": setup.temp, "trim_code": code,
+        "points": points})
+    print(f"written: {path.relative_to(bench.ROOT)}")
+
+
+# written records
+
+def load_records(kind, corners, folder=RECORDS):
+    records = []
+    for corner in corners:
+        path = Path(folder) / f"{kind}_{corner}.json"
+        if not path.is_file():
+            raise RecordError(f"{path} is missing; run the {kind} bench at {corner} first")
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise RecordError(f"{path}: {error}") from error
+        if record.get("bench") != kind or record.get("corner") != corner:
+            raise RecordError(f"{path} holds {record.get('bench')} at {record.get('corner')}")
+        records.append(record)
+    return records
+
+
+def conditions(record):
+    return f"{record['vdd']:g} V, {record['temp']:g} C, trim code {record['trim_code']}"
+
+
+def table(heading, rows, width=None):
+    """Plain text columns: the first left-aligned, the others right-aligned, or all left-aligned to width."""
+    first = max(len(heading[0]), *(len(row[0]) for row in rows)) + 2
+    if width:
+        return ["".join(cell.ljust(width if index else 8) for index, cell in enumerate(row)).rstrip()
+                for row in [heading] + rows]
+    return [row[0].ljust(first) + "".join(cell.rjust(10) for cell in row[1:]) for row in [heading] + rows]
+
+
+OPPOINT_TEXT = """\
+These are the operating points of the macro after power-up. The supply, IREF
+and trim pins ramp from zero in {ramp:g} ns, as in the power bench, and every
+device's own operating values are read from the transient at {read:g} ns. A run
+fails if a margin still moved more than {settle:g} mV over the last {window:g}
+ns. The trim procedure picks the code at 27 C and 1.2 V, and the code is then
+held at the corner. Codes 0, 8 and 15 are shown beside it.
+
+The margin is VDS - VDsat, and a negative margin means that the device has left
+saturation. The supply current is drawn from vdd with IREF included. We read
+the inner devices by their schematic names, so the bench runs on the schematic
+netlists (signoff sim --schematic) because an extracted core is renumbered. The
+netlists carry the estimated wire loads.
+"""
+
+NOISE_TEXT = """\
+This is the output noise of v(outp,outn) by device, from a .noise run of the
+macro at the trimmed code. The source is 50 ohm held at 290 K behind the board
+filter, as in the noise bench. The trim procedure picks the code at 27 C and
+1.2 V, and the code is then held at the corner. A share is the device's own
+output noise power over the total, so the shares add up to 100%.
+
+The source's share gives the noise figure too (NF = 100% / share), and a run
+fails if that differs from the NF of the input-referred noise by more than
+{tolerance:g} dB. The board filter group contains the loss resistances of L1,
+C1, C2, the bond wire and the L3 down-bond. The bias feed resistors are RB1,
+RB3 and RB2 of the core, and the buffer group contains its followers, tails and
+gate feeds. Devices are named as in the schematic, so the bench runs on the
+schematic netlists (signoff sim --schematic) because an extracted core is
+renumbered. The netlists carry the estimated wire loads.
+"""
+
+
+def preamble(kind, records, command, text):
+    corners = ",".join(record["corner"] for record in records)
+    lines = [f"Generated by {command}, do not edit.",
+             f"The target runs signoff sim signoff/lna.toml {kind} --corner {corners} --samples 0 --schematic,",
+             f"then python -m joist_lna.records write {kind}.", ""]
+    for paragraph in text.split("\n\n"):
+        lines += textwrap.wrap(" ".join(paragraph.split()), 78) + [""]
+    return lines
+
+
+def write_oppoint(records, command, output):
+    lines = preamble("oppoint", records, command, OPPOINT_TEXT.format(
+        ramp=RAMP * 1e9, read=READ_AT * 1e9, settle=SETTLE_MARGIN_MV, window=SETTLE_WINDOW * 1e9))
+    rows = [[name, path, role] for name, path, _, role in DEVICES]
+    lines += table(["device", "instance", "role"], rows, width=22) + [""]
+    for record in records:
+        codes = sorted(record["codes"], key=int)
+        heading = [f"code {each}{'*' if int(each) == record['trim_code'] else ''}" for each in codes]
+        lines += [f"Corner {record['corner']} ({conditions(record)})", ""]
+        for title, key, digits in (("VDS - VDsat (mV)", "margin_mv", 1), ("gm (mS)", "gm_ms", 2),
+                                   ("ID (mA)", "id_ma", 3)):
+            rows = [[name] + [f"{record['codes'][each]['devices'][name][key]:.{digits}f}" for each in codes]
+                    for name, _, _, _ in DEVICES]
+            if key == "id_ma":
+                rows.append(["supply"] + [f"{record['codes'][each]['supply_ma']:.3f}" for each in codes])
+            lines += table([title] + heading, rows) + [""]
+        least = record["least"]
+        lines += [f"The least margin is {least['margin_mv']:.1f} mV, in {least['device']} at code {least['code']}.", ""]
+    Path(output).write_text("\n".join(lines).rstrip() + "\n")
+
+
+def write_noise(records, command, output, shown=5):
+    lines = preamble("noisebreak", records, command, NOISE_TEXT.format(tolerance=NF_TOLERANCE_DB))
+    for record in records:
+        lines += [f"Corner {record['corner']} ({conditions(record)})", ""]
+        for point in record["points"]:
+            lines.append(f"{point['freq_hz'] / 1e9:g} GHz, NF {point['nf_db']:.2f} dB")
+            rows = [[GROUP_TITLES[key], f"{share:.1f}"] for key, share in point["groups"].items()]
+            lines += table(["group", "share (%)"], rows) + [""]
+            rows = [[name, f"{share:.1f}"] for name, share in list(point["devices"].items())[:shown]]
+            lines += table([f"largest {shown} devices", "share (%)"], rows) + [""]
+    Path(output).write_text("\n".join(lines).rstrip() + "\n")
+
+
+BENCHES = {"oppoint": oppoint, "noisebreak": noisebreak}
+WRITERS = {"oppoint": write_oppoint, "noisebreak": write_noise}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="joist-lna design records")
+    commands = parser.add_subparsers(dest="action", required=True)
+    for name in BENCHES:
+        commands.add_parser(name, help=f"the {name} command bench, run by the sign-off command")
+    writer = commands.add_parser("write", help="write a record from the benches' results at some corners")
+    writer.add_argument("kind", choices=sorted(WRITERS))
+    writer.add_argument("--corners", required=True)
+    writer.add_argument("--command", required=True, help="the command that made the record, for its first line")
+    writer.add_argument("--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.action == "write":
+            corners = [corner for corner in args.corners.split(",") if corner]
+            WRITERS[args.kind](load_records(args.kind, corners), args.command, args.output)
+            print(f"written: {args.output}")
+        else:
+            BENCHES[args.action](bench.Setup())
+    except (ngspice.SimulationError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

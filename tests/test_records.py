@@ -1,0 +1,212 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from joist_lna import ngspice, records
+from joist_lna.records import RecordError
+
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+
+
+# noise table of known shares
+
+KNOWN_GROUPS = {"source": 25.0, "m2": 12.0, "rl1": 10.0, "m1": 9.0, "buffer": 8.5, "filter": 8.0, "rl2": 6.0,
+                "other": 5.0, "m3": 4.0, "r3": 3.5, "feeds": 3.0, "spirals": 2.5, "bias": 2.0, "m2c": 1.5}
+
+
+def test_known_table():
+    point = records.breakdown(CASES / "noise_known.raw", 3.1e9)
+    assert list(point["groups"]) == list(KNOWN_GROUPS)
+    for key, share in KNOWN_GROUPS.items():
+        assert point["groups"][key] == pytest.approx(share, abs=1e-9)
+    assert sum(point["groups"].values()) == pytest.approx(100, abs=1e-9)
+    assert point["nf_db"] == pytest.approx(10 * math.log10(4), abs=1e-6)
+
+
+def test_devices_are_summed_by_instance():
+    devices = records.breakdown(CASES / "noise_known.raw", 3.1e9)["devices"]
+    assert list(devices)[:3] == ["rs", "xdut.xcore.xcs.xm2", "xdut.xcore.xcg.xrl1"]
+    assert devices["xfilt.xl1"] == pytest.approx(6.0, abs=1e-9)
+    assert devices["xdut.xcore.xcg.xm1"] == pytest.approx(9.0, abs=1e-9)
+
+
+def test_parts_of_a_device_are_not_counted_again():
+    _, names, values = records.read_raw(CASES / "noise_known.raw")
+    devices, total = records.device_noise(names, values[0])
+    assert total == pytest.approx(1e-16, rel=1e-12)
+    assert "rs_thermal" not in devices and "rs" in devices
+    assert devices["xdut.xcore.xcg.xm1.nsg13_lv_nmos"] == pytest.approx(9e-18, rel=1e-12)
+
+
+def test_output_noise_twice_the_devices():
+    with pytest.raises(RecordError, match=r"add up to 25\.000%"):
+        records.breakdown(CASES / "noise_doubled.raw", 3.1e9)
+
+
+def test_noise_figure_disagrees_with_the_source_share():
+    with pytest.raises(RecordError, match="from the source's share"):
+        records.breakdown(CASES / "noise_nf_off.raw", 3.1e9)
+
+
+def test_shares_in_either_order():
+    devices = {"rs": 3.0, "xdut.xcore.xcs.xm2c.nsg13_lv_nmos": 1.0, "xdut.xcore.xcs.xm2.nsg13_lv_nmos": 4.0}
+    groups = records.GROUPS[:1] + tuple(group for group in records.GROUPS if group[0] in ("m2", "m2c"))
+    forward = records.shares(devices, 8.0, groups)
+    backward = records.shares(dict(reversed(devices.items())), 8.0, groups)
+    assert list(forward.items()) == list(backward.items())
+    assert forward == pytest.approx({"m2": 50.0, "source": 37.5, "m2c": 12.5, "other": 0.0})
+
+
+@pytest.mark.parametrize("path, group", [
+    ("rs", "source"), ("rt0", "other"), ("xfilt.xc2.r1", "filter"), ("xdown.xl3.r2", "filter"),
+    ("xdut.xcore.xcs.xm2.nsg13_lv_nmos", "m2"), ("xdut.xcore.xcs.xm2c.nsg13_lv_nmos", "m2c"),
+    ("xdut.xcore.xcg.xm1.nsg13_lv_nmos", "m1"), ("xdut.xbias.xm1rep.nsg13_lv_nmos", "bias"),
+    ("xdut.xcore.xcs.xrl2b.nr1", "rl2"), ("xdut.xcore.xcs.xrb2.nr1", "feeds"), ("xdut.xbuf.xrp.nr1", "buffer"),
+    ("xdut.xse2.r1", "spirals"), ("xdut.xmim.xc1.r1", "other"),
+])
+def test_groups(path, group):
+    assert records.group_of(path) == group
+
+
+def test_overlapping_groups():
+    groups = (("m2", "M2", ("xdut.xcore.xcs.xm2",)), ("core", "core", ("xdut.xcore*",)))
+    with pytest.raises(RecordError, match="falls in the groups m2, core"):
+        records.group_of("xdut.xcore.xcs.xm2.nsg13_lv_nmos", groups)
+
+
+def test_instance_of_a_vector():
+    assert records.instance("onoise_rs") == "rs"
+    assert records.instance("onoise_r1") == "r1"
+    assert records.instance("onoise_r.xfilt.xl1.r1") == "xfilt.xl1.r1"
+    assert records.instance("onoise_n.xdut.xbuf.xmp.nsg13_lv_nmos") == "xdut.xbuf.xmp.nsg13_lv_nmos"
+
+
+# noise inputs that must fail
+
+def test_device_missing():
+    with pytest.raises(RecordError, match="no noise from m2c"):
+        records.breakdown(CASES / "noise_no_m2c.raw", 3.1e9)
+
+
+def test_garbled_raw():
+    with pytest.raises(RecordError, match="not a number"):
+        records.read_raw(CASES / "noise_garbled.raw")
+
+
+def test_raw_cut_short():
+    with pytest.raises(RecordError, match="values, not 1 points"):
+        records.read_raw(CASES / "noise_short.raw")
+
+
+def test_raw_missing(tmp_path):
+    with pytest.raises(RecordError, match="was not written"):
+        records.read_raw(tmp_path / "noise_3g1.raw")
+
+
+def test_plot_that_is_not_the_spectrum():
+    with pytest.raises(RecordError, match="not the noise spectrum"):
+        records.breakdown(CASES / "noise_integrated.raw", 3.1e9)
+
+
+def test_frequency_not_in_the_file():
+    with pytest.raises(RecordError, match="0 points at 6.5e"):
+        records.breakdown(CASES / "noise_known.raw", 6.5e9)
+
+
+def test_noise_figure_of_the_source_share():
+    # the source share and the input-referred noise, both at twice the source noise
+    inoise = math.sqrt(2 * 4 * BOLTZMANN * 290 * 50)
+    assert 10 * math.log10(100 / 50) == pytest.approx(float(records.measure.noise_figure_db(inoise)), abs=1e-6)
+
+
+# operating points
+
+def test_operating_point_of_a_known_table():
+    point = records.read_operating_point(CASES / "oppoint_settled.txt", 8)
+    assert point["supply_ma"] == pytest.approx(15.0)
+    m1, m2c = point["devices"]["m1"], point["devices"]["m2c"]
+    assert m1 == pytest.approx({"margin_mv": 300.0, "gm_ms": 10.0, "id_ma": 1.0})
+    assert m2c == pytest.approx({"margin_mv": 330.0, "gm_ms": 13.0, "id_ma": 1.3})
+    assert point["devices"]["bleed"]["margin_mv"] == pytest.approx(380.0)
+
+
+def test_operating_point_still_moving():
+    with pytest.raises(RecordError, match="margin of m2c moved 5.00 mV"):
+        records.read_operating_point(CASES / "oppoint_drifting.txt", 8)
+
+
+def test_operating_point_table_of_wrong_width():
+    with pytest.raises(ngspice.SimulationError, match="not a table of 37 vectors"):
+        records.read_operating_point(CASES / "wrong_width.txt", 8)
+
+
+def test_reading_at_the_end():
+    time = np.linspace(0, 500e-9, 501)
+    wave = np.column_stack([np.minimum(time / 450e-9, 1), 2 * np.ones_like(time)])
+    final, change = records.reading(time, wave)
+    assert final == pytest.approx([1, 2])
+    assert change == pytest.approx([50 / 450, 0], abs=1e-9)
+
+
+def test_reading_of_a_short_run():
+    time = np.linspace(0, 300e-9, 301)
+    with pytest.raises(RecordError, match="ends at 3e-07 s"):
+        records.reading(time, np.ones_like(time))
+
+
+def test_least_margin_in_either_order():
+    margins = {("m2", 8): -10.0, ("bleed", 0): -20.0, ("m1", 15): 400.0}
+    assert records.least_margin(margins) == (-20.0, "bleed", 0)
+    assert records.least_margin(dict(reversed(margins.items()))) == (-20.0, "bleed", 0)
+    swapped = {("m2", 8): -20.0, ("bleed", 0): -10.0}
+    assert records.least_margin(swapped) == (-20.0, "m2", 8)
+    assert records.least_margin(dict(reversed(swapped.items()))) == (-20.0, "m2", 8)
+
+
+def test_least_margin_of_nothing():
+    with pytest.raises(RecordError, match="no margins"):
+        records.least_margin({})
+    with pytest.raises(RecordError, match="is nan"):
+        records.least_margin({("m2", 8): float("nan")})
+
+
+# written records
+
+def test_operating_point_record(tmp_path):
+    output = tmp_path / "operating_points.txt"
+    records.write_oppoint(records.load_records("oppoint", ["tt"], CASES / "records"), "make oppoint", output)
+    text = output.read_text()
+    assert text.startswith("Generated by make oppoint, do not edit.\n")
+    assert "--schematic" in text.splitlines()[1]
+    assert "m2c                    455.8     120.6    -145.5" in text
+    assert "The least margin is -145.5 mV, in m2c at code 15." in text
+
+
+def test_noise_record(tmp_path):
+    record = {"bench": "noisebreak", "corner": "tt", "vdd": 1.2, "temp": 27.0, "trim_code": 8,
+              "points": [records.breakdown(CASES / "noise_known.raw", 3.1e9)]}
+    output = tmp_path / "noise_breakdown.txt"
+    records.write_noise([record], "make noise-breakdown CORNERS=tt", output)
+    lines = output.read_text().splitlines()
+    assert lines[0] == "Generated by make noise-breakdown CORNERS=tt, do not edit."
+    start = lines.index("3.1 GHz, NF 6.02 dB")
+    assert lines[start + 2].split() == ["source", "resistor", "25.0"]
+    assert lines[start + 3].split() == ["M2", "12.0"]
+
+
+def test_record_missing():
+    with pytest.raises(RecordError, match="oppoint_ss_hot.json is missing"):
+        records.load_records("oppoint", ["tt", "ss_hot"], CASES / "records")
+
+
+def test_record_cut_short():
+    with pytest.raises(RecordError, match="oppoint_cut.json"):
+        records.load_records("oppoint", ["cut"], CASES / "records")
+
+
+def test_record_of_another_corner():
+    with pytest.raises(RecordError, match="holds oppoint at tt"):
+        records.load_records("oppoint", ["ss_cold"], CASES / "records")
