@@ -11,7 +11,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
-xbias iref trim3 trim2 trim1 trim0 vg1 vg3 vg2 vcas bleed vgb vbt vdd_bias 0 lna_bias
+xbias iref trim3 trim2 trim1 trim0 vg1 vg3 vg2 vcas output2 bleed vgb vbt vdd_bias 0 lna_bias
 
 * common gate
 rgate1 vg1 gate1 10k
@@ -24,14 +24,16 @@ rgate3 vg3 gate3 10k
 xm3 drain3 gate3 0 0 sg13_lv_nmos w=80u l=0.13u ng=40
 vdrain3 drain3 0 1.0
 
-* canceller and its cascode
+* canceller, its cascode and the RL2 units, with the bleed into the cascode source
 rgate2 vg2 gate2 10k
-xm2 drain2 gate2 0 0 sg13_lv_nmos w=200u l=0.13u ng=100
+xm2 drain2 gate2 source2 0 sg13_lv_nmos w=200u l=0.13u ng=100
+vsource2 source2 0 0
 xm2c output2 vcas drain2 0 sg13_lv_nmos w=200u l=0.13u ng=100
-voutput2 output2 0 0.65
-
-* bleed held at the CS output voltage
-vbleed bleed 0 0.6
+vload2 vdd load2 0
+xrl2a load2 output2 0 rsil w=1.5u l=58u b=0
+xrl2b load2 output2 0 rsil w=1.5u l=58u b=0
+xrl2c load2 output2 0 rsil w=1.5u l=58u b=0
+vbleed bleed drain2 0
 
 * one follower with its tail
 rgatef vgb gatef 10k
@@ -53,6 +55,7 @@ let current3 = vector(16) * 0
 let current2 = vector(16) * 0
 let bleed_current = vector(16) * 0
 let drain2_voltage = vector(16) * 0
+let output2_voltage = vector(16) * 0
 let worst_margin = 1
 let mid_supply = 0
 let mid_vcas = 0
@@ -60,16 +63,14 @@ let mid_vgb = 0
 let mid_vbt = 0
 let mid_out = 0
 let mid_tail = 0
-let low_bleed = 0
-let low_margin = 0
 setplot op1
 set worst_device = none
 set worst_code = none
 
 * devices that must stay saturated at every code
 * xbias.xpfollower is left out because it leaves saturation where vgb rests just below vdd
-set nmos_devices = ( xm1 xm3 xm2 xm2c xfollower xtail xbias.xm1rep xbias.xm3rep xbias.xm2rep xbias.xm2crep xbias.xnfix1 xbias.xnfixed1 xbias.xnshift1 xbias.xnsink1 xbias.xnbleed_sink xbias.xtailrep xbias.xcasrep xbias.xfolrep )
-set pmos_devices = ( xbias.xpfeed1 xbias.xpfeed3 xbias.xpfeed2 xbias.xpbleed_source xbias.xshift1 xbias.xshift3 xbias.xshift2 xbias.xpbleed xbias.xptail xbias.xpcas )
+set nmos_devices = ( xm1 xm3 xm2 xm2c xfollower xtail xbias.xm1rep xbias.xm3rep xbias.xm2rep xbias.xm2crep xbias.xnfix1 xbias.xnfixed1 xbias.xnshift1 xbias.xnsink1 xbias.xtailrep xbias.xcasrep xbias.xfolrep )
+set pmos_devices = ( xbias.xpfeed1 xbias.xpfeed3 xbias.xpfeed2 xbias.xshift1 xbias.xshift3 xbias.xshift2 xbias.xpbleed xbias.xptail xbias.xpcas )
 
 * trim sweep
 while code < 16
@@ -84,9 +85,10 @@ while code < 16
   op
   let current1[code] = -i(vdrain1)
   let current3[code] = -i(vdrain3)
-  let current2[code] = -i(voutput2)
+  let current2[code] = i(vsource2)
   let bleed_current[code] = i(vbleed)
   let drain2_voltage[code] = v(drain2)
+  let output2_voltage[code] = v(output2)
   foreach device $nmos_devices
     let margin = @n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss]
     if margin < worst_margin
@@ -119,11 +121,6 @@ let mid_vbt = v(vbt)
 let mid_out = v(out)
 let mid_tail = i(vfollower)
 
-* bleed at the low end of its drain range
-alter vbleed dc = 0.35
-op
-let low_bleed = i(vbleed)
-let low_margin = @n.xbias.xpbleed.nsg13_lv_pmos[vds] - @n.xbias.xpbleed.nsg13_lv_pmos[vdss]
 
 * trim ratio against (3 + code)/11 of mid-scale
 let ideal = (vector(16) + 3) / 11
@@ -138,7 +135,7 @@ if vecmax(error2) > trim_error
   let trim_error = vecmax(error2)
 end
 
-if vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mid_supply > 0 and low_bleed > 0
+if vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mid_supply > 0
   let i_m1_code0 = current1[0] * 1e3
   let i_m1_code8 = current1[8] * 1e3
   let i_m1_code15 = current1[15] * 1e3
@@ -152,8 +149,9 @@ if vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mi
   let i_bleed_code8 = bleed_current[8] * 1e3
   let i_bleed_code15 = bleed_current[15] * 1e3
   let bleed_share_pct = 100 * bleed_current[8] / current2[8]
-  let bleed_change_pct = 100 * (low_bleed / bleed_current[8] - 1)
-  let bleed_margin_mv = low_margin * 1e3
+  let d2_code0 = output2_voltage[0]
+  let d2_code8 = output2_voltage[8]
+  let d2_code15 = output2_voltage[15]
   let m2_vds_code0 = drain2_voltage[0]
   let m2_vds_code8 = drain2_voltage[8]
   let m2_vds_code15 = drain2_voltage[15]
@@ -169,7 +167,7 @@ if vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mi
   print i_m2_code0 i_m2_code8 i_m2_code15
   print trim_error_pct
   print i_bleed_code8 i_bleed_code15 bleed_share_pct
-  print bleed_change_pct bleed_margin_mv
+  print d2_code0 d2_code8 d2_code15
   print m2_vds_code0 m2_vds_code8 m2_vds_code15
   print vcas_v vgb_v vbt_v
   print follower_out_v i_tail_ma

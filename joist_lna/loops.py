@@ -16,7 +16,12 @@ LOOPS = {
     "vg1": "xm1rep",
     "vg3": "xm3rep",
     "vg2": "xm2rep",
+    "level": "xpbleed",
 }
+
+# The level loop turns its bleed off at low codes, where M2 alone leaves d2
+# above its target; it is then idle, not unstable, and has no crossover.
+MAY_IDLE = {"level"}
 CODES = (0, 8, 15)
 SWEEP = "dec 40 1 10G"
 BIAS_CELL = "lna_bias"
@@ -210,13 +215,20 @@ def phase_margins(setup):
     outputs = [f"{name}_code{code}_{run}.txt" for code in CODES for name in LOOPS for run in ("voltage", "current")]
     ngspice.run(deck, setup.folder, "loops", outputs=outputs)
 
-    margins, failures = {}, []
+    margins, idle, failures = {}, {}, []
     for code in CODES:
         for name in LOOPS:
             try:
-                margins[name, code] = margin(*read_loop(setup.folder, name, code))
+                freq, gain = read_loop(setup.folder, name, code)
+                if name in MAY_IDLE and np.all(np.abs(gain) < 1):
+                    idle[name, code] = float(20 * np.log10(np.abs(gain[0])))
+                    continue
+                margins[name, code] = margin(freq, gain)
             except (ValueError, ngspice.SimulationError) as error:
                 failures.append(f"loop {name} at code {code}: {error}")
+    for name in MAY_IDLE & set(LOOPS):
+        if all((name, code) in idle for code in CODES):
+            failures.append(f"loop {name} is idle at every code, so its margin was never measured")
     if failures:
         raise ngspice.SimulationError("; ".join(failures))
 
@@ -227,6 +239,8 @@ def phase_margins(setup):
         print(f"pm_{name}_code{code}_deg = {each.degrees:.2f}")
         print(f"crossover_{name}_code{code}_mhz = {each.crossover_hz / 1e6:.3f}")
         print(f"dc_gain_{name}_code{code}_db = {each.dc_gain_db:.2f}")
+    for (name, code), gain_db in idle.items():
+        print(f"loop {name} idle at code {code}, loop gain below unity at every frequency ({gain_db:.2f} dB at the lowest)")
 
 
 def main(argv=None):

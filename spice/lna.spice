@@ -3,17 +3,23 @@
 .subckt lna rfin outp outn iref trim3 trim2 trim1 trim0 vdd vss
 
 * amplifier core (drawn)
-xcore rfin d1 top1 d2 top2 vg1 vg3 vg2 vcas vdd vss lna_core
+xcore rfin d1 top1 d2 top2 vg1 vg3 vg2 vcas bleed vdd vss lna_core
 
 * shunt and series peaking spirals, ZL1 = 3 ZL2
-xsh1 vdd top1 ind_q l=3.3n q=10 $ three times the CS spiral, as RL1 = 3 RL2
-xsh2 vdd top2 ind_q l=1.1n q=10 $ flattest gain to 10.6 GHz with the series spiral
-xse1 d1 b1 ind_q l=4.5n q=10 $ three times the CS spiral
-xse2 d2 b2 ind_q l=1.5n q=10 $ parts the drain capacitance from the buffer input
+xsh1 vdd top1 vss spiral l=3.6n q=10
+xsh2 vdd top2 vss spiral l=1.6n q=10 $ swept at ss_hot with the spiral capacitance in place
+xse1 d1 b1 vss spiral l=4.5n q=10 $ parts the follower input from the CG drain
+xse2 d2 b2 vss spiral l=1.5n q=10 $ a third of the CG spiral, as RL2 = RL1/3
+
+* The CS series network needs three times the CG one's capacitance at its far
+* end to keep ZL1 = 3 ZL2, and both ends see the same follower, so b2 gets the
+* difference. Without it the M1 noise no longer cancels at 3.1 GHz (NF 5.69 dB
+* against 5.45 dB at tt).
+xcb2 b2 vss cap_cmim w=8.11u l=8.11u $ 100 fF
 
 * output buffer and bias
 xbuf b1 b2 outp outn vgb vbt vdd vss lna_buf
-xbias iref trim3 trim2 trim1 trim0 vg1 vg3 vg2 vcas d2 vgb vbt vdd vss lna_bias
+xbias iref trim3 trim2 trim1 trim0 vg1 vg3 vg2 vcas d2 bleed vgb vbt vdd vss lna_bias
 
 * pad: C3 tuning MIM and the bond pad
 xmim rfin vss lna_pad_mim

@@ -1,6 +1,6 @@
 * lna_bias: trimmed bias generator of the joist-lna core
 
-.subckt lna_bias iref trim3 trim2 trim1 trim0 vg1 vg3 vg2 vcas bleed vgb vbt vdd vss
+.subckt lna_bias iref trim3 trim2 trim1 trim0 vg1 vg3 vg2 vcas sense bleed vgb vbt vdd vss
 
 * reference diode, 11 units
 xsref1 iref vdd ref1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1 $ always on, copies the drop of a trim switch
@@ -90,7 +90,6 @@ xpfeed1 drain1 trimmed vdd vdd sg13_lv_pmos w=80u l=1u ng=10 $ M1 replica plus o
 xpfeed3 drain3 trimmed vdd vdd sg13_lv_pmos w=168u l=1u ng=21 $ M3 replica plus two shifter units
 xpfeed2 cascode_top trimmed vdd vdd sg13_lv_pmos w=672u l=1u ng=84 $ M2 replica (7.4 mA in M2) plus four shifter units
 xpsink sink_gate trimmed vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ one finger a sink unit
-xpbleed_source bleed_mirror trimmed vdd vdd sg13_lv_pmos w=48u l=1u ng=6 $ 28 uA for the bleed reference
 
 * trimmed sinks for the level shifters
 xnsink_diode1 sink_gate sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 $ trim unit size, one pMOS finger each
@@ -132,21 +131,34 @@ xm2crep cascode_top vcas drain2 vss sg13_lv_nmos w=10u l=0.13u ng=5 $ same cut o
 xshift2 vg2 shift cascode_top cascode_top sg13_lv_pmos w=64u l=0.5u ng=32 $ four times xshift1 for four times the current
 xc2 vg2 vss cap_cmim w=40u l=40u $ 2.4 pF, this loop has the largest gm
 
-* bleed
-xnbleed_diode bleed_mirror bleed_mirror vss vss sg13_lv_nmos w=80u l=1u ng=20 $ weak inversion, the sink must work at 0.17 V
-xnbleed_sink bleed_gate bleed_mirror vss vss sg13_lv_nmos w=80u l=1u ng=20 $ 1:1 copy
-xpbleed_ref bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=1.33u l=0.26u ng=1 $ one bleed finger
-xpbleed bleed bleed_gate vdd vdd sg13_lv_pmos w=53.2u l=0.26u ng=40 $ gm/ID near 4.7 for low noise, saturated down to 0.35 V
-xcb bleed_gate vdd cap_cmim w=30u l=30u $ filters the reference noise, which the 1:40 ratio multiplies
+* CS drain level loop
+* The bleed feeds the node between M2 and its cascode with whatever part of the
+* M2 current would pull d2 below 0.6 vdd, so the CS stack keeps its headroom at
+* every code while RL2 spans 0.68 to 1.47 times nominal. Feeding the cascode
+* source keeps the bleed's drain capacitance off d2. d2 is sensed directly on a
+* small gate, because its RF swing is a few millivolts and xcb filters it.
+xrtop vdd level vss rppd w=1u l=57.6u b=0 $ 0.4 vdd
+xrbottom level vss vss rppd w=1u l=86.4u b=0 $ 0.6 vdd, about 30 uA
+xclevel level vss cap_cmim w=10u l=10u
+xslevel1 tail_level vdd level1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnlevel1 level1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xslevel2 tail_level vdd level2_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnlevel2 level2_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ 18 uA tail, untrimmed
+xsense sense_mirror sense tail_level vss sg13_lv_nmos w=4u l=0.5u ng=2
+xtarget bleed_gate level tail_level vss sg13_lv_nmos w=4u l=0.5u ng=2
+xpsense sense_mirror sense_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xptarget bleed_gate sense_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+xpbleed bleed bleed_gate vdd vdd sg13_lv_pmos w=150u l=0.3u ng=75 $ 3.6 mA at ss_hot code 8 with the gate at 0.2 V
+xcb bleed_gate vdd cap_cmim w=30u l=30u $ dominant pole of the level loop
 
 * untrimmed pMOS mirror
 xpu_diode untrimmed untrimmed vdd vdd sg13_lv_pmos w=64u l=0.26u ng=4 $ 9.1 uA a finger, weak inversion for vcas headroom at ss
-xptail vbt untrimmed vdd vdd sg13_lv_pmos w=224u l=0.26u ng=14 $ 127 uA, 1:20 of the 2.5 mA tail
+xptail vbt untrimmed vdd vdd sg13_lv_pmos w=160u l=0.26u ng=10 $ 91 uA, 1:40 of the 3.6 mA tail
 xpcas vcas untrimmed vdd vdd sg13_lv_pmos w=64u l=0.26u ng=4 $ 36 uA
-xpfollower vgb untrimmed vdd vdd sg13_lv_pmos w=160u l=0.26u ng=10 $ 90 uA, the follower's current density in one finger
+xpfollower vgb untrimmed vdd vdd sg13_lv_pmos w=208u l=0.26u ng=13 $ 118 uA, near the follower's current density in one finger
 
 * tail replica
-xtailrep vbt vbt vss vss sg13_lv_nmos w=2u l=0.26u ng=1 $ one tail finger, 1:20 of w=40u ng=20
+xtailrep vbt vbt vss vss sg13_lv_nmos w=2u l=0.26u ng=1 $ one tail finger, 1:40 of w=80u ng=40
 xct vbt vss cap_cmim w=20u l=20u $ 0.6 pF on each untrimmed output
 
 * cascode replica
@@ -158,7 +170,7 @@ xcc vcas vss cap_cmim w=20u l=20u
 * It aims the follower outputs at 0.4 V, as high as the 48 um followers allow
 * with vgb still below vdd at the slow corners.
 xfolrep vgb vgb follower_source vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one follower finger
-xrfol follower_source vss vss rppd w=1u l=17u b=0 $ 4.4 kohm, 0.4 V at 90 uA
+xrfol follower_source vss vss rppd w=1u l=13.2u b=0 $ 3.4 kohm, 0.4 V at 118 uA
 xcf vgb vss cap_cmim w=20u l=20u
 
 * estimated wire loads
@@ -167,6 +179,7 @@ xw3 vg3 vss cparasitic c=20f
 xw2 vg2 vss cparasitic c=20f
 xwc vcas vss cparasitic c=20f
 xwb bleed vss cparasitic c=20f
+xws sense vss cparasitic c=10f
 xwg vgb vss cparasitic c=20f
 xwt vbt vss cparasitic c=20f
 

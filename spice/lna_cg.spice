@@ -14,7 +14,7 @@ xc1 g1 d3 cap_cmim w=20u l=20u $ 0.6 pF onto the M1 gate, 8x its load
 xrb1 vg1 g1 vss rppd w=0.5u l=19u b=0 $ 10 kohm bias feed
 
 * load, one unit of the RL1:RL2 = 3:1 pair
-xrl1 top1 d1 vss rsil w=3u l=117u b=0 $ 275 ohm unit, gain 2 RL1/Rs before the buffer
+xrl1 top1 d1 vss rsil w=1.5u l=58u b=0 $ 273 ohm unit, gain 2 RL1/Rs before the buffer, narrow for its 13 fF of poly
 
 * wire loads, plus 1% of each MIM on its bottom plate (estimates)
 xw1 d1 vss cparasitic c=10f

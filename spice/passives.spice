@@ -25,3 +25,16 @@ c1 a mid {c}
 r1 mid b {rser}
 r2 a b {rpar}
 .ends cap_q
+
+* On-chip spiral with its substrate capacitance split between its ends
+* The capacitance is a footprint estimate: a square spiral in TopMetal2 with a
+* 6 um trace, a 2 um gap and an inner diameter of 0.3 times the outer, sized by
+* the modified Wheeler formula, over substrate at 3.2 aF/um2 and 31 aF/um of
+* outer edge (the kit's Magic extraction rules). From 0.6 to 4.5 nH that gives
+* 25 to 70 fF, which 33 fF sqrt(L/1 nH) follows within 5%.
+.subckt spiral a b sub params: l=1n q=10
+.param cpar = {33e-15*sqrt(l/1e-9)}
+xl a b ind_q l={l} q={q}
+ca a sub {cpar/2}
+cb b sub {cpar/2}
+.ends spiral
