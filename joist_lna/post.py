@@ -1,6 +1,7 @@
 """Figures from plain decks' waveform files, run after the deck by the sign-off command."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -10,11 +11,28 @@ import numpy as np
 from . import measure, ngspice
 
 TONE = 6.5e9
-WINDOW = (160e-9, 164e-9)
+TONE_START = 350e-9
+WINDOW = (360e-9, 364e-9)
+SETTLE_BAND = 1e-3
+
+
+def settling_time(time, wave, final, band=SETTLE_BAND, until=TONE_START):
+    """Last time before `until` at which the wave lies outside final +- band, or the first sample if never."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape:
+        raise ValueError(f"time and wave differ in shape: {time.shape} and {wave.shape}")
+    if not np.all(np.isfinite(wave)) or not math.isfinite(final):
+        raise ValueError("the waveform or its final value is not finite")
+    before = time <= until
+    if not before.any():
+        raise ValueError(f"no sample before {until} s")
+    outside = np.nonzero(before & (np.abs(wave - final) > band))[0]
+    return float(time[outside[-1]]) if len(outside) else float(time[0])
 
 
 def function(folder):
-    time, values = ngspice.read_table(folder / "tone.txt", 3)
+    time, values = ngspice.read_table(folder / "tone.txt", 5)
     pad = values[:, 0].real
     output = values[:, 1].real - values[:, 2].real
     amplitudes = [abs(measure.tone(time, wave, TONE, *WINDOW)) for wave in (pad, output)]
@@ -24,6 +42,18 @@ def function(folder):
     print(f"pad_tone_mv = {amplitudes[0] * 1e3:.4f}")
     late = time >= WINDOW[0]
     print(f"output_common_v = {np.mean(values[late, 1].real + values[late, 2].real) / 2:.4f}")
+
+    # The tone is small and averages out over whole periods, so the window's mean is the settled level.
+    window = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    settled = []
+    for name, column in (("d1", 3), ("d2", 4), ("outp", 1), ("outn", 2)):
+        wave = values[:, column].real
+        moment = settling_time(time, wave, float(np.mean(wave[window])))
+        settled.append(moment)
+        print(f"settle_{name}_ns = {moment * 1e9:.2f}")
+    if max(settled) >= TONE_START:
+        raise ValueError(f"the bias has not settled to {SETTLE_BAND * 1e3:.0f} mV when the tone starts at "
+                         f"{TONE_START * 1e9:.0f} ns")
 
 
 POSTS = {"function": function}
