@@ -15,11 +15,4 @@ xrb1 vg1 g1 vss rppd w=0.5u l=19u b=0 $ 10 kohm bias feed
 
 * load, one unit of the RL1:RL2 = 3:1 pair
 xrl1 top1 d1 vss rsil w=3u l=117u b=0 $ 275 ohm unit, gain 2 RL1/Rs before the buffer
-
-* wire loads, plus 1% of each MIM on its bottom plate (estimates)
-xw1 d1 vss cparasitic c=10f
-xw2 g1 vss cparasitic c=5f
-xw3 d3 vss cparasitic c=11f
-xw4 g3 vss cparasitic c=15f
-xw5 rfin vss cparasitic c=10f
 .ends lna_cg

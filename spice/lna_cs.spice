@@ -15,9 +15,4 @@ xrb2 vg2 g2 vss rppd w=0.5u l=19u b=0 $ 10 kohm bias feed
 xrl2a top2 d2 vss rsil w=3u l=117u b=0 $ 275 ohm unit as RL1, 2 mA each after the bleed
 xrl2b top2 d2 vss rsil w=3u l=117u b=0
 xrl2c top2 d2 vss rsil w=3u l=117u b=0
-
-* wire loads, plus 1% of each MIM on its bottom plate (estimates)
-xw1 d2 vss cparasitic c=10f
-xw2 s2 vss cparasitic c=5f
-xw3 g2 vss cparasitic c=25f
 .ends lna_cs
