@@ -1,11 +1,13 @@
 # joist-lna records
 
 PYTHON := .venv/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_LIB := build/layout-python
 SIGNOFF := signoff
 CONFIG := signoff/lna.toml
 TYPICAL := function power trim sparams noise linearity
 
-.PHONY: all venv test pytest signoff sparams noise linearity trim yin filter gmid clean
+.PHONY: all venv test pytest signoff sparams noise linearity trim yin filter gmid layout layout-png clean
 
 all: venv
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -37,6 +39,17 @@ filter: venv
 
 gmid: venv
 	$(SIGNOFF) sim $(CONFIG) gmid --corner tt,ss_hot,ff_cold,ss_cold
+
+# The kit's PCells need the klayout module of PYTHON_EXE, so gdstk is installed for that Python.
+$(LAYOUT_LIB)/done:
+	$(PYTHON_EXE) -m pip install --disable-pip-version-check -q --no-deps --target $(LAYOUT_LIB) gdstk
+	touch $@
+
+layout: $(LAYOUT_LIB)/done
+	PYTHONPATH=$(LAYOUT_LIB) $(PYTHON_EXE) layout/lna_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 clean:
 	rm -rf build
