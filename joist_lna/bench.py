@@ -32,7 +32,7 @@ NOISE_SWEEP = "lin 76 3.1G 10.6G"
 class Setup:
     """What the sign-off command hands a command bench, from the environment."""
 
-    def __init__(self, environ=os.environ):
+    def __init__(self, environ=os.environ, schematic=()):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not environ.get(name)]
         if missing:
@@ -42,16 +42,18 @@ class Setup:
         self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
+        self.schematic = [ROOT / "spice" / f"{block}.spice" for block in schematic]
 
 
 def circuit(setup, code, drive):
     """The macro in its bench: supply, IREF, trim pins, mixer loads, down-bond and the drive."""
+    blocks = "".join(f'.include "{path}"\n' for path in setup.schematic)
     bits = "\n".join(f"vt{bit} tsrc{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}\n"
                      f"rt{bit} tsrc{bit} trim{bit} 1k" for bit in range(4))
     return f"""* joist-lna bench
 .include "{setup.header}"
 .include "{setup.netlist}"
-.include "{ROOT}/spice/lna.spice"
+{blocks}.include "{ROOT}/spice/lna.spice"
 .include "{ROOT}/spice/input_mim.spice"
 .include "{ROOT}/spice/board.spice"
 .param code={code}
@@ -313,14 +315,28 @@ wrdata down.txt v(downref)
 
 
 BENCHES = {"yin": yin, "trim": trim, "sparams": sparams, "noise": noise, "linearity": linearity}
+BLOCKS = {"lna_buf": "buffer", "lna_bias": "bias"}
+
+
+def blocks(text):
+    """Blocks named in --schematic, which the bench takes from their schematics."""
+    names = [name for name in text.split(",") if name]
+    unknown = [name for name in names if name not in BLOCKS]
+    if unknown or not names:
+        raise argparse.ArgumentTypeError(f"not a block outside the core: {text!r}")
+    return names
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="joist-lna command benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--schematic", type=blocks, default=[],
+                        help="blocks simulated from their schematics, when the netlist holds only the core")
     args = parser.parse_args(argv)
+    if args.schematic:
+        print(f"figures: core extracted, {' and '.join(BLOCKS[name] for name in args.schematic)} schematic")
     try:
-        BENCHES[args.bench](Setup())
+        BENCHES[args.bench](Setup(schematic=args.schematic))
     except (ngspice.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

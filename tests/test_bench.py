@@ -1,0 +1,51 @@
+import pytest
+
+from joist_lna import bench
+
+ENVIRON = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "core.spice", "SIGNOFF_DIR": ".",
+           "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+
+
+def includes(deck):
+    return [line.split('"')[1].rsplit("/", 1)[-1] for line in deck.splitlines() if line.startswith(".include")]
+
+
+def test_schematic_blocks_come_between_the_netlist_and_the_macro():
+    setup = bench.Setup(ENVIRON, schematic=["lna_buf", "lna_bias"])
+    deck = bench.circuit(setup, 8, bench.TRIM_DRIVE)
+    assert includes(deck)[:5] == ["header.spice", "core.spice", "lna_buf.spice", "lna_bias.spice", "lna.spice"]
+    assert all(path.is_file() for path in setup.schematic)
+
+
+def test_without_the_option_the_netlist_holds_every_block():
+    deck = bench.circuit(bench.Setup(ENVIRON), 8, bench.TRIM_DRIVE)
+    assert includes(deck)[:3] == ["header.spice", "core.spice", "lna.spice"]
+
+
+@pytest.fixture
+def recorded(monkeypatch):
+    for name, value in ENVIRON.items():
+        monkeypatch.setenv(name, value)
+    seen = []
+    monkeypatch.setitem(bench.BENCHES, "sparams", seen.append)
+    return seen
+
+
+def test_figures_are_labelled(recorded, capsys):
+    assert bench.main(["sparams", "--schematic", "lna_buf,lna_bias"]) == 0
+    assert capsys.readouterr().out == "figures: core extracted, buffer and bias schematic\n"
+    assert [path.name for path in recorded[0].schematic] == ["lna_buf.spice", "lna_bias.spice"]
+
+
+def test_no_label_without_the_option(recorded, capsys):
+    assert bench.main(["sparams"]) == 0
+    assert capsys.readouterr().out == ""
+    assert recorded[0].schematic == []
+
+
+@pytest.mark.parametrize("text", ["lna_core", "lna_buf,lna_filter", ","])
+def test_other_blocks_are_refused(recorded, text):
+    with pytest.raises(SystemExit) as error:
+        bench.main(["sparams", "--schematic", text])
+    assert error.value.code == 2
+    assert recorded == []
