@@ -16,8 +16,4 @@ xrl2a top2 d2 vss rsil w=1.5u l=58u b=0 $ 273 ohm unit as RL1, about 1.7 mA each
 xrl2b top2 d2 vss rsil w=1.5u l=58u b=0
 xrl2c top2 d2 vss rsil w=1.5u l=58u b=0
 
-* wire loads, plus 1% of each MIM on its bottom plate (estimates)
-xw1 d2 vss cparasitic c=10f
-xw2 bleed vss cparasitic c=5f
-xw3 g2 vss cparasitic c=25f
 .ends lna_cs
