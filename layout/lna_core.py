@@ -18,14 +18,14 @@ OUT = ROOT / "build" / "gds"
 # device sizes, as in spice/lna_cg.spice and spice/lna_cs.spice (um)
 MOS = {"m1": (40, 20), "m2": (200, 100), "m2c": (200, 100), "m3": (80, 40)}  # w, fingers
 LENGTH = 0.13
-RL_UNIT = (3, 117)  # rsil w, l
+RL_UNIT = (1.5, 58)  # rsil w, l
 R3 = (4, 1.5)  # rppd w, l
 RB = (0.5, 19)  # rppd w, l, the three bias feeds
 MIM = {"c1": 20, "c2": 36, "c3": 26, "cc": 30}  # square plates
 
 # nets of each MOS: source, gate, drain
-NETS = {"m1": ("rfin", "g1", "d1"), "m2": ("vss", "g2", "s2"),
-        "m2c": ("s2", "vcas", "d2"), "m3": ("vss", "g3", "d3")}
+NETS = {"m1": ("rfin", "g1", "d1"), "m2": ("vss", "g2", "bleed"),
+        "m2c": ("bleed", "vcas", "d2"), "m3": ("vss", "g3", "d3")}
 RL_ORDER = ["dummy", "rl2", "rl1", "rl2", "rl2", "dummy"]
 
 LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "mim": (36, 0),
@@ -292,7 +292,7 @@ def main():
     pattern = [("m2", outer), ("m1", half), ("m2", MOS["m2"][1] - 2 * outer), ("m1", half), ("m2", outer)]
     row_a = row(pattern, inner, row_a_y)
     channel_a_y = row_a[0]["box"][3] + 0.8 - BUS
-    order_a = ["g2", "g1", "d1", "rfin", "s2"]
+    order_a = ["g2", "g1", "d1", "rfin", "bleed"]
     row_b_y = channel_a_y + (2 * len(order_a) + 1) * BUS + 0.8 + 0.18
     row_b = row([("m2c", MOS["m2c"][1])], inner, row_b_y)
     channel_b_y = row_b[0]["box"][3] + 0.8 - BUS
@@ -347,13 +347,13 @@ def main():
     edge = snap(x - 1.2 + 1.0)
 
     # channel A: row A up, row B's sources down
-    drops_a = [tap for tap in taps(row_a, order_a) + taps(row_b, ["s2"]) if tap[0] in order_a]
+    drops_a = [tap for tap in taps(row_a, order_a) + taps(row_b, ["bleed"]) if tap[0] in order_a]
     rl1_pad = next(pads[0] for kind, pads, _ in units if kind == "rl1")
     buses_a, _ = channel(channel_a_y, order_a, drops_a,
                          {"g2": [lane["g2"], c2_plate[2] - 0.8], "g1": [lane["g1"]], "d1": [edge - DROP]})
 
     # channel B: M2C drain and gate
-    drops_b = [tap for tap in taps(row_b, order_b + ["s2"]) if tap[0] in order_b]
+    drops_b = [tap for tap in taps(row_b, order_b + ["bleed"]) if tap[0] in order_b]
     buses_b, _ = channel(channel_b_y, order_b, drops_b, {"d2": [d2_x], "vcas": [vcas_x]})
 
     # channel C: M3 drain and gate
@@ -460,6 +460,8 @@ def main():
     label("d2", "metal2", (edge - 1.0, strap_d2[1], edge, strap_d2[3]))
     label("top1", "metal3", (edge - 1.0, high[1] - 0.37, edge, high[3] + 0.37))
     label("top2", "metal2", (edge - 1.0, strap_top2[1], edge, strap_top2[3]))
+    bus = buses_a["bleed"]
+    label("bleed", "metal4", (bus[2] - 1.0, bus[1], bus[2], bus[3]))
 
     OUT.mkdir(parents=True, exist_ok=True)
     library.add(top)

@@ -21,6 +21,20 @@ xcb2 b2 vss cap_cmim w=8.11u l=8.11u $ 100 fF
 xbuf b1 b2 outp outn vgb vbt vdd vss lna_buf
 xbias iref trim3 trim2 trim1 trim0 vg1 vg3 vg2 vcas d2 bleed vgb vbt vdd vss lna_bias
 
+* Wiring outside the drawn core, never drawn, from a floorplan that puts the pad
+* left of the core, the four spirals in a row to its right and the buffer and
+* bias block beyond them. Capacitance to substrate from the kit's Magic rules:
+* TopMetal1 5 um wide at 0.085 fF/um, Metal5 2 um to 3 um wide at 0.07 fF/um,
+* Metal3 1 um wide at 0.075 fF/um.
+xwrfin rfin vss cparasitic c=4f $ 40 um of TopMetal1, pad to core
+xwd1 d1 vss cparasitic c=5f $ 70 um of Metal5 to the series spiral
+xwd2 d2 vss cparasitic c=12f $ 70 um of Metal5 to the series spiral, 100 um of sense line to the bias block
+xwb1 b1 vss cparasitic c=6f $ 80 um of Metal5, spiral to follower
+xwb2 b2 vss cparasitic c=6f
+xwtop1 top1 vss cparasitic c=5f $ 60 um to the shunt spiral
+xwtop2 top2 vss cparasitic c=5f
+xwbleed bleed vss cparasitic c=8f $ 100 um of Metal3 from the bias block
+
 * pad: C3 tuning MIM and the bond pad
 xmim rfin vss lna_pad_mim
 xpad rfin vss cparasitic c=50f $ estimate, the kit's bondpad model is empty

@@ -178,8 +178,6 @@ xw1 vg1 vss cparasitic c=20f
 xw3 vg3 vss cparasitic c=20f
 xw2 vg2 vss cparasitic c=20f
 xwc vcas vss cparasitic c=20f
-xwb bleed vss cparasitic c=20f
-xws sense vss cparasitic c=10f
 xwg vgb vss cparasitic c=20f
 xwt vbt vss cparasitic c=20f
 
