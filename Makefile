@@ -11,7 +11,7 @@ CORNERS := tt,ss_hot
 
 .PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown layout layout-png clean
 
-all: venv
+all: venv layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
 
 venv: .venv/done
@@ -26,14 +26,16 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+# the core's own configuration first, then every row of the macro on the extracted core
+signoff: venv layout
+	$(SIGNOFF) run signoff/lna_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-sparams noise linearity trim loops: venv
+sparams noise linearity trim loops: venv layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # core admittance at the pad, for the filter fit and the pad budget
-yin: venv
+yin: venv layout
 	$(SIGNOFF) sim $(CONFIG) yin --corner tt,ss_hot,ff_cold,ss_cold
 
 filter: venv
