@@ -38,9 +38,12 @@ CUTS = {"metal1": ("via1", 0.19, 0.29, 0.06), "metal2": ("via2", 0.19, 0.29, 0.0
         "metal3": ("via3", 0.19, 0.29, 0.06), "metal4": ("via4", 0.19, 0.29, 0.06),
         "metal5": ("topvia1", 0.42, 0.42, 0.42)}
 GRID = 0.005
-BUS = 1.0  # width of a bus, and of the gap between two
-DROP = 0.6  # width of a Metal3 drop from a strap to its bus
-SLOT = 1.2  # pitch of the drops
+BUS = 0.6  # width of a bus or a gate wire
+PITCH = 2.0  # bus to bus
+GAP = PITCH - BUS
+DROP = 0.6  # width of a drop from a strap to its bus
+SLOT = 1.2  # pitch of the drop positions
+SPREAD = 6.0  # least distance between two drops of one net in a block
 PAD_CUT = (0.1, 0.035)  # via enclosure on a resistor pad, 0.26 um high on rsil
 
 top = gdstk.Cell("lna_core")
@@ -151,8 +154,11 @@ def label(net, metal, box):
     top.add(gdstk.Label(net, ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2), layer=layer, texttype=25))
 
 
-def mos(device, fingers, x, y):
-    """A block of `fingers` gates with its source, drain and gate straps on Metal2."""
+def mos(device, fingers, x, y, ground=None):
+    """A block of `fingers` gates: source on Metal2 low over the fingers, drain on Metal3 high, gate bar above.
+
+    A grounded block has no source strap, its source strips run straight down into the substrate rail.
+    """
     width, total = MOS[device]
     finger = width / total
     cell = pcell("nmos", w=f"{fingers * finger:g}", l=LENGTH, ng=fingers)
@@ -161,31 +167,42 @@ def mos(device, fingers, x, y):
     gates = boxes(cell, "poly", at)
     x0, x1 = at[0], at[0] + extent(cell)[0]
     base = at[1]
-    straps = {"S": (x0, base + 0.05, x1, base + finger / 2 - 0.15),
-              "D": (x0, base + finger / 2 + 0.15, x1, base + finger - 0.05),
-              "G": (x0, base + finger + 0.22, x1, base + finger + 0.9)}
-
-    # source and drain strips onto their straps
-    for index, strip in enumerate(strips):
-        strap = straps["S" if index % 2 == 0 else "D"]
-        centre = (strip[0] + strip[2]) / 2
-        pad = (centre - 0.125, strap[1], centre + 0.125, strap[3])
-        rect("metal1", pad)
-        cuts("via1", pad, 0.19, 0.29, (0.02, 0.06))
-    for strap in straps.values():
-        rect("metal2", strap)
-
-    # gate bar over the finger ends
+    nets = dict(zip("SGD", NETS[device]))
     top_end = gates[0][3]
+    straps = {"S": (x0, base + 0.05, x1, base + 0.65),
+              "D": (x0, base + finger - 0.75, x1, base + finger - 0.05),
+              "G": (gates[0][0] - 0.07, top_end + 0.02, gates[-1][2] + 0.07, top_end + 0.32)}
+
+    # drain strips up to the Metal3 strap
+    for strip in strips[1::2]:
+        centre = (strip[0] + strip[2]) / 2
+        pad = (centre - 0.125, straps["D"][1], centre + 0.125, straps["D"][3])
+        for metal, cut in (("metal1", "via1"), ("metal2", "via2")):
+            rect(metal, pad)
+            cuts(cut, pad, 0.19, 0.29, (0.02, 0.06))
+    rect("metal3", straps["D"])
+
+    # source strips onto the Metal2 strap, or down into the rail
+    if nets["S"] == "vss":
+        rect("metal1", (x0, ground, x1, base - 0.25))
+        for strip in strips[0::2]:
+            rect("metal1", (strip[0], base - 0.25, strip[2], strip[1] + 0.1))
+    else:
+        for strip in strips[0::2]:
+            centre = (strip[0] + strip[2]) / 2
+            pad = (centre - 0.125, straps["S"][1], centre + 0.125, straps["S"][3])
+            rect("metal1", pad)
+            cuts("via1", pad, 0.19, 0.29, (0.02, 0.06))
+        rect("metal2", straps["S"])
+
+    # gate bar over the finger ends, left on Metal1 and tapped where a drop leaves
     rect("poly", (gates[0][0] - 0.12, top_end, gates[-1][2] + 0.12, top_end + 0.34))
     for gate in gates:
         centre = (gate[0] + gate[2]) / 2
         rect("cont", (centre - 0.08, top_end + 0.09, centre + 0.08, top_end + 0.25))
-    bar = (gates[0][0] - 0.07, top_end + 0.02, gates[-1][2] + 0.07, top_end + 0.32)
-    rect("metal1", bar)
-    cuts("via1", bar, 0.19, 0.29, (0.05, 0.035))
-    return {"box": (x0, base - 0.18, x1, straps["G"][3]), "straps": straps,
-            "nets": dict(zip("SGD", NETS[device]))}
+    rect("metal1", straps["G"])
+    return {"box": (x0, base - 0.18, x1, top_end + 0.34), "straps": straps, "nets": nets,
+            "levels": {"S": "metal2", "D": "metal3", "G": "metal1"}}
 
 
 def rail(x0, x1, y):
@@ -198,11 +215,11 @@ def rail(x0, x1, y):
     return strap
 
 
-def row(blocks, x, y):
+def row(blocks, x, y, ground=None):
     """Blocks left to right from x, with their gate fingers starting at y."""
     placed = []
     for device, fingers in blocks:
-        block = mos(device, fingers, x, y - 0.18)
+        block = mos(device, fingers, x, y - 0.18, ground)
         placed.append(block)
         x = block["box"][2] + 1.2
     return placed
@@ -214,40 +231,55 @@ def on_slot(x):
 
 
 def taps(blocks, nets):
-    """Drop positions of each block for the nets that leave it, cycling through them."""
+    """Drop positions of each block for the nets that leave it, cycling through them, at most one every SPREAD."""
     found = []
     for block in blocks:
         leaving = [terminal for terminal in "SDG" if block["nets"][terminal] in nets]
         x0, x1 = block["box"][0], block["box"][2]
         slot = on_slot(x0 + 0.3)
         index = 0
+        last = {}
         while slot + DROP <= x1 - 0.3:
             terminal = leaving[index % len(leaving)]
-            found.append((block["nets"][terminal], block["straps"][terminal], slot))
+            if slot - last.get(terminal, -SPREAD) >= SPREAD - 1e-6:
+                found.append((block["nets"][terminal], block["straps"][terminal], slot, block["levels"][terminal]))
+                last[terminal] = slot
             slot = snap(slot + SLOT)
             index += 1
-        if index < len(leaving):
+        if len(last) < len(leaving):
             raise SystemExit("layout: a block is too narrow for its drops")
     return found
 
 
-def channel(y, order, drops, reach=None):
-    """Metal4 buses from y upwards in the given order, joined to their straps by Metal3 drops."""
+def channel(y, order, drops, reach=None, lifted=()):
+    """Metal4 buses from y upwards in the given order, joined to their straps by Metal3 drops.
+
+    A lifted net drops on Metal4 instead, to cross a drain strap of another net on Metal3, so its bus must come first.
+    """
     reach = reach or {}
     buses = {}
     for index, net in enumerate(order):
-        low = y + BUS + index * 2 * BUS
-        xs = [slot for each, _, slot in drops if each == net] + list(reach.get(net, []))
+        low = y + GAP + index * PITCH
+        xs = [slot for each, _, slot, _ in drops if each == net] + list(reach.get(net, []))
         buses[net] = (min(xs) - 0.2, low, max(xs) + DROP + 0.2, low + BUS)
-    for net, strap, slot in drops:
+    for net, strap, slot, level in drops:
         bus = buses[net]
-        drop = (slot, min(strap[1], bus[1]), slot + DROP, max(strap[3], bus[3]))
-        rect("metal3", drop)
-        cuts("via2", (slot, strap[1], slot + DROP, strap[3]), 0.19, 0.29, (0.06, 0.06))
-        cuts("via3", (slot, bus[1], slot + DROP, bus[3]), 0.19, 0.29, (0.06, 0.06))
+        foot = (slot, strap[1], slot + DROP, strap[3])
+        if level == "metal1":
+            rect("metal2", foot)
+            cuts("via1", foot, 0.19, 0.29, (0.06, 0.035))
+        if level in ("metal1", "metal2"):
+            cuts("via2", foot, 0.19, 0.29, (0.06, 0.035))
+        metal = "metal4" if net in lifted else "metal3"
+        if metal == "metal4":
+            rect("metal3", foot)
+            cuts("via3", foot, 0.19, 0.29, (0.06, 0.06))
+        rect(metal, (slot, min(strap[1], bus[1]), slot + DROP, max(strap[3], bus[3])))
+        if metal == "metal3":
+            cuts("via3", (slot, bus[1], slot + DROP, bus[3]), 0.19, 0.29, (0.06, 0.06))
     for bus in buses.values():
         rect("metal4", bus)
-    return buses, y + (2 * len(order) + 1) * BUS
+    return buses, y + len(order) * PITCH + GAP
 
 
 def riser(bus, x, y1, width=DROP):
@@ -290,36 +322,31 @@ def main():
     rail_a_y = 0.0
     row_a_y = rail_a_y + 1.0 + 0.8
     pattern = [("m2", outer), ("m1", half), ("m2", MOS["m2"][1] - 2 * outer), ("m1", half), ("m2", outer)]
-    row_a = row(pattern, inner, row_a_y)
-    channel_a_y = row_a[0]["box"][3] + 0.8 - BUS
-    order_a = ["g2", "g1", "d1", "rfin", "bleed"]
-    row_b_y = channel_a_y + (2 * len(order_a) + 1) * BUS + 0.8 + 0.18
+    row_a = row(pattern, inner, row_a_y, rail_a_y + 0.5)
+    channel_a_y = row_a[0]["box"][3] + 0.8 - GAP
+    order_a = ["rfin", "g2", "g1", "d1", "bleed"]
+    row_b_y = channel_a_y + len(order_a) * PITCH + GAP + 0.8 + 0.18
     row_b = row([("m2c", MOS["m2c"][1])], inner, row_b_y)
-    channel_b_y = row_b[0]["box"][3] + 0.8 - BUS
+    channel_b_y = row_b[0]["box"][3] + 0.8 - GAP
     order_b = ["d2", "vcas"]
-    rail_c_y = channel_b_y + (2 * len(order_b) + 1) * BUS + 0.4
+    rail_c_y = channel_b_y + len(order_b) * PITCH + GAP + 0.4
     row_c_y = rail_c_y + 1.0 + 0.8
-    row_c = row([("m3", MOS["m3"][1])], inner, row_c_y)
-    channel_c_y = row_c[0]["box"][3] + 0.8 - BUS
+    row_c = row([("m3", MOS["m3"][1])], inner, row_c_y, rail_c_y + 0.5)
+    channel_c_y = row_c[0]["box"][3] + 0.8 - GAP
     order_c = ["d3", "g3"]
-    channel_c_top = channel_c_y + (2 * len(order_c) + 1) * BUS
+    channel_c_top = channel_c_y + len(order_c) * PITCH + GAP
     rows_end = max(block["box"][2] for block in row_a + row_b + row_c)
 
     # ground: rails under rows A and C, joined by a trunk right of the rows
     trunk_x = snap(rows_end + 1.5)
     trunk = (trunk_x, rail_a_y, trunk_x + 2.0, 0)
     rail_a = rail(column, trunk[2], rail_a_y)
-    rail_c = rail(inner, trunk[2], rail_c_y)
-    for block in row_a + row_c:
-        if block["nets"]["S"] == "vss":
-            rail_strap = rail_a if block in row_a else rail_c
-            strap = block["straps"]["S"]
-            rect("metal2", (strap[0], rail_strap[1], strap[2], strap[3]))
+    rail(inner, trunk[2], rail_c_y)
     label("vss", "metal2", (column + 0.5, rail_a[1], column + 1.5, rail_a[3]))
 
     # band above the rows: bias feeds, C1 and R3; CC above them
     feed_y = snap(max(channel_c_top + 0.5, c3_plate[1] + 1.0))
-    wires = {"g2": feed_y, "g1": feed_y + 2 * BUS, "g3": feed_y + 4 * BUS}
+    wires = {"g2": feed_y, "g1": feed_y + PITCH, "g3": feed_y + 2 * PITCH}
     band_y = snap(feed_y + 6.5)
     feeds = {}
     for index, net in enumerate(["g1", "g2", "g3"]):
@@ -337,7 +364,7 @@ def main():
     # load array, dummies at both ends, with its lower pads level with the d1 bus
     d2_x = snap(trunk[2] + 1.0)
     array_x = snap(d2_x + 0.8 + 1.5)
-    d1_bus_y = channel_a_y + BUS + 2 * BUS * order_a.index("d1")
+    d1_bus_y = channel_a_y + GAP + PITCH * order_a.index("d1")
     units = []
     x = array_x
     for kind in RL_ORDER:
@@ -350,7 +377,8 @@ def main():
     drops_a = [tap for tap in taps(row_a, order_a) + taps(row_b, ["bleed"]) if tap[0] in order_a]
     rl1_pad = next(pads[0] for kind, pads, _ in units if kind == "rl1")
     buses_a, _ = channel(channel_a_y, order_a, drops_a,
-                         {"g2": [lane["g2"], c2_plate[2] - 0.8], "g1": [lane["g1"]], "d1": [edge - DROP]})
+                         {"g2": [lane["g2"], c2_plate[2] - 0.8], "g1": [lane["g1"]], "d1": [edge - DROP]},
+                         lifted=["rfin"])
 
     # channel B: M2C drain and gate
     drops_b = [tap for tap in taps(row_b, order_b + ["bleed"]) if tap[0] in order_b]
@@ -362,7 +390,7 @@ def main():
 
     # rfin: C2's top plate out to a stack on the rfin bus, and on to C3's
     bus = buses_a["rfin"]
-    landing = (bus[0], bus[1] - 0.5, bus[0] + 2.0, bus[3] + 0.5)
+    landing = (bus[0], bus[1] - 0.6, bus[0] + 2.0, bus[3] + 0.6)
     cuts("via4", (landing[0], bus[1], landing[2], bus[3]), 0.19, 0.29, 0.06)
     rect("metal5", landing)
     cuts("topvia1", landing, 0.42, 0.42, 0.42)
