@@ -39,11 +39,11 @@ CUTS = {"metal1": ("via1", 0.19, 0.29, 0.06), "metal2": ("via2", 0.19, 0.29, 0.0
         "metal5": ("topvia1", 0.42, 0.42, 0.42)}
 GRID = 0.005
 BUS = 0.6  # width of a bus or a gate wire
-PITCH = 2.0  # bus to bus
+PITCH = 2.6  # bus to bus
 GAP = PITCH - BUS
 DROP = 0.6  # width of a drop from a strap to its bus
 SLOT = 1.2  # pitch of the drop positions
-SPREAD = 6.0  # least distance between two drops of one net in a block
+SPREAD = {"S": 6.0, "D": 6.0, "G": 12.0}  # least distance between two drops of one terminal in a block
 PAD_CUT = (0.1, 0.035)  # via enclosure on a resistor pad, 0.26 um high on rsil
 
 top = gdstk.Cell("lna_core")
@@ -155,9 +155,9 @@ def label(net, metal, box):
 
 
 def mos(device, fingers, x, y, ground=None):
-    """A block of `fingers` gates: source on Metal2 low over the fingers, drain on Metal3 high, gate bar above.
+    """A block of `fingers` gates, source strap on Metal2 low over the fingers, drain strap on Metal3 high, gate bar above.
 
-    A grounded block has no source strap, its source strips run straight down into the substrate rail.
+    A grounded block has no source strap because its source strips run straight down into the substrate rail.
     """
     width, total = MOS[device]
     finger = width / total
@@ -169,8 +169,8 @@ def mos(device, fingers, x, y, ground=None):
     base = at[1]
     nets = dict(zip("SGD", NETS[device]))
     top_end = gates[0][3]
-    straps = {"S": (x0, base + 0.05, x1, base + 0.65),
-              "D": (x0, base + finger - 0.75, x1, base + finger - 0.05),
+    straps = {"S": (x0, base + 0.05, x1, base + 0.45),
+              "D": (x0, base + finger - 1.0, x1, base + finger - 0.4),
               "G": (gates[0][0] - 0.07, top_end + 0.02, gates[-1][2] + 0.07, top_end + 0.32)}
 
     # drain strips up to the Metal3 strap
@@ -231,7 +231,7 @@ def on_slot(x):
 
 
 def taps(blocks, nets):
-    """Drop positions of each block for the nets that leave it, cycling through them, at most one every SPREAD."""
+    """Drop positions of each block for the nets that leave it, cycling through them, spaced by SPREAD."""
     found = []
     for block in blocks:
         leaving = [terminal for terminal in "SDG" if block["nets"][terminal] in nets]
@@ -241,7 +241,7 @@ def taps(blocks, nets):
         last = {}
         while slot + DROP <= x1 - 0.3:
             terminal = leaving[index % len(leaving)]
-            if slot - last.get(terminal, -SPREAD) >= SPREAD - 1e-6:
+            if slot - last.get(terminal, -SPREAD[terminal]) >= SPREAD[terminal] - 1e-6:
                 found.append((block["nets"][terminal], block["straps"][terminal], slot, block["levels"][terminal]))
                 last[terminal] = slot
             slot = snap(slot + SLOT)
@@ -395,7 +395,7 @@ def main():
     rect("metal5", landing)
     cuts("topvia1", landing, 0.42, 0.42, 0.42)
     rect("topmetal1", (c2_top[2] - 2.0, landing[1], landing[2], landing[3]))
-    rect("topmetal1", (c2_top[0] + 2.0, c2_top[3] - 2.0, c2_top[0] + 8.0, c3_top[1] + 2.0))
+    rect("topmetal1", (c2_top[0] + 2.0, c2_top[3] - 2.0, c2_top[0] + 4.0, c3_top[1] + 2.0))
     label("rfin", "topmetal1", (c2_top[0] + 1.0, c2_top[1] + 10.0, c2_top[0] + 3.0, c2_top[1] + 12.0))
 
     # g2: bus onto C2's bottom plate, and up the lane to its feed
