@@ -155,7 +155,7 @@ def label(net, metal, box):
 
 
 def mos(device, fingers, x, y, ground=None):
-    """A block of `fingers` gates, source strap on Metal2 low over the fingers, drain strap on Metal3 high, gate bar above.
+    """A block of `fingers` gates, source on Metal2 low over the fingers, drain on Metal3 high, gate bar above.
 
     A grounded block has no source strap because its source strips run straight down into the substrate rail.
     """
@@ -254,7 +254,7 @@ def taps(blocks, nets):
 def channel(y, order, drops, reach=None, lifted=()):
     """Metal4 buses from y upwards in the given order, joined to their straps by Metal3 drops.
 
-    A lifted net drops on Metal4 instead, to cross a drain strap of another net on Metal3, so its bus must come first.
+    A lifted net drops on Metal4 to cross another net's drain strap on Metal3, so its bus must come first.
     """
     reach = reach or {}
     buses = {}
