@@ -30,9 +30,9 @@ xm2 drain2 gate2 source2 0 sg13_lv_nmos w=200u l=0.13u ng=100
 vsource2 source2 0 0
 xm2c output2 vcas drain2 0 sg13_lv_nmos w=200u l=0.13u ng=100
 vload2 vdd load2 0
-xrl2a load2 output2 0 rsil w=1.5u l=58u b=0
-xrl2b load2 output2 0 rsil w=1.5u l=58u b=0
-xrl2c load2 output2 0 rsil w=1.5u l=58u b=0
+xrl2a load2 output2 0 rsil w=1.5u l=78u b=0
+xrl2b load2 output2 0 rsil w=1.5u l=78u b=0
+xrl2c load2 output2 0 rsil w=1.5u l=78u b=0
 vbleed bleed drain2 0
 
 * one follower with its tail

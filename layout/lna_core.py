@@ -18,7 +18,7 @@ OUT = ROOT / "build" / "gds"
 # device sizes, as in spice/lna_cg.spice and spice/lna_cs.spice (um)
 MOS = {"m1": (40, 20), "m2": (200, 100), "m2c": (200, 100), "m3": (80, 40)}  # w, fingers
 LENGTH = 0.13
-RL_UNIT = (1.5, 58)  # rsil w, l
+RL_UNIT = (1.5, 78)  # rsil w, l
 R3 = (4, 1.5)  # rppd w, l
 RB = (0.5, 19)  # rppd w, l, the three bias feeds
 MIM = {"c1": 20, "c2": 36, "c3": 26, "cc": 30}  # square plates

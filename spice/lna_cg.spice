@@ -14,6 +14,6 @@ xc1 g1 d3 cap_cmim w=20u l=20u $ 0.6 pF onto the M1 gate, 8x its load
 xrb1 vg1 g1 vss rppd w=0.5u l=19u b=0 $ 10 kohm bias feed
 
 * load, one unit of the RL1:RL2 = 3:1 pair
-xrl1 top1 d1 vss rsil w=1.5u l=58u b=0 $ 273 ohm unit, gain 2 RL1/Rs before the buffer, narrow for its 13 fF of poly
+xrl1 top1 d1 vss rsil w=1.5u l=78u b=0 $ 366 ohm unit, gain 2 RL1/Rs before the buffer, narrow for its 17 fF of poly
 
 .ends lna_cg

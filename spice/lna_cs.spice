@@ -12,8 +12,8 @@ xc2 rfin g2 cap_cmim w=36u l=36u $ 2 pF, 8x the M2 gate load, bottom plate on th
 xrb2 vg2 g2 vss rppd w=0.5u l=19u b=0 $ 10 kohm bias feed
 
 * load, three units of the RL1:RL2 = 3:1 pair in parallel
-xrl2a top2 d2 vss rsil w=1.5u l=58u b=0 $ 273 ohm unit as RL1, about 1.7 mA each after the bleed
-xrl2b top2 d2 vss rsil w=1.5u l=58u b=0
-xrl2c top2 d2 vss rsil w=1.5u l=58u b=0
+xrl2a top2 d2 vss rsil w=1.5u l=78u b=0 $ 366 ohm unit as RL1, about 1.4 mA each after the bleed
+xrl2b top2 d2 vss rsil w=1.5u l=78u b=0
+xrl2c top2 d2 vss rsil w=1.5u l=78u b=0
 
 .ends lna_cs
