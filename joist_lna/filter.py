@@ -41,7 +41,7 @@ FIT_ITERATIONS = 300
 
 # The fit keeps the pad susceptance within this share of its limit, to leave
 # room for the MIM and core capacitance to move over corners.
-SUSCEPTANCE_MARGIN = 0.9
+SUSCEPTANCE_MARGIN = 0.95
 
 
 class FilterError(ValueError):
