@@ -104,11 +104,181 @@ Fix: the runner now fails on an aborted analysis or an iteration limit, and
 no longer on an intermediate singular matrix. A cleaner start for the
 stepping (node sets on the bias lines) is still to be tried.
 
+Spirals without capacitance
+---------------------------
+
+The spiral models had no capacitance, so the CG output looked faster than it
+can be. A 4.5 nH spiral at Q = 10 is about 150 um across and carries tens of
+fF to the substrate.
+
+Fix: every spiral is now the ``spiral`` model of ``spice/passives.spice``, with
+33 fF sqrt(L/1 nH) to the substrate split between its ends, a footprint
+estimate written beside the model. With the first circuit unchanged, this
+alone took the worst gain at tt from 14.12 to 12.57 dB and the NF at 3.1 GHz
+from 5.38 to 5.86 dB (scratch runs of the sparams and noise bench code at
+code 8, not kept).
+
+CS cascode in triode at ss_hot
+------------------------------
+
+At ss_hot the trimmed code left d2 at 0.374 V, M2C at -151 mV of VDS - VDsat
+and M2 at +3 mV (``make oppoint``, first circuit). The bleed carried a fixed
+share of the M2 current, while RL2 is 1.47 times nominal there, so RL2 still
+dropped 0.76 V of a 1.14 V supply.
+
+Cause: a fixed share cannot serve both ends. The drop across RL2 must stay
+between about 0.3 V (the bleed's own headroom) and 0.52 V (the CS stack's) at
+every corner, and RL2 spans a factor of 2.2 between ff_cold and ss_hot.
+
+Fix: a level loop in the bias block senses d2 and drives the bleed so that d2
+sits at 0.6 vdd whatever RL2 and the code do. Forcing the bleed as an ideal
+current in a scratch deck first showed the value of the fix at ss_hot: 10.6 GHz
+gain from 6.9 to 9.5 dB and NF at 3.1 GHz from 6.39 to 5.96 dB. The loop's
+phase margin is in the ``loops`` bench (loop ``level``, about 90 degrees at
+12 MHz at tt, code 8).
+
+Bleed capacitance on d2
+-----------------------
+
+The first level loop drove an 80 um pMOS bleed straight into d2. The worst gain
+at tt fell from 12.9 dB with an ideal bleed to 11.2 dB, and ss_hot was short of
+bleed current with the gate at its 0.2 V floor (scratch runs at code 8).
+
+Cause: the bleed's drain capacitance, near 100 fF, sat on d2 and slowed the CS
+branch against the CG branch, which breaks both the gain sum and the noise
+cancellation at the top of the band.
+
+Fix: the bleed now feeds the node between M2 and its cascode (port ``bleed`` of
+the core), where 1/gm of M2C makes the extra capacitance harmless, and it is
+150 um at L = 0.3 um, so it has the current at ss_hot with 0.8 V across it.
+
+Follower loss at the top of the band
+------------------------------------
+
+The 48 um followers at 2.3 mA lost 2.1 dB at 3.1 GHz and 3.7 dB at 10.6 GHz from
+gate to output into 150 fF, more than the whole gain margin at ss_hot.
+
+Fix: 64 um followers at 3.4 mA (gm 24 mS at tt) on 80 um tails at L = 0.26 um,
+0.45 pF coupling capacitors, and the follower replica at the new current
+density. Supply power at tt rose from 18.6 to 21.5 mW. Smaller followers at a
+higher current density were tried (32 and 40 um) and gave less gain at ss_hot,
+because the follower's own pole into 150 fF, not its input capacitance, sets
+the loss.
+
+Unbalanced series networks
+--------------------------
+
+With series spirals of 4.5 nH and 1.5 nH the NF at 3.1 GHz and tt rose from
+5.11 dB (no series spirals) to 5.69 dB (scratch runs at code 8).
+
+Cause: ZL1 = 3 ZL2 must hold for the networks as the followers see them. The
+series spirals scale 3:1, but both far ends carry the same follower input, so
+the CS network had a third of the capacitance it needed at b2, the two paths
+parted in phase at the band edges, and the M1 and boost noise no longer
+cancelled.
+
+Fix: 100 fF of MIM at b2 (``xcb2`` in ``spice/lna.spice``), which brought the NF
+back to 5.45 dB with the gain at tt still 14.2 dB. Without series spirals the
+worst gain at ss_hot was 9.5 dB at best over shunt spirals of 0.6 to 2.2 nH.
+
+Bias not settled when the tone starts
+-------------------------------------
+
+The function bench's tone started at 150 ns, and d2 was still 130 mV from its
+settled level then (new bias, tt).
+
+Cause: the level loop and the replica loops start from zero with the supply,
+and their capacitors are slewed by tens of microamperes.
+
+Fix: the tone now starts at 350 ns, and the bench prints the last moment at
+which d1, d2 and both outputs were more than 1 mV from their settled level. It
+fails when any of them settles after the tone starts. At tt the slowest node
+settles at 242 ns (outn).
+
+Re(Zin) at ss_hot regressed
+---------------------------
+
+With the new core the trim bench at ss_hot reads 59.5 ohm (code 6, 52.0 ohm at
+27 C), where the first circuit read 51.2 ohm.
+
+Cause: with the code held, Re(Zin) rises by about 15% from 27 C to 120 C in the
+new core and by 6% in the first one. The first circuit's small rise came from
+its cascode in triode at ss_hot, whose low output resistance loaded the pad.
+
+Attempts, each in a scratch run of the trim bench code at ss_hot and ss_cold:
+a reference current rising about 0.15% a kelvin for the trimmed units (56.3 ohm
+at ss_hot, but ss_cold rose from 48.4 to 55.2 ohm); a cascode on M1 (56.2 ohm);
+the smaller followers of the first circuit (55.2 ohm). None is kept, and the
+row is on the pending list.
+
+Wiring capacitance of the first drawn core
+------------------------------------------
+
+The first extraction of the drawn core put 171 fF on rfin, g1, g2 and g3
+together, 67 fF on d2 and 121 fF on the cascode node. The pad node rose from
+0.45 to 0.53 pF, the filter fit reached only -9.16 dB of S11, and the NF at
+3.1 GHz and tt rose to 6.29 dB (``signoff sim signoff/lna.toml noise``).
+
+Cause: in every MOS block the source, drain and gate straps ran side by side
+on Metal2 over the fingers, 0.3 um apart, and the channel buses crossed them.
+The gate nets sit behind 0.6 to 2 pF of coupling MIM, so their capacitance
+lands on the pad almost whole.
+
+Fix: drain straps on Metal3 clear of the gate bar, grounded sources straight
+into the substrate rail, gate taps only where a drop leaves, and narrower buses
+at a wider pitch. The four pad-side nets now carry 121 fF, d2 45 fF and the
+cascode node 80 fF (``signoff extract signoff/lna_core.toml``), and the pad
+node is 0.49 pF.
+
+Filter fit and the noise at 3.1 GHz
+-----------------------------------
+
+The filter fit minimises the worst S11 over pad readings of 45, 50 and 55 ohm
+and has no noise model. With the pad susceptance held to half of its 2 mS
+limit, its optimum on the extracted core gave 5.81 dB of NF at 3.1 GHz and tt.
+Letting the susceptance reach 1.9 mS gave both a better S11 (-10.7 dB) and
+5.48 dB. The trim reads Re(Zin) at 6.5 GHz, and 1.9 mS against 20 mS of
+conductance moves that reading by 0.9%.
+
+Crossings
+---------
+
+Each block's shortest bench (bias, trim, function) ran once, outside CI, at
+the crossings that the specification's ranges allow, with the core extracted
+and the pad-side layout of the first drawn core (``signoff sim`` on a scratch
+configuration with three extra corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Function gain
+     - Trimmed Re(Zin)
+     - Bias bench
+   * - ff, 120 C, 1.14 V
+     - 11.87 dB, missed
+     - 55.5 ohm, missed
+     - d2 held at code 8; at code 15 M2C is 134 mV out of saturation
+   * - ss with bcs passives, 27 C, 1.2 V
+     - 13.94 dB
+     - 50.1 ohm
+     - trim error 5.6%
+   * - ff with wcs passives, 27 C, 1.2 V
+     - 14.30 dB
+     - 51.8 ohm
+     - trim error 2.9%
+
+Fast and hot at low supply misses the same two rows as ss_hot, for the same
+reason: with the code held from 27 C the gain and the match drift with
+temperature. It is on the pending list beside the ss_hot rows. The two
+crossings of process against passives work, so no fifth corner was added.
+
 Recorded runs of the review findings
 ------------------------------------
 
-These runs were made at tt with the design as committed. The corner figures
-are from the same commands at the other corners.
+These runs were made on the first whole circuit, at tt, with the corner
+figures from the same commands at the other corners. The runs of the later
+reviews are in the design review.
 
 .. list-table::
    :header-rows: 1
@@ -139,30 +309,47 @@ are from the same commands at the other corners.
 Open at the corners
 -------------------
 
-At code 15 the bias bench leaves a device out of saturation at every corner:
-M2 (0.25 V of VDS, 23 mV short at tt, 19 mV at ff_cold) or the M2 replica's
-shifter (68 mV short at ss_hot, 41 mV at ss_cold). A code that high is picked
-only at slow corners, where the CS output has the least headroom, so this
-belongs with review finding 9 and the bleed share.
+At code 15 the bias bench still leaves the CS stack short of headroom at
+ss_hot (M2C or the M2 replica, down to -152 mV) and ss_cold (-41 mV), because
+the bleed runs out of current with its gate at the level loop's 0.2 V floor.
+The trim picks codes 6 to 8 on a slow die at 27 C (``trim`` at ss_hot and
+ss_cold, and the mismatch samples at tt), so no shipped part runs at code 15.
 
 Attempts at missed limits
 -------------------------
 
-Noise figure at tt against the stretch row of 4.5 dB, at 3.1 GHz where it is
-worst (``signoff sim signoff/lna.toml noise --corner tt``):
+Gain at ss_hot, worst over the band, against 12 dB:
 
-1. First whole circuit: 5.26 dB. A per-device breakdown of ngspice's .noise
-   at 3.1 GHz, in a scratch copy of the noise deck, gave the source 28% of
-   the output noise, M2 15%, RL1 13%, the boost (M3 and R3) 9%, the buffer
-   13% and the filter's own losses about 10%. The same breakdown on the
-   current design gives the source 27% at 3.1 GHz and 41% at 6.1 GHz, so the
-   band edge is about 1.8 dB worse than mid-band.
-2. Buffer tails at L = 0.6 um to cut their noise current: 5.18 dB, but the
-   worst-case gain fell from 14.35 to 13.85 dB. Not kept.
-3. Wire and MIM bottom-plate estimates made consistent (1% of each MIM on its
-   bottom plate, 5 to 25 fF a net): 5.38 dB, which is the current figure.
+1. First whole circuit, schematic: 10.18 dB at 10.6 GHz.
+2. Level loop, stronger followers and shunt spirals swept from 0.6 to 2.2 nH
+   without series spirals: 9.5 dB at best (scratch runs at code 8).
+3. Series networks restored and balanced by ``xcb2``: 12.11 dB at code 8 in a
+   scratch run, 10.83 dB at the trimmed code 6 (``signoff sim``, schematic).
+4. Core drawn and extracted, loads of 366 ohm: 10.33 dB at the trimmed code 7
+   (``signoff run signoff/lna.toml``), the best figure on the extraction.
 
-Gain at ss_hot (``sparams``): 10.4 dB at 10.6 GHz in the first run and 10.2 dB
-now, against 12 dB. Noise figure at ss_hot (``noise``): 7.40 dB first and
-7.47 dB now, against 5.5 dB. Both are corner work and have had no attempt of
-their own yet.
+Noise figure at ss_hot against 5.5 dB: 7.47 dB in the first circuit, 6.39 dB
+at code 8 after the level loop and the balanced networks (scratch), 6.47 dB at
+the trimmed code on the schematic, and 7.26 dB (at 10.6 GHz) on the extracted
+core. A 20% higher M2 current at ss_hot moved the NF at 3.1 GHz by 0.02 dB.
+
+Noise figure at tt against 5.5 dB, on the extracted core at the trimmed code 7
+(``signoff sim signoff/lna.toml noise --corner tt``):
+
+1. First drawn core: 6.29 dB.
+2. Wiring reworked: 5.81 dB.
+3. Filter fitted with up to 1.8 mS of pad susceptance: 5.60 dB.
+4. Load units from 273 to 366 ohm: 5.51 dB. The gain at tt fell from 12.90 to
+   12.64 dB, and the bleed carries more current, so its noise rose from 4.9% to
+   7.2% of the output noise at 3.1 GHz.
+5. Filter fitted with up to 1.9 mS: 5.48 dB, the current figure. A bleed with
+   115 ohm of source degeneration gave 0.1 dB less at tt in a scratch run, but
+   ran out of current at ss_hot.
+
+Re(Zin) at ss_hot against 45 to 55 ohm: 59.5 ohm on the schematic of the new
+core, and the three attempts in the section above (56.3, 56.2 and 55.2 ohm).
+On the extracted core it reads 55.2 ohm.
+
+Noise figure at tt against the stretch row of 4.5 dB: the three attempts on
+the first circuit (5.26, 5.18 and 5.38 dB) and the attempts above. It stays
+missed.

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed twice before the circuits were drawn up, by readers who
-had only the requirements and the plan. Each finding below is a case that
-failed on paper, with the change it caused and the run that shows the change
-holds. Runs named "at every corner" are part of the corner work and are listed
-on the pending list until they pass there.
+had only the requirements and the plan. The first whole circuit and the plan
+for the corners and the layout were reviewed the same way afterwards. Each
+finding below is a case that failed, with the change it caused and the run
+that shows whether the change holds. The results of the runs marked "corner
+work" in the first two tables are in the table after the review of the first
+whole circuit.
 
 First review
 ------------
@@ -130,10 +132,11 @@ Second review
        never required: an LVS error or 30 fF of wiring on the CG output would
        pass.
      - high
-     - A configuration of kind analog for lna_core, with the same corners and
-       RF rows on the extracted core, comes with the layout. It is on the
-       pending list until it passes.
-     - lna_core analog configuration (not built yet).
+     - A configuration of kind analog for lna_core (DRC, LVS, extraction and
+       the gain row with the core extracted), and every row of the macro
+       simulates the extraction.
+     - ``signoff run signoff/lna_core.toml``: DRC and LVS pass, the gain row
+       misses at ss_hot and is pending.
    * - 3
      - S11 and K were taken with 50 ohm on each follower beside its 150 fF, so
        the output conductance seen through M1 and M2 differs from the real
@@ -144,3 +147,161 @@ Second review
        outn, so the common mode sees only the 150 fF loads.
      - sparams bench, and ``test_differential_port_takes_outn_as_minus`` in the measurement
        tests.
+
+Review of the first whole circuit
+---------------------------------
+
+A reader who had no part in the design ran an independent deck of the macro
+at tt and ss_hot with the trimmed code, and read the landed netlists, benches
+and sign-off set-up. Each finding below names the run that now covers it and
+what that run gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - L1
+     - At ss_hot and the trimmed code the CS cascode is in triode (M2C at
+       -151 mV of VDS - VDsat, d2 at 0.374 V), which costs about 1.1 dB of
+       gain and 1 dB of NF at 10.6 GHz.
+     - high
+     - A level loop holds d2 at 0.6 vdd by steering a bleed into the cascode
+       source, so the drop across RL2 no longer follows rsil or the code.
+     - ``make oppoint`` (schematic): M2C +40 mV at ss_hot and the trimmed code 6,
+       -19 mV at code 8. On the extracted core at code 7, d2 sits at 0.59 V
+       against its 0.66 V target, because the bleed reaches its current limit.
+       A 250 um bleed holds the target but costs 0.07 dB of NF at tt and
+       0.25 dB at ss_hot (scratch run), so it was not kept.
+   * - L2
+     - With the code held from 27 C, gm2 falls 17% at ss_hot, so the CG noise
+       returns and the gain falls at every frequency.
+     - high
+     - Tried, not kept: raising the M2 current by 20% at ss_hot moved the NF
+       at 3.1 GHz by 0.02 dB and the worst gain by 0.2 dB, because the loss
+       there came from the cascode in triode (L1) and the bandwidth (L3). A
+       sloped reference for all trimmed currents is recorded in the design
+       notes.
+     - ``make oppoint``: gm2 at the trimmed code is 57.6 mS at tt and 47.9 mS
+       at ss_hot. ``make noise-breakdown``: M2 is 16.2% of the output noise
+       at 3.1 GHz and tt, 17.3% at ss_hot. Open, with the ss_hot rows.
+   * - L3
+     - The bandwidth collapses at ss_hot (15.1 dB at 3.1 GHz, 10.2 dB at
+       10.6 GHz), because the peaking was chosen at tt.
+     - high
+     - Shunt spirals swept at ss_hot with the spiral capacitance in place,
+       stronger followers, the CS series network balanced by 100 fF at b2.
+     - gain row on the extracted core: 14.50 dB at ff_cold, 10.33 dB at
+       ss_hot, missed and pending.
+   * - L4
+     - NF is worst at 3.1 GHz, with 0.12 dB of margin at tt, and only a
+       scratch breakdown existed.
+     - high
+     - A kept noise breakdown by device at 3.1, 6.5 and 10.6 GHz.
+     - ``make noise-breakdown``: at 3.1 GHz and tt the source is 28.3% of the
+       output noise, M2 16.2%, the filter 10.0%, the buffer 9.3%, RL1 8.8%,
+       the bias block (mostly the bleed) 7.1%. NF row: 5.48 dB at tt on the
+       extraction, 7.27 dB at ss_hot, missed and pending.
+   * - L5
+     - The spiral models carry no capacitance.
+     - medium
+     - Every spiral is the ``spiral`` model with 33 fF sqrt(L/1 nH) to the
+       substrate from a footprint estimate written beside it.
+     - gain row at ss_hot with the estimate in place (see L3).
+   * - L6
+     - The pending reasons for gain and M2 headroom named the wrong causes.
+     - low
+     - Reasons rewritten from the runs.
+     - signoff/pending.
+   * - L7
+     - Power-up is not settled when the function tone starts.
+     - medium
+     - The tone starts at 350 ns, and the function bench prints the settling
+       time of d1, d2 and both outputs and fails when one settles after the
+       tone starts.
+     - function bench: the slowest node settles at 224 ns at tt, 245 ns at
+       ss_hot, 212 ns at ff_cold and 256 ns at ss_cold.
+
+The first review's runs that belong to the corner work:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - #
+     - Run
+     - Result
+   * - 3
+     - noise breakdown at 3.1 GHz and ss_hot
+     - NF 6.63 dB at 3.1 GHz on the schematic, source 21.7%, M2 17.3%,
+       buffer 13.1% (``make noise-breakdown``); 7.27 dB at 10.6 GHz on the
+       extraction.
+   * - 7
+     - trim bench at ss_hot, code below 15
+     - code 7 on the extracted core (6 on the schematic), Re(Zin) 55.14 ohm,
+       missed and pending.
+   * - 8
+     - gain row at ff_cold and ss_hot
+     - 14.50 dB at ff_cold, 10.33 dB at ss_hot on the extraction.
+   * - 9
+     - operating point at ss_hot, code 15, with M2's VDS
+     - ``bias`` bench at ss_hot, code 15: the CS stack is 152 mV out of
+       saturation (bleed out of current). Slow dies pick codes 6 to 8.
+
+Review of the corner-closure and layout plan
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - P1
+     - Deleting the core's wire estimates once it is drawn would also delete
+       the only estimate of the wiring outside it.
+     - high
+     - The outside wiring (pad to core, d1 and d2 to the spirals, the spirals
+       to the buffer, top1, top2 and the bleed line) is estimated on the
+       macro's nets in ``spice/lna.spice`` from a floorplan written beside it.
+       The filter and pad MIM are refitted to the extracted core's Yin.
+     - ``make yin`` on the extraction: pad node 0.494 pF at tt.
+       ``make filter``: worst S11 -10.65 dB over pad readings of 45 to
+       55 ohm. Gain and NF at ss_hot on the extraction: 10.33 dB and
+       7.27 dB, pending.
+   * - P2
+     - The core's own configuration lists lna_core alone, so its gain bench
+       would find no buffer or bias.
+     - medium
+     - The bench takes ``--schematic lna_buf,lna_bias`` and prints "core
+       extracted, buffer and bias schematic".
+     - ``signoff run signoff/lna_core.toml``: 12.64 dB at tt, 10.33 dB at
+       ss_hot (pending), 14.50 and 13.65 dB at ff_cold and ss_cold.
+   * - P3
+     - The replica loops close inside lna_bias, so a plain deck cannot break
+       them.
+     - medium
+     - ``loops`` is a command bench that probes each loop in its own copy of
+       the bias netlist, and the level loop is one more entry.
+     - bias_loop_stability row: 66.0 degrees at least (ff_cold), met at every
+       corner; the level loop alone has about 90 degrees.
+   * - P4
+     - Once the core is drawn, a fault patched into its schematic is never
+       simulated.
+     - high
+     - Core faults patch the layout script and rebuild with ``make layout``.
+     - layout fault of ``signoff/lna_core.toml``; the circuit faults come
+       with the model.
+   * - P5
+     - Swapping identical load units changes nothing, so it catches nothing.
+     - medium
+     - The layout fault leaves the last RL2 unit unconnected.
+     - fault ``rl2_unit_open``: caught by LVS in ``signoff run
+       signoff/lna_core.toml``.

@@ -410,7 +410,9 @@ The margin is VDS - VDsat, and a negative margin means that the device has left
 saturation. The supply current is drawn from vdd with IREF included. We read
 the inner devices by their schematic names, so the bench runs on the schematic
 netlists (signoff sim --schematic) because an extracted core is renumbered. The
-netlists carry the estimated wire loads.
+core's schematic has no wire loads, because the drawn core replaced them, so
+its nodes read lighter here than in the extracted sign-off runs. The buffer,
+the bias block and the wiring outside the core carry estimated loads.
 """
 
 NOISE_TEXT = """\
@@ -427,7 +429,10 @@ C1, C2, the bond wire and the L3 down-bond. The bias feed resistors are RB1,
 RB3 and RB2 of the core, and the buffer group contains its followers, tails and
 gate feeds. Devices are named as in the schematic, so the bench runs on the
 schematic netlists (signoff sim --schematic) because an extracted core is
-renumbered. The netlists carry the estimated wire loads.
+renumbered. The core's schematic has no wire loads, because the drawn core
+replaced them, so these shares differ from those of the extracted sign-off
+runs. The buffer, the bias block and the wiring outside the core carry
+estimated loads.
 """
 
 

@@ -5,45 +5,63 @@ amplifier for the receive channel of an impulse-radar sensor chip, in IHP
 SG13G2 on 1.2 V sg13_lv devices. A gm-boosted common-gate stage matches the
 50 ohm antenna, a common-source stage cancels the common-gate channel noise and
 makes the output differential, and source followers drive the mixer. A 4-bit
-trim of the bias sets Re(Zin) at the pad after production test.
+trim of the bias sets Re(Zin) at the pad after production test. A level loop in
+the bias block holds the CS drain at 0.6 vdd by steering a bleed current into
+the cascode source, so the canceller keeps its headroom over the whole rsil
+range.
 
 ```
  50 ohm -- L1||C1 -- C2 -- bond wire 1 nH --+-- rfin pad --------------------------+
          (board filter, Q = 30)             |  L3 down-bond, pad MIM, 50 fF pad   |
                                             |                                     |
               +-----------------------------+---------+                           |
-              | lna_core                              |  d1  spirals   +---------+  outp -- 150 fF
+              | lna_core (drawn)                      |  d1  spirals   +---------+  outp -- 150 fF
               |  lna_cg: M1 common gate, M3 boost, R3  |-------------->| lna_buf |
               |  lna_cs: M2 canceller + cascode        |-------------->|followers|  outn -- 150 fF
               |  loads RL1 : RL2 = 3 : 1 (rsil units)  |  d2  spirals   +---------+
-              +-------------------^--------------------+
-                                  | vg1 vg3 vg2 vcas, bleed, vgb vbt
+              +-------------------^--------------------+  (b2: 100 fF MIM)
+                                  | vg1 vg3 vg2 vcas, bleed (cascode source), d2 sensed
   IREF 100 uA --------------> lna_bias <-------- trim3..trim0 (static pins)
 ```
 
-## Results at the typical corner
+## Results
 
-Figures from `signoff run signoff/lna.toml` at corner tt (1.2 V, 27 C), on
-the schematic with estimated wire loads, at the code that the trim procedure
-picked (code 8). The pending list (`signoff/pending`) holds every row that is
-not met yet, with its figure.
+Figures from `signoff run signoff/lna.toml` on the drawn core: the core is
+extracted by Magic (capacitance only) and the buffer and bias block are
+simulated from their schematics. The sign-off prints these rows as "on the
+schematic" because the buffer and bias stay schematic. RF figures are taken at
+the code that the trim procedure picks at 27 C and 1.2 V (code 7 at tt, ss_hot
+and ss_cold, code 8 at ff_cold), held at the corner. Rows that are missed stand
+in `signoff/pending` with their reason.
 
-| Figure | Limit | tt | Bench |
-|---|---|---|---|
-| Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 14.12 dB | sparams |
-| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 16.04 dB | function |
-| S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.39 dB | sparams |
-| S11 at mid-scale code (printed) | at most -8 dB | -10.39 dB | sparams |
-| Noise figure, 3.1 to 10.6 GHz (worst, at 3.1 GHz) | at most 5.5 dB | 5.38 dB | noise |
-| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | -1.51 dBm | linearity |
-| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 51.31 ohm | trim |
-| Supply power with IREF, mid-scale code | at most 24 mW | 18.62 mW | power |
-| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 13.30 | sparams |
-| Rollett \|delta\|, 0.1 to 20 GHz, all 16 codes (most) | below 1 | 0.450 | sparams |
+| Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
+|---|---|---|---|---|---|---|
+| Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 12.64 | **10.33** | 14.50 | 13.65 | sparams |
+| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 13.91 | **11.35** | 15.52 | 14.99 | function |
+| S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.74 | -10.29 | -10.24 | -10.41 | sparams |
+| S11 at mid-scale code (printed) | at most -8 dB | -10.77 | -10.98 | -10.24 | -10.26 | sparams |
+| Noise figure, 3.1 to 10.6 GHz (worst) | at most 5.5 dB | 5.48 | **7.27** | 4.74 | 4.62 | noise |
+| Noise figure, 20 mismatch samples at tt (worst) | at most 5.5 dB | **5.54** | | | | noise |
+| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | 0.74 | -1.66 | 1.56 | -0.94 | linearity |
+| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 50.97 | **55.14** | 45.26 | 45.53 | trim |
+| Supply power with IREF, mid-scale code | at most 24 mW | 21.56 | | | | power |
+| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 6.27 | 10.80 | 5.35 | 5.42 | sparams |
+| Rollett \|delta\|, 0.1 to 20 GHz, all 16 codes (most) | below 1 | 0.570 | 0.600 | 0.553 | 0.579 | sparams |
+| Phase margin of the bias loops, codes 0, 8 and 15 (least) | at least 45 deg | 66.6 | 69.0 | 66.0 | 67.3 | loops |
 
-Over the four corners the gain at ss_hot (10.2 dB) and the noise figure at
-ss_hot (7.47 dB) are missed, and both stand on the pending list. The stretch
-noise figure of 4.5 dB is missed at tt too.
+The worst NF lies at 3.1 GHz except at ss_hot, where it lies at 10.6 GHz, and
+the worst gain lies between 8.0 and 8.7 GHz. The stretch NF of 4.5 dB is
+missed at every corner and the stretch IIP3 of -5 dBm is met. The bias settles
+to 1 mV on d1, d2 and both outputs by 256 ns after the supply ramp at every
+corner (function bench, ss_cold), and the tone starts at 350 ns.
+
+`signoff run signoff/lna_core.toml` signs off the drawn core alone: DRC clean
+in the kit's deck, LVS matched (16 devices, 12 ports), the planted layout fault
+caught by LVS, and the gain row with the core extracted and the buffer and
+bias schematic (the same figures as the gain row above). The core measures
+136.5 by 103.1 um.
+
+![Drawn core](doc/lna_core_layout.png)
 
 ## Set-up
 
@@ -52,11 +70,18 @@ and the sign-off command `signoff`, which is installed on the machine and
 judges the design. Only `SIGNOFF PASS`, the last line of `signoff run`, is
 signed off; `SIGNOFF OPEN` means that everything missed is on the pending list.
 
-    make          # makes the Python venv and prints the figures of every bench at tt
-    make test     # runs the tests and the whole sign-off, signoff run signoff/lna.toml
+    make          # makes the venv, draws the core and prints the figures of every bench at tt
+    make test     # runs the tests, then signoff run on signoff/lna_core.toml and signoff/lna.toml
 
-`make sparams`, `make noise`, `make linearity` and `make trim` run one bench at
-tt. `make yin` records the core admittance at the pad at every corner, and
+`make layout` draws the core into `build/gds/lna_core.gds` with the kit's PCells
+(through `$PYTHON_EXE`, which has the klayout module) and gdstk, and
+`make layout-png` redraws `doc/lna_core_layout.png`. `make sparams`,
+`make noise`, `make linearity`, `make trim` and `make loops` run one bench at
+tt. `make oppoint` writes the operating points of the core devices at every
+corner to `doc/operating_points.txt`, and `make noise-breakdown` (with
+`CORNERS=tt,ss_hot` by default) writes the share of each device in the output
+noise to `doc/noise_breakdown.txt`; both run on the schematics, because the
+extracted core's devices are renumbered. `make yin` records the core admittance at the pad at every corner, and
 `make filter` fits the board filter to it and writes `spice/board.spice` and
 `spice/input_mim.spice`. `make gmid` writes the gm/ID tables to `build/gmid/`.
 
@@ -64,9 +89,10 @@ tt. `make yin` records the core admittance at the pad at every corner, and
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file (`lna_cg`, `lna_cs`, `lna_core`, `lna_buf`, `lna_bias`), the macro `lna.spice`, the lumped passives and the generated filter |
+| spice/ | one block a file (`lna_cg`, `lna_cs`, `lna_core`, `lna_buf`, `lna_bias`), the macro `lna.spice` with the estimates of the wiring outside the core, the lumped passives and spirals, and the generated filter |
+| layout/ | the gdstk script of the core and the picture script |
 | benches/ | plain ngspice decks (function, power, bias) |
-| joist_lna/ | measurement code, the trim procedure and command benches, the filter fit, gm/ID tables |
-| tests/ | pytest, with the inputs the tests write in tests/cases/ |
-| signoff/ | `lna.toml`, the copy of the locked limits, the pending list |
-| doc/ | design review and design notes |
+| joist_lna/ | measurement code, the trim procedure and command benches, the bias loop probe, the design records, the filter fit, gm/ID tables |
+| tests/ | pytest, with the inputs the tests write in tests/cases/ and the planted layout fault in tests/faults/ |
+| signoff/ | `lna.toml` and `lna_core.toml`, the copies of the locked limits, the pending list |
+| doc/ | design review, design notes, the two design records, the filter fit report and the layout picture |
