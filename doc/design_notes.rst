@@ -346,6 +346,13 @@ Noise figure at tt against 5.5 dB, on the extracted core at the trimmed code 7
    115 ohm of source degeneration gave 0.1 dB less at tt in a scratch run, but
    ran out of current at ss_hot.
 
+The function row at ss_hot (tone gain at 6.5 GHz and code 8, from power-up)
+was met by the first circuit and reads 11.35 dB now. It follows the sparams
+gain at 6.5 GHz (10.82 dB at the trimmed code 7 on the extraction), so the gain
+attempts above are its attempts too. The NF over the 20 mismatch samples at tt
+follows the typical NF, which keeps 0.02 dB of margin; 3 of the 20 samples
+read above 5.5 dB, the worst 5.54 dB.
+
 Re(Zin) at ss_hot against 45 to 55 ohm: 59.5 ohm on the schematic of the new
 core, and the three attempts in the section above (56.3, 56.2 and 55.2 ohm).
 On the extracted core it reads 55.2 ohm.

@@ -5,9 +5,9 @@
 * amplifier core (drawn)
 xcore rfin d1 top1 d2 top2 vg1 vg3 vg2 vcas bleed vdd vss lna_core
 
-* shunt and series peaking spirals, ZL1 = 3 ZL2
+* shunt and series peaking spirals
 xsh1 vdd top1 vss spiral l=3.6n q=10
-xsh2 vdd top2 vss spiral l=1.6n q=10 $ swept at ss_hot with the spiral capacitance in place
+xsh2 vdd top2 vss spiral l=1.6n q=10 $ more than a third of xsh1, from a sweep at ss_hot, as d2 carries the cascode's drain
 xse1 d1 b1 vss spiral l=4.5n q=10 $ parts the follower input from the CG drain
 xse2 d2 b2 vss spiral l=1.5n q=10 $ a third of the CG spiral, as RL2 = RL1/3
 

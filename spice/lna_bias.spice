@@ -148,7 +148,7 @@ xsense sense_mirror sense tail_level vss sg13_lv_nmos w=4u l=0.5u ng=2
 xtarget bleed_gate level tail_level vss sg13_lv_nmos w=4u l=0.5u ng=2
 xpsense sense_mirror sense_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 xptarget bleed_gate sense_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xpbleed bleed bleed_gate vdd vdd sg13_lv_pmos w=150u l=0.3u ng=75 $ 3.6 mA at ss_hot code 8 with the gate at 0.2 V
+xpbleed bleed bleed_gate vdd vdd sg13_lv_pmos w=150u l=0.3u ng=75 $ sized against its noise, so at ss_hot it runs out of current from code 7 up
 xcb bleed_gate vdd cap_cmim w=30u l=30u $ dominant pole of the level loop
 
 * untrimmed pMOS mirror
