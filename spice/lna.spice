@@ -6,8 +6,8 @@
 xcore rfin d1 top1 d2 top2 vg1 vg3 vg2 vcas bleed vdd vss lna_core
 
 * shunt and series peaking spirals
-xsh1 vdd top1 vss spiral l=3.6n q=10
-xsh2 vdd top2 vss spiral l=1.6n q=10 $ more than a third of xsh1, from a sweep at ss_hot, as d2 carries the cascode's drain
+xsh1 vdd top1 vss spiral l=3.3n q=10
+xsh2 vdd top2 vss spiral l=2.0n q=10 $ more than a third of xsh1, from a sweep on the extracted core, as d2 carries the cascode's drain
 xse1 d1 b1 vss spiral l=4.5n q=10 $ parts the follower input from the CG drain
 xse2 d2 b2 vss spiral l=1.5n q=10 $ a third of the CG spiral, as RL2 = RL1/3
 
@@ -34,6 +34,16 @@ xwb2 b2 vss cparasitic c=6f
 xwtop1 top1 vss cparasitic c=5f $ 60 um to the shunt spiral
 xwtop2 top2 vss cparasitic c=5f
 xwbleed bleed vss cparasitic c=8f $ 100 um of Metal3 from the bias block
+
+* Body capacitance of the rsil load units. Magic extracts each unit's body as
+* a net of its own with about 17 fF to substrate that touches neither end, and
+* the kit's rsil model carries no capacitance either, so the extracted core
+* would run without it. Half a body goes on each end here, three units on the
+* CS side.
+xbody_d1 d1 vss cparasitic c=8.5f
+xbody_top1 top1 vss cparasitic c=8.5f
+xbody_d2 d2 vss cparasitic c=25.5f
+xbody_top2 top2 vss cparasitic c=25.5f
 
 * pad: C3 tuning MIM and the bond pad
 xmim rfin vss lna_pad_mim
