@@ -273,6 +273,43 @@ reason: with the code held from 27 C the gain and the match drift with
 temperature. It is on the pending list beside the ss_hot rows. The two
 crossings of process against passives work, so no fifth corner was added.
 
+Resistor bodies missing from the extraction
+-------------------------------------------
+
+Magic extracts each rsil unit's body as a net of its own with about 17 fF to
+substrate that touches neither end, and the kit's rsil model carries no
+capacitance (an AC run of a lone unit shows none), so the extracted core ran
+without the load units' own capacitance. Put back by hand as half a body on
+each end, it took the NF at tt from 5.48 to 5.85 dB (scratch run on the
+extracted netlist).
+
+Fix: the estimate stands on d1, top1, d2 and top2 in ``spice/lna.spice`` (8.5,
+8.5, 25.5 and 25.5 fF), and a pending row keeps the tool's gap open. The shunt
+spirals were swept again on the extracted core with the bodies in place, from
+3.6 and 1.6 nH to 3.3 and 2.0 nH, and the filter refitted. The NF at tt is now
+5.59 dB at 10.6 GHz (``signoff run signoff/lna.toml``).
+
+Supply check between decks too tight
+------------------------------------
+
+One mismatch sample of the noise bench failed because its supply current at
+the trim conditions read 0.0178806 A in the search and 0.0178807 A in the noise
+deck, 6 parts in a million apart, against a tolerance of 1 part in a million.
+
+Cause: two decks with different drives solve the same operating point only to
+ngspice's reltol of 1e-4.
+
+Fix: the check now allows 1e-4. A code step moves the supply by a few percent,
+so another code or sample still fails it (``test_same_die_takes_the_solver_tolerance_and_catches_another_code``).
+
+Load unit head current
+----------------------
+
+Each rsil unit ends in one bar contact and a Metal1 pad 1.46 um wide. At ff_cold
+the level loop holds the drop across RL2 at 0.4 vdd while RL2 is 0.68 times
+nominal, so each RL2 unit carries about 2 mA, where the pad's rating of 1 mA/um
+at 105 C allows about 1.5 mA. This is on the pending list.
+
 Recorded runs of the review findings
 ------------------------------------
 
@@ -326,12 +363,14 @@ Gain at ss_hot, worst over the band, against 12 dB:
 3. Series networks restored and balanced by ``xcb2``: 12.11 dB at code 8 in a
    scratch run, 10.83 dB at the trimmed code 6 (``signoff sim``, schematic).
 4. Core drawn and extracted, loads of 366 ohm: 10.33 dB at the trimmed code 7
-   (``signoff run signoff/lna.toml``), the best figure on the extraction.
+   (``signoff run signoff/lna.toml``), the best figure on the extraction, and
+   10.24 dB with the rsil bodies put back.
 
 Noise figure at ss_hot against 5.5 dB: 7.47 dB in the first circuit, 6.39 dB
 at code 8 after the level loop and the balanced networks (scratch), 6.47 dB at
 the trimmed code on the schematic, and 7.26 dB (at 10.6 GHz) on the extracted
-core. A 20% higher M2 current at ss_hot moved the NF at 3.1 GHz by 0.02 dB.
+core, 7.58 dB with the rsil bodies put back. A 20% higher M2 current at ss_hot
+moved the NF at 3.1 GHz by 0.02 dB.
 
 Noise figure at tt against 5.5 dB, on the extracted core at the trimmed code 7
 (``signoff sim signoff/lna.toml noise --corner tt``):
@@ -342,20 +381,22 @@ Noise figure at tt against 5.5 dB, on the extracted core at the trimmed code 7
 4. Load units from 273 to 366 ohm: 5.51 dB. The gain at tt fell from 12.90 to
    12.64 dB, and the bleed carries more current, so its noise rose from 4.9% to
    7.2% of the output noise at 3.1 GHz.
-5. Filter fitted with up to 1.9 mS: 5.48 dB, the current figure. A bleed with
-   115 ohm of source degeneration gave 0.1 dB less at tt in a scratch run, but
-   ran out of current at ss_hot.
+5. Filter fitted with up to 1.9 mS: 5.48 dB. A bleed with 115 ohm of source
+   degeneration gave 0.1 dB less at tt in a scratch run, but ran out of
+   current at ss_hot.
+6. With the rsil bodies put back: 5.85 dB, and after the shunt spirals were
+   swept again and the filter refitted, 5.59 dB at 10.6 GHz, the current
+   figure. The 20 mismatch samples at tt read 5.38 to 5.69 dB.
 
 The function row at ss_hot (tone gain at 6.5 GHz and code 8, from power-up)
-was met by the first circuit and reads 11.35 dB now. It follows the sparams
-gain at 6.5 GHz (10.82 dB at the trimmed code 7 on the extraction), so the gain
-attempts above are its attempts too. The NF over the 20 mismatch samples at tt
-follows the typical NF, which keeps 0.02 dB of margin; 3 of the 20 samples
-read above 5.5 dB, the worst 5.54 dB.
+was met by the first circuit and reads 11.13 dB now. It follows the sparams
+gain at 6.5 GHz, so the gain attempts above are its attempts too. The NF over
+the 20 mismatch samples at tt follows the typical NF, which misses; 11 of the
+20 samples read above 5.5 dB, the worst 5.69 dB.
 
 Re(Zin) at ss_hot against 45 to 55 ohm: 59.5 ohm on the schematic of the new
 core, and the three attempts in the section above (56.3, 56.2 and 55.2 ohm).
-On the extracted core it reads 55.2 ohm.
+On the extracted core it reads 55.1 ohm.
 
 Noise figure at tt against the stretch row of 4.5 dB: the three attempts on
 the first circuit (5.26, 5.18 and 5.38 dB) and the attempts above. It stays

@@ -187,25 +187,25 @@ what that run gave.
        sloped reference for all trimmed currents is recorded in the design
        notes.
      - ``make oppoint``: gm2 at the trimmed code is 57.6 mS at tt and 47.9 mS
-       at ss_hot. ``make noise-breakdown``: M2 is 16.2% of the output noise
-       at 3.1 GHz and tt, 17.3% at ss_hot. Open, with the ss_hot rows.
+       at ss_hot. ``make noise-breakdown``: M2 is 17.0% of the output noise
+       at 3.1 GHz and tt, 17.6% at ss_hot (schematic core). Open, with the ss_hot rows.
    * - L3
      - The bandwidth collapses at ss_hot (15.1 dB at 3.1 GHz, 10.2 dB at
        10.6 GHz), because the peaking was chosen at tt.
      - high
      - Shunt spirals swept at ss_hot with the spiral capacitance in place,
        stronger followers, the CS series network balanced by 100 fF at b2.
-     - gain row on the extracted core: 14.50 dB at ff_cold, 10.33 dB at
+     - gain row on the extracted core: 14.36 dB at ff_cold, 10.24 dB at
        ss_hot, missed and pending.
    * - L4
      - NF is worst at 3.1 GHz, with 0.12 dB of margin at tt, and only a
        scratch breakdown existed.
      - high
      - A kept noise breakdown by device at 3.1, 6.5 and 10.6 GHz.
-     - ``make noise-breakdown``: at 3.1 GHz and tt the source is 28.3% of the
-       output noise, M2 16.2%, the filter 10.0%, the buffer 9.3%, RL1 8.8%,
-       the bias block (mostly the bleed) 7.1%. NF row: 5.48 dB at tt on the
-       extraction, 7.27 dB at ss_hot, missed and pending.
+     - ``make noise-breakdown``: at 3.1 GHz and tt the source is 28.2% of the
+       output noise, M2 17.0%, the filter 9.9%, the buffer 9.4%, RL1 8.4%,
+       the bias block (mostly the bleed) 7.5% (schematic core). NF row on the
+       extraction: 5.59 dB at tt and 7.58 dB at ss_hot, missed and pending.
    * - L5
      - The spiral models carry no capacitance.
      - medium
@@ -237,16 +237,16 @@ The first review's runs that belong to the corner work:
      - Result
    * - 3
      - noise breakdown at 3.1 GHz and ss_hot
-     - NF 6.63 dB at 3.1 GHz on the schematic, source 21.7%, M2 17.3%,
-       buffer 13.1% (``make noise-breakdown``); 7.27 dB at 10.6 GHz on the
+     - NF 6.63 dB at 3.1 GHz on the schematic, source 21.7%, M2 17.6%,
+       buffer 13.7% (``make noise-breakdown``); 7.58 dB at 10.6 GHz on the
        extraction.
    * - 7
      - trim bench at ss_hot, code below 15
-     - code 7 on the extracted core (6 on the schematic), Re(Zin) 55.14 ohm,
+     - code 7 on the extracted core (6 on the schematic), Re(Zin) 55.13 ohm,
        missed and pending.
    * - 8
      - gain row at ff_cold and ss_hot
-     - 14.50 dB at ff_cold, 10.33 dB at ss_hot on the extraction.
+     - 14.36 dB at ff_cold, 10.24 dB at ss_hot on the extraction.
    * - 9
      - operating point at ss_hot, code 15, with M2's VDS
      - ``bias`` bench at ss_hot, code 15: the CS stack is 152 mV out of
@@ -274,16 +274,17 @@ Review of the corner-closure and layout plan
        The filter and pad MIM are refitted to the extracted core's Yin.
      - ``make yin`` on the extraction: pad node 0.494 pF at tt.
        ``make filter``: worst S11 -10.65 dB over pad readings of 45 to
-       55 ohm. Gain and NF at ss_hot on the extraction: 10.33 dB and
-       7.27 dB, pending.
+       55 ohm. Gain and NF at ss_hot on the extraction: 10.24 dB and
+       7.58 dB, pending. The rsil bodies, which the extraction leaves out,
+       are estimated on the load ends.
    * - P2
      - The core's own configuration lists lna_core alone, so its gain bench
        would find no buffer or bias.
      - medium
      - The bench takes ``--schematic lna_buf,lna_bias`` and prints "core
        extracted, buffer and bias schematic".
-     - ``signoff run signoff/lna_core.toml``: 12.64 dB at tt, 10.33 dB at
-       ss_hot (pending), 14.50 and 13.65 dB at ff_cold and ss_cold.
+     - ``signoff run signoff/lna_core.toml``: 12.55 dB at tt, 10.24 dB at
+       ss_hot (pending), 14.36 and 13.57 dB at ff_cold and ss_cold.
    * - P3
      - The replica loops close inside lna_bias, so a plain deck cannot break
        them.

@@ -25,6 +25,7 @@ TRIM_VDD = 1.2
 IREF = 100e-6
 MIXER_LOAD = 150e-15
 PIN_DBM = -30.0
+SAME_DIE_TOLERANCE = 1e-4
 SWEEP = "lin 200 0.1G 20G"
 NOISE_SWEEP = "lin 76 3.1G 10.6G"
 
@@ -114,8 +115,10 @@ def search(setup):
 def same_die(text, code, supply):
     """A later deck reads the supply current at the trim conditions again, which shows that
     it simulated the same sample and code as the search."""
+    # Two decks solve the same operating point only to ngspice's reltol of 1e-4,
+    # while a code step moves the supply by a few percent.
     again = echoed(text, "supply_at_trim").get(code)
-    if again is None or not math.isclose(supply, again, rel_tol=1e-6):
+    if again is None or not math.isclose(supply, again, rel_tol=SAME_DIE_TOLERANCE):
         raise ngspice.SimulationError(f"code {code} drew {supply} A in the search and {again} A later")
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from joist_lna import bench
+from joist_lna import bench, ngspice
 
 ENVIRON = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "core.spice", "SIGNOFF_DIR": ".",
            "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
@@ -49,3 +49,12 @@ def test_other_blocks_are_refused(recorded, text):
         bench.main(["sparams", "--schematic", text])
     assert error.value.code == 2
     assert recorded == []
+
+
+def test_same_die_takes_the_solver_tolerance_and_catches_another_code():
+    log = "supply_at_trim 8 0.0178807\nsupply_at_trim 9 0.0184000\n"
+    bench.same_die(log, 8, 0.0178806)
+    with pytest.raises(ngspice.SimulationError):
+        bench.same_die(log, 9, 0.0178806)
+    with pytest.raises(ngspice.SimulationError):
+        bench.same_die(log, 7, 0.0178806)

@@ -36,21 +36,27 @@ in `signoff/pending` with their reason.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|---|
-| Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 12.64 | **10.33** | 14.50 | 13.65 | sparams |
-| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 13.91 | **11.35** | 15.52 | 14.99 | function |
-| S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.74 | -10.29 | -10.24 | -10.41 | sparams |
-| S11 at mid-scale code (printed) | at most -8 dB | -10.77 | -10.98 | -10.24 | -10.26 | sparams |
-| Noise figure, 3.1 to 10.6 GHz (worst) | at most 5.5 dB | 5.48 | **7.27** | 4.74 | 4.62 | noise |
-| Noise figure, 20 mismatch samples at tt (worst) | at most 5.5 dB | **5.54** | | | | noise |
-| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | 0.74 | -1.66 | 1.56 | -0.94 | linearity |
-| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 50.97 | **55.14** | 45.26 | 45.53 | trim |
+| Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 12.55 | **10.24** | 14.36 | 13.57 | sparams |
+| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 13.73 | **11.13** | 15.36 | 14.79 | function |
+| S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.84 | -10.36 | -10.36 | -10.50 | sparams |
+| S11 at mid-scale code (printed) | at most -8 dB | -10.85 | -10.98 | -10.36 | -10.33 | sparams |
+| Noise figure, 3.1 to 10.6 GHz (worst) | at most 5.5 dB | **5.59** | **7.58** | 4.77 | 4.65 | noise |
+| Noise figure, 20 mismatch samples at tt (worst) | at most 5.5 dB | **5.69** | | | | noise |
+| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | 0.88 | -1.47 | 1.73 | -0.73 | linearity |
+| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 50.96 | **55.13** | 45.25 | 45.52 | trim |
 | Supply power with IREF, mid-scale code | at most 24 mW | 21.56 | | | | power |
-| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 6.27 | 10.80 | 5.35 | 5.42 | sparams |
-| Rollett \|delta\|, 0.1 to 20 GHz, all 16 codes (most) | below 1 | 0.570 | 0.600 | 0.553 | 0.579 | sparams |
+| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 5.83 | 9.50 | 5.13 | 4.92 | sparams |
+| Rollett \|delta\|, 0.1 to 20 GHz, all 16 codes (most) | below 1 | 0.570 | 0.599 | 0.552 | 0.578 | sparams |
 | Phase margin of the bias loops, codes 0, 8 and 15 (least) | at least 45 deg | 66.6 | 69.0 | 66.0 | 67.3 | loops |
 
-The worst NF lies at 3.1 GHz except at ss_hot, where it lies at 10.6 GHz, and
-the worst gain lies between 8.0 and 8.7 GHz. The stretch NF of 4.5 dB is
+The worst NF lies at 10.6 GHz at tt and ss_hot and at 3.1 GHz at the cold
+corners, and the worst gain lies between 7.7 and 8.5 GHz. The mismatch figure
+comes from `signoff sim signoff/lna.toml noise --corner tt --samples 20`, run
+after the sign-off run with the same netlists, because that run lost one sample
+to a tolerance in the bench that has since been set to ngspice's own (11 of
+the 20 samples read above 5.5 dB). The rsil bodies of the load units, which
+the extraction leaves on nets of their own, are put back as estimates in
+`spice/lna.spice`. The stretch NF of 4.5 dB is
 missed at every corner and the stretch IIP3 of -5 dBm is met. The bias settles
 to 1 mV on d1, d2 and both outputs by 256 ns after the supply ramp at every
 corner (function bench, ss_cold), and the tone starts at 350 ns.
