@@ -9,7 +9,7 @@ TYPICAL := function power trim sparams noise linearity
 EVERY_CORNER := tt,ss_hot,ff_cold,ss_cold
 CORNERS := tt,ss_hot
 
-.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown layout layout-png clean
+.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown layout layout-png model clean
 
 all: venv layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -27,7 +27,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # the core's own configuration first, then every row of the macro on the extracted core
-signoff: venv layout
+signoff: venv layout model
 	$(SIGNOFF) run signoff/lna_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -64,6 +64,13 @@ $(LAYOUT_LIB)/done:
 
 layout: $(LAYOUT_LIB)/done
 	PYTHONPATH=$(LAYOUT_LIB) $(PYTHON_EXE) layout/lna_core.py
+
+# The model is compiled here and never committed.
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	mkdir -p build/model
+	openvaf model/lna.va -o $@
 
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/lna_core.gds doc/lna_core_layout.png

@@ -46,7 +46,11 @@ class Setup:
         self.schematic = [ROOT / "spice" / f"{block}.spice" for block in schematic]
 
 
-def circuit(setup, code, drive):
+MACRO = ROOT / "spice" / "lna.spice"
+DUT = "xdut rfin outp outn iref trim3 trim2 trim1 trim0 vdd 0 lna"
+
+
+def circuit(setup, code, drive, macro=MACRO, dut=DUT, pad="rfin"):
     """The macro in its bench: supply, IREF, trim pins, mixer loads, down-bond and the drive."""
     blocks = "".join(f'.include "{path}"\n' for path in setup.schematic)
     bits = "\n".join(f"vt{bit} tsrc{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}\n"
@@ -54,13 +58,13 @@ def circuit(setup, code, drive):
     return f"""* joist-lna bench
 .include "{setup.header}"
 .include "{setup.netlist}"
-{blocks}.include "{ROOT}/spice/lna.spice"
+{blocks}.include "{macro}"
 .include "{ROOT}/spice/input_mim.spice"
 .include "{ROOT}/spice/board.spice"
 .param code={code}
 
 * device under test first, so that every deck draws the same mismatch sample
-xdut rfin outp outn iref trim3 trim2 trim1 trim0 vdd 0 lna
+{dut}
 
 * supply, reference and trim pins
 vsup vdd 0 {{vdd}}
@@ -70,7 +74,7 @@ iref vdd iref dc {IREF}
 * mixer input and package
 cmixp outp 0 {MIXER_LOAD}
 cmixn outn 0 {MIXER_LOAD}
-xdown rfin downbond
+xdown {pad} downbond
 
 {drive}
 """
