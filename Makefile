@@ -70,3 +70,10 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# datasheet tables and plots from the last whole sign-off run, which this target does not start
+RUN := build/signoff/lna
+
+.PHONY: datasheet
+datasheet: venv
+	$(PYTHON) -m joist_lna.datasheet $(RUN) --config $(CONFIG) --tables doc/datasheet_tables.rst --plots doc/plots

@@ -148,6 +148,10 @@ echo corner_zin $&zre $&zim
     print(f"zin_im_ohm = {float(match[2]):.4f}")
     print(f"zin_re_code{code}_27c = {found[code]:.4f}")
 
+    # every code at the trim conditions, for the datasheet
+    rows = [f"{each},{found[each]:.4f},{int(each == code)}" for each in CODES]
+    (setup.folder / "trim_readings.csv").write_text("code,zin_re_ohm,chosen\n" + "\n".join(rows) + "\n")
+
 
 SPARAM_DRIVE = """i1 0 src dc 0 ac 0
 i2 0 outp dc 0 ac 0

@@ -37,6 +37,17 @@ DEVICES = (
     ("bleed", "xdut.xbias.xpbleed", "pmos", "bleed into the CS load"),
 )
 
+# Supply current by block. Every core branch runs from vdd through its own load,
+# and the bleed ends in the M2 drain, so RL2 carries M2's current less the bleed.
+BLOCK_CURRENTS = (
+    ("core, M1 branch", ("m1",), ()),
+    ("core, M3 branch", ("m3",), ()),
+    ("core, M2 stack through RL2", ("m2",), ("bleed",)),
+    ("bias, bleed into M2", ("bleed",), ()),
+    ("buffer, both followers", ("mp", "mn"), ()),
+)
+BIAS_REST = "bias, reference and replicas with IREF"
+
 # noise breakdown
 NOISE_FREQS = (3.1e9, 6.5e9, 10.6e9)
 SPECTRUM_PLOT = "Noise Spectral Density Curves"
@@ -156,6 +167,18 @@ def read_operating_point(path, code):
                               f"in the last {SETTLE_WINDOW * 1e9:g} ns")
         devices[name] = {"margin_mv": (vds - vdss) * 1e3, "gm_ms": gm * 1e3, "id_ma": ids * 1e3}
     return {"supply_ma": supply * 1e3, "devices": devices}
+
+
+def block_currents(point):
+    """[(block, supply current in mA)] of one code's operating point; the bias block's rest is what is left."""
+    current = {name: values["id_ma"] for name, values in point["devices"].items()}
+    blocks = [(name, sum(current[each] for each in added) - sum(current[each] for each in taken))
+              for name, added, taken in BLOCK_CURRENTS]
+    rest = point["supply_ma"] - sum(current for _, current in blocks)
+    if rest < 0:
+        raise RecordError(f"the blocks draw {point['supply_ma'] - rest:.3f} mA, more than the supply's "
+                          f"{point['supply_ma']:.3f} mA")
+    return blocks + [(BIAS_REST, rest)]
 
 
 def oppoint(setup):
@@ -413,6 +436,12 @@ netlists (signoff sim --schematic) because an extracted core is renumbered. The
 core's schematic has no wire loads, because the drawn core replaced them, so
 its nodes read lighter here than in the extracted sign-off runs. The buffer,
 the bias block and the wiring outside the core carry estimated loads.
+
+The supply power by block is each block's drain current from vdd times the
+supply voltage. The bias block's bleed is listed apart, because it flows into
+the cascode source of the core, so the M2 stack line is M2's current less the
+bleed. The last line but one is the supply current left over, which is the
+bias block's reference, replicas and level loop with IREF.
 """
 
 NOISE_TEXT = """\
@@ -462,6 +491,11 @@ def write_oppoint(records, command, output):
             if key == "id_ma":
                 rows.append(["supply"] + [f"{record['codes'][each]['supply_ma']:.3f}" for each in codes])
             lines += table([title] + heading, rows) + [""]
+        powers = {each: block_currents(record["codes"][each]) for each in codes}
+        rows = [[name] + [f"{powers[each][index][1] * record['vdd']:.2f}" for each in codes]
+                for index, (name, _) in enumerate(powers[codes[0]])]
+        rows.append(["supply"] + [f"{record['codes'][each]['supply_ma'] * record['vdd']:.2f}" for each in codes])
+        lines += table(["Power (mW)"] + heading, rows) + [""]
         least = record["least"]
         lines += [f"The least margin is {least['margin_mv']:.1f} mV, in {least['device']} at code {least['code']}.", ""]
     Path(output).write_text("\n".join(lines).rstrip() + "\n")

@@ -58,3 +58,17 @@ def test_same_die_takes_the_solver_tolerance_and_catches_another_code():
         bench.same_die(log, 9, 0.0178806)
     with pytest.raises(ngspice.SimulationError):
         bench.same_die(log, 7, 0.0178806)
+
+
+def test_trim_writes_every_reading_and_marks_the_code(tmp_path, monkeypatch, capsys):
+    found = {code: 80.0 - 3.0 * code for code in bench.CODES}
+    monkeypatch.setattr(bench, "search", lambda setup: (10, found, 0.0178806))
+    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs:
+                        "supply_at_trim 10 0.0178807\ncorner_zin 52.5 -4.25\n")
+    bench.trim(bench.Setup(ENVIRON | {"SIGNOFF_DIR": str(tmp_path)}))
+    assert "trim_code = 10" in capsys.readouterr().out
+    lines = (tmp_path / "trim_readings.csv").read_text().splitlines()
+    assert lines[0] == "code,zin_re_ohm,chosen"
+    assert lines[1:3] == ["0,80.0000,0", "1,77.0000,0"]
+    assert lines[11] == "10,50.0000,1"
+    assert sum(line.endswith(",1") for line in lines[1:]) == 1 and len(lines) == 17

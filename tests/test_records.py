@@ -210,3 +210,35 @@ def test_record_cut_short():
 def test_record_of_another_corner():
     with pytest.raises(RecordError, match="holds oppoint at tt"):
         records.load_records("oppoint", ["ss_cold"], CASES / "records")
+
+
+# supply power by block
+
+def point(supply, **currents):
+    names = ("m1", "m3", "m2", "bleed", "mp", "mn")
+    return {"supply_ma": supply, "devices": {name: {"id_ma": currents.get(name, 0.0)} for name in names}}
+
+
+def test_block_currents_leave_the_bias_rest():
+    blocks = dict(records.block_currents(point(20.0, m1=1.0, m3=2.0, m2=7.0, bleed=3.0, mp=3.5, mn=4.5)))
+    assert blocks["buffer, both followers"] == pytest.approx(8.0)
+    assert blocks["core, M2 stack through RL2"] == pytest.approx(4.0)
+    assert blocks["bias, bleed into M2"] == pytest.approx(3.0)
+    assert blocks[records.BIAS_REST] == pytest.approx(2.0)
+    assert sum(blocks.values()) == pytest.approx(20.0)
+
+
+def test_blocks_drawing_more_than_the_supply():
+    with pytest.raises(RecordError, match="more than the supply"):
+        records.block_currents(point(10.0, m1=1.0, m2=6.0, mp=3.5))
+
+
+def test_power_table_in_the_record(tmp_path):
+    output = tmp_path / "operating_points.txt"
+    records.write_oppoint(records.load_records("oppoint", ["tt"], CASES / "records"), "make oppoint", output)
+    lines = output.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("Power (mW)"))
+    supply = next(line for line in lines[start:] if line.startswith("supply")).split()[1:]
+    blocks = [line.rsplit(None, len(supply))[1:] for line in lines[start + 1:start + 7]]
+    for column, total in enumerate(supply):
+        assert sum(float(row[column]) for row in blocks) == pytest.approx(float(total), abs=0.03)

@@ -1,0 +1,2 @@
+include = "lna.limits.toml"
+# made up for the datasheet tests
