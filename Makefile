@@ -9,7 +9,7 @@ TYPICAL := function power trim sparams noise linearity
 EVERY_CORNER := tt,ss_hot,ff_cold,ss_cold
 CORNERS := tt,ss_hot
 
-.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown layout layout-png model clean
+.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown layout layout-png model linearity-sweep clean
 
 all: venv layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -64,6 +64,14 @@ $(LAYOUT_LIB)/done:
 
 layout: $(LAYOUT_LIB)/done
 	PYTHONPATH=$(LAYOUT_LIB) $(PYTHON_EXE) layout/lna_core.py
+
+# IIP3 across the band and compression with the model fitted at each corner,
+# and three points on transistors at tt
+linearity-sweep: venv layout model
+	rm -f build/records/sweep_*.json
+	$(SIGNOFF) sim $(CONFIG) sweep --corner $(EVERY_CORNER) --samples 0 -j 2
+	$(PYTHON) -m joist_lna.sweep write --corners $(EVERY_CORNER) --command "make linearity-sweep" \
+		--output doc/linearity_sweep.txt --table doc/linearity_sweep.csv
 
 # The model is compiled here and never committed.
 model: build/model/lna.osdi

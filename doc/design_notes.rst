@@ -310,6 +310,42 @@ the level loop holds the drop across RL2 at 0.4 vdd while RL2 is 0.68 times
 nominal, so each RL2 unit carries about 2 mA, where the pad's rating of 1 mA/um
 at 105 C allows about 1.5 mA. This is on the pending list.
 
+Laplace filters in OpenVAF
+--------------------------
+
+The first build of the model gave a band shape of zero and then NaN at the
+operating point. OpenVAF compiles ``laplace_nd`` but evaluates only a strictly
+proper transfer with a non-zero top coefficient in its denominator. A
+numerator as high as the denominator loses its top term (``{1, 0, 1e-22}`` over
+``{1, 2e-11, 1e-21}`` gave the response of ``{1}``), so ``s/(s + a)`` gave
+nothing, and a denominator whose top coefficient is zero gives NaN. These were
+single-filter decks against the response worked out in Python.
+
+Fix: every section in ``model/lna.va`` is written as its direct part plus a
+strictly proper rest, and the section coefficients default to an identity with
+non-zero tops. The model's AC response now equals the fitted sections to the
+printed digits.
+
+Model IIP3 from the core alone
+------------------------------
+
+With the cubic taken from the core alone (a 6.5 GHz tone stepped at the pad,
+read at b1 - b2), the model gave IIP3 = 4.57 dBm at tt against 0.88 dBm on the
+extracted macro. A two-tone run of the core side alone gave 4.0 dBm with the
+buffer parted and 4.9 dBm joined, so the followers set the macro's IIP3.
+
+Fix: the buffer gets its own cubic from a 6 GHz tone stepped at its inputs in
+the same transient, referred to the model's open-circuit output (``c3out``).
+The model then gives 1.41 dBm against 0.88 dBm at tt.
+
+Gain fit band
+-------------
+
+Six poles fitted from 0.5 to 20 GHz left 0.7 dB of error inside the band at tt,
+because the open-circuit gain (the load pole divided out) has a sharp peak
+near 11 to 12 GHz and falls by 20 dB above it. Fitted from 1 to 16 GHz the same
+six poles follow it within 0.11 dB from 3.1 to 10.6 GHz.
+
 Recorded runs of the review findings
 ------------------------------------
 

@@ -31,8 +31,8 @@ LOGS = ("command.log", "post.log", "run.log")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TRIM_HEADER = ["code", "zin_re_ohm", "chosen"]
 SWEEP_HEADER = ["corner", "f1_hz", "f2_hz", "product_hz", "iip3_dbm", "source"]
-SWEEP_SOURCES = ("model", "transistors")
-PARTS = ("rows", "pins", "trim", "stability", "sweep", "unmet")
+SWEEP_SOURCES = ("model", "extracted", "schematic")
+PARTS = ("rows", "pins", "trim", "stability", "model", "sweep", "unmet")
 
 # 640 x 400 pixels
 FIGURE_SIZE = (6.4, 4.0)
@@ -62,16 +62,23 @@ def number(text, where):
     return value
 
 
-def read_csv(path, header):
-    """[(where, {column: text})] of a CSV file whose first line must be exactly header."""
+def read_csv(path, header, comments=False):
+    """[(where, {column: text})] of a CSV file whose first line must be exactly header.
+
+    With comments, leading lines that start with # (a generator's note) come first.
+    """
     path = need(path)
     with path.open(newline="") as stream:
         lines = list(csv.reader(stream))
+    skipped = 0
+    while comments and skipped < len(lines) and lines[skipped][:1] and lines[skipped][0].startswith("#"):
+        skipped += 1
+    lines = lines[skipped:]
     if not lines or lines[0] != header:
         found = ",".join(lines[0]) if lines else "nothing"
         raise DatasheetError(f"{path}: the first line is {found!r}, not {','.join(header)!r}")
     rows = []
-    for index, line in enumerate(lines[1:], start=2):
+    for index, line in enumerate(lines[1:], start=2 + skipped):
         if len(line) != len(header):
             raise DatasheetError(f"{path} line {index}: {len(line)} fields, not {len(header)}")
         rows.append((f"{path} line {index}", dict(zip(header, line))))
@@ -198,7 +205,7 @@ def read_trim(folder):
 def read_sweep(path, corners):
     """{(corner, source): (product Hz, IIP3 dBm) sorted by frequency} of the linearity sweep."""
     points = {}
-    for where, row in read_csv(path, SWEEP_HEADER):
+    for where, row in read_csv(path, SWEEP_HEADER, comments=True):
         if row["corner"] not in corners:
             raise DatasheetError(f"{where}: corner {row['corner']!r} is not in the limits file")
         if row["source"] not in SWEEP_SOURCES:
@@ -563,6 +570,61 @@ def unmet_part(run, rows, pending):
     return body
 
 
+MODEL_FIGURES = (
+    ("Gain at 6.5 GHz (dB)", "gain_db"),
+    ("Worst gain, 3.1 to 10.6 GHz (dB)", "gain_min_db"),
+    ("Worst S11 after trim (dB)", "s11_max_db"),
+    ("NF at 3.1 GHz (dB)", "nf_3g1_db"),
+    ("NF at 10.6 GHz (dB)", "nf_10g6_db"),
+    ("IIP3, 3 and 4 GHz tones (dBm)", "iip3_dbm"),
+)
+
+
+def once(folder, name):
+    found = printed(folder, name)
+    if len(found) != 1:
+        raise DatasheetError(f"{folder} printed {name} {len(found)} times, not once")
+    return found[0]
+
+
+def model_part(run, pending):
+    """The model bench's own figures beside the macro's at every corner."""
+    corners = [corner["name"] for corner in run.corners]
+    key = f"{run.name}:spec:model_agreement"
+    if not (run.spec / "model").is_dir() and key in pending:
+        return [f"The model bench did not run in this sign-off run, so there are no model figures here "
+                f"(pending: {escape(pending[key])}).", ""]
+    columns, table, errors_row, composed_row = ["Figure"], [], ["Gain error at 6.5 GHz (dB)"], \
+        ["Blocks joined, gain at 6.5 GHz (dB)"]
+    folders = {}
+    for corner in corners:
+        folder = run.bench_folder("model", corner)
+        label = netlist_label(folder / "cells.spice")
+        kind = "extracted" if label.startswith("extracted") else "schematic"
+        folders[corner] = (folder, kind)
+        columns += [f"{corner} model", f"{corner} {kind}"]
+    for title, figure in MODEL_FIGURES:
+        cells = [title]
+        for corner in corners:
+            folder, kind = folders[corner]
+            cells += [f"{once(folder, f'model_{figure}'):.2f}", f"{once(folder, f'{kind}_{figure}'):.2f}"]
+        table.append(cells)
+    for corner in corners:
+        folder, _ = folders[corner]
+        value = run.values.get(("model_agreement", corner))
+        error = once(folder, "gain_error_db")
+        if value is None or not math.isclose(value, error, rel_tol=1e-6):
+            raise DatasheetError(f"values.csv gives model_agreement {value} at {corner}, the bench printed {error}")
+        errors_row += [f"{error:.2f}", ""]
+        composed_row += ["", f"{once(folder, 'composed_gain_db'):.2f}"]
+    table += [composed_row, errors_row]
+    return ([f"The model bench's figures at every corner, from the sign-off run ({escape(run.label)}). Each model "
+             f"column is the Verilog-A model fitted in that run at that corner, and each macro column is the "
+             f"assembled macro on transistors with its netlist as named. The joined-blocks line is the composition "
+             f"of the block runs before the fit.", ""]
+            + list_table(columns, table))
+
+
 def sweep_part(sweep, made):
     if made is None:
         return [f"The IIP3 sweep plot was not made, because {escape(Path(sweep).name)} was absent when these "
@@ -581,7 +643,7 @@ def tables_text(run, rows, trims, pending, sweep, made, folder_name):
               f"The run's verdict was SIGNOFF {run.report.get('verdict', 'unknown')}.")
     lines = textwrap.wrap(header, 100, initial_indent=".. ", subsequent_indent="   ") + [""]
     parts = {"rows": rows_part(run, rows), "pins": pins_part(run), "trim": trim_part(run, trims),
-             "stability": stability_part(run), "sweep": sweep_part(sweep, made),
+             "stability": stability_part(run), "model": model_part(run, pending), "sweep": sweep_part(sweep, made),
              "unmet": unmet_part(run, rows, pending)}
     for name in PARTS:
         lines += [f".. part {name}", ""] + parts[name]

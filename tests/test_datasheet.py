@@ -102,7 +102,7 @@ def edit(path, old, new):
     (lambda case: edit(case / "run/spec/values.csv", "gain,tt,13.0", "gain,tt,13.5"), "printed no gain_min_db"),
     (lambda case: edit(case / "run/report.json", '"gain",\n     "status": "fail"', '"gain",\n     "status": "pass"'),
      "reads missed here and pass"),
-    (lambda case: edit(case / "sweep.csv", "0.9,transistors", "0.9,schematic"), "source 'schematic'"),
+    (lambda case: edit(case / "sweep.csv", "0.9,extracted", "0.9,layout"), "source 'layout'"),
     (lambda case: edit(case / "sweep.csv", "ss_hot,7e9", "ff_cold,7e9"), "corner 'ff_cold'"),
     (lambda case: (case / "run/spec/noise/tt_sample_2/command.log").unlink(), "tt_sample_2 holds no log"),
 ], ids=["values", "number", "corner", "pending", "bench", "curve", "printed", "report", "source", "sweep-corner",
@@ -177,3 +177,60 @@ def test_worst_sample_in_either_order(case, first, second, worst):
     text = (case / "tables.rst").read_text()
     assert cells(text, "Noise figure, mismatch samples")[3:5] == ["5.80", "-0.30"]
     assert f"2 of 2 read samples outside, worst is sample {worst}." in text
+
+
+# the model part
+
+MODEL_LOG = """figures: model against the macro with the core extracted
+trim_code = 8
+model_gain_db = {gain:.4f}
+extracted_gain_db = 13.2000
+composed_gain_db = 13.1000
+gain_error_db = {error:.4f}
+model_gain_min_db = 12.5000
+extracted_gain_min_db = 12.8000
+model_s11_max_db = -10.1000
+extracted_s11_max_db = -10.6000
+model_nf_3g1_db = 5.1000
+extracted_nf_3g1_db = 5.2000
+model_nf_10g6_db = 5.3000
+extracted_nf_10g6_db = 5.5000
+model_iip3_dbm = 1.2000
+extracted_iip3_dbm = 0.9000
+"""
+
+
+def add_model_runs(case, gains=(13.0, 11.0)):
+    values = case / "run" / "spec" / "values.csv"
+    for corner, gain in zip(("tt", "ss_hot"), gains):
+        folder = case / "run" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(case / "run" / "spec" / "sparams" / corner / "cells.spice", folder / "cells.spice")
+        (folder / "command.log").write_text(MODEL_LOG.format(gain=gain, error=abs(gain - 13.2)))
+        with values.open("a") as stream:
+            stream.write(f"model_agreement,{corner},{abs(gain - 13.2):.4f},dB,schematic\n")
+
+
+def test_model_figures_sit_beside_the_macro(case):
+    add_model_runs(case)
+    generate(case)
+    text = (case / "tables.rst").read_text()
+    assert cells(text, "Gain at 6.5 GHz (dB)", "model")[1:5] == ["13.00", "13.20", "11.00", "13.20"]
+    assert cells(text, "Gain error at 6.5 GHz (dB)", "model")[1:4] == ["0.20", "", "2.20"]
+    assert cells(text, "IIP3, 3 and 4 GHz tones (dBm)", "model")[1:3] == ["1.20", "0.90"]
+
+
+def test_model_run_missing_its_figure_fails(case):
+    add_model_runs(case)
+    log = case / "run" / "spec" / "model" / "ss_hot" / "command.log"
+    log.write_text(log.read_text().replace("model_nf_3g1_db", "model_nf_db"))
+    with pytest.raises(DatasheetError, match="model_nf_3g1_db 0 times"):
+        generate(case)
+
+
+def test_model_error_other_than_the_row_fails(case):
+    add_model_runs(case)
+    log = case / "run" / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("gain_error_db = 0.2000", "gain_error_db = 0.4000"))
+    with pytest.raises(DatasheetError, match="model_agreement"):
+        generate(case)

@@ -91,6 +91,28 @@ extracted core's devices are renumbered. `make yin` records the core admittance 
 `make filter` fits the board filter to it and writes `spice/board.spice` and
 `spice/input_mim.spice`. `make gmid` writes the gm/ID tables to `build/gmid/`.
 
+The behavioural model `model/lna.va` is compiled by `make model` with OpenVAF
+into `build/model/lna.osdi` (never committed; `make test` builds it). Its
+parameters come from the `model` bench, which runs the trim search and then
+simulates the blocks apart at the corner: the core with its spirals, pad and
+bias at the trimmed code (input admittance, the open-circuit transfer to each
+buffer input and the impedance behind it, output noise, a stepped tone for the
+cubic) and the buffer alone into the 150 fF loads (gain, pole, input
+admittance, noise, its own cubic). `joist_lna/fit.py` fits the poles, zeros
+and cubics, and the bench then runs the model in ngspice beside the assembled
+macro. Its `gain_error_db` checks that the blocks, characterised apart, compose
+into the assembled circuit; it is not an independent prediction, because the
+core's own transfer is one of the fitted inputs. Run it with
+`signoff sim signoff/lna.toml model --corner tt`; the fitted parameters go to
+`build/model/params_CORNER.json`. `make linearity-sweep` fits the model at every
+corner and steps two tones 100 MHz apart across the band, with three points
+repeated on transistors at tt, and writes `doc/linearity_sweep.txt` and
+`doc/linearity_sweep.csv`.
+
+`make datasheet` reads the last whole sign-off run in `build/signoff/lna` and
+the sweep, and writes `doc/datasheet_tables.rst` and the plots in `doc/plots/`
+for `doc/datasheet.rst`. It does not start a run itself.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -98,7 +120,8 @@ extracted core's devices are renumbered. `make yin` records the core admittance 
 | spice/ | one block a file (`lna_cg`, `lna_cs`, `lna_core`, `lna_buf`, `lna_bias`), the macro `lna.spice` with the estimates of the wiring outside the core, the lumped passives and spirals, and the generated filter |
 | layout/ | the gdstk script of the core and the picture script |
 | benches/ | plain ngspice decks (function, power, bias) |
-| joist_lna/ | measurement code, the trim procedure and command benches, the bias loop probe, the design records, the filter fit, gm/ID tables |
-| tests/ | pytest, with the inputs the tests write in tests/cases/ and the planted layout fault in tests/faults/ |
+| model/ | the Verilog-A model |
+| joist_lna/ | measurement code, the trim procedure and command benches, the bias loop probe, the design records, the filter fit, the model's fit and bench, the linearity sweep, the datasheet generator, gm/ID tables |
+| tests/ | pytest, with the inputs the tests write in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | `lna.toml` and `lna_core.toml`, the copies of the locked limits, the pending list |
-| doc/ | design review, design notes, the two design records, the filter fit report and the layout picture |
+| doc/ | datasheet with its generated tables and plots, design review, design notes, the design records, the linearity sweep, the filter fit report and the layout picture |
