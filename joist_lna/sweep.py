@@ -104,12 +104,14 @@ SWEEP_TEXT = """\
 IIP3 from two tones 100 MHz apart at -30 dBm each, the first stepped across
 the band, with the product at 2 f2 - f1, through the board filter and source
 as in the linearity row. The model is fitted at each corner from its own block
-runs (the model bench's fit), so these figures are the model's. Its only
-nonlinearity is the cubic term of the sensed pad voltage, taken from one tone
-at 6.5 GHz, so the band shape of IIP3 here follows the filter and the model's
-gain and does not follow any change of the transistors' own nonlinearity with
-frequency. The rows marked as transistors repeat three points on the macro
-with the core as the sign-off netlist gives it, at tt only, as a check.
+runs (the model bench's fit), so these figures are the model's. Its
+nonlinearity is two memoryless cubic terms, the core's on the sensed pad
+voltage (from one tone at 6.5 GHz) and the buffer's on the open-circuit output
+(from one tone at 6 GHz). The band shape of IIP3 here therefore follows the
+filter and the model's gain, and not any change of the transistors' own
+nonlinearity with frequency. The rows marked extracted repeat three points on
+the macro with the core as the sign-off netlist gives it, at tt only, as a
+check of that simplification.
 
 The 1 dB compression point is the source level at which the gain of one tone
 falls 1 dB under its small-signal value, stepped in 1 dB steps from -25 dBm
@@ -133,6 +135,14 @@ def write(corners, command, output, table):
                          f"  {point['iip3_dbm']:10.2f}  {point['source']}")
             rows.append(f"{record['corner']},{point['f1_hz']:.6g},{point['f2_hz']:.6g},{point['product_hz']:.6g},"
                         f"{point['iip3_dbm']:.4f},{point['source']}")
+        modelled = {point["f1_hz"]: point["iip3_dbm"] for point in record["points"] if point["source"] == "model"}
+        checked = [point for point in record["points"] if point["source"] != "model"]
+        if checked:
+            lines += ["", "Model minus transistors at the checked points:"]
+        for point in checked:
+            if point["f1_hz"] not in modelled:
+                raise ValueError(f"{record['corner']}: no model point at {point['f1_hz']} Hz to check")
+            lines.append(f"  f1 = {point['f1_hz'] / 1e9:.2f} GHz: {modelled[point['f1_hz']] - point['iip3_dbm']:+.2f} dB")
         lines += ["", "tone (GHz)  1 dB compression (dBm, model)"]
         for freq, level in record["compression_dbm"].items():
             shown = f"{level:.2f}" if level is not None else f"none up to {LEVELS_DBM[-1]} dBm"
