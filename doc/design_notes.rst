@@ -401,3 +401,53 @@ On the extracted core it reads 55.1 ohm.
 Noise figure at tt against the stretch row of 4.5 dB: the three attempts on
 the first circuit (5.26, 5.18 and 5.38 dB) and the attempts above. It stays
 missed.
+
+Planted faults
+--------------
+
+The faults check of ``signoff/lna.toml`` plants two slips from
+``tests/faults`` in a copy of the project. Both sit in blocks that are still
+simulated from their schematics, so the patches need no build. A fault is
+caught only when an item goes from pass to fail, and the items of the spec
+check are whole rows, so we aimed both at rows that pass at every corner. The
+gain, function, noise_figure and zin_trimmed rows already miss at ss_hot and
+could catch nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row
+     - Clean
+     - With the fault
+   * - ``buffer_mim_tenth``
+     - Both coupling MIMs of the buffer (``xcp``, ``xcn``) drawn 5.4 um
+       square in place of 17 um, a tenth of the area.
+     - function_typical
+     - 13.73 dB at tt
+     - 8.22 dB at tt
+   * - ``bias_m2_loop_cap``
+     - The compensation MIM of the M2 replica loop (``xc2``) drawn 4 um square
+       in place of 40 um, a hundredth of the area.
+     - bias_loop_stability
+     - 65.97 to 68.97 degrees
+     - 13.13 to 26.63 degrees
+
+The small buffer MIM forms a divider with the follower gate and its wire load,
+so the buffer alone into 150 fF loses about 5.5 dB. A behavioural model fitted
+from block runs of the buffer therefore moves with it, and not only the
+transistor-level rows. With the small ``xc2`` the vg2 loop crosses over at 0.52 to
+1.02 GHz at codes 8 and 15, against 26 to 128 MHz clean, close to the shifter
+pole. The least
+margin is then in vg2 at code 8 or 15: 16.16 degrees at tt, 26.63 at ss_hot,
+13.13 at ff_cold and 16.89 at ss_cold.
+
+Each patch was first tried on a scratch copy of the project with
+``signoff sim signoff/lna.toml function --corner tt --samples 0`` (736 s, two
+runs sharing the machine) and ``signoff sim signoff/lna.toml loops --corner
+tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2`` (17 s). The clean figures come
+from the same commands on the project. ``signoff run signoff/lna.toml --only
+spec,faults -j 2`` then took 2987 s. The spec check ran clean in 2383 s, so
+the faults check compared against it, and the faults check took 603 s and
+reported both faults caught.

@@ -99,6 +99,6 @@ extracted core's devices are renumbered. `make yin` records the core admittance 
 | layout/ | the gdstk script of the core and the picture script |
 | benches/ | plain ngspice decks (function, power, bias) |
 | joist_lna/ | measurement code, the trim procedure and command benches, the bias loop probe, the design records, the filter fit, gm/ID tables |
-| tests/ | pytest, with the inputs the tests write in tests/cases/ and the planted layout fault in tests/faults/ |
+| tests/ | pytest, with the inputs the tests write in tests/cases/ and the planted layout and circuit faults in tests/faults/ |
 | signoff/ | `lna.toml` and `lna_core.toml`, the copies of the locked limits, the pending list |
 | doc/ | design review, design notes, the two design records, the filter fit report and the layout picture |
