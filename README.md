@@ -122,6 +122,6 @@ for `doc/datasheet.rst`. It does not start a run itself.
 | benches/ | plain ngspice decks (function, power, bias) |
 | model/ | the Verilog-A model |
 | joist_lna/ | measurement code, the trim procedure and command benches, the bias loop probe, the design records, the filter fit, the model's fit and bench, the linearity sweep, the datasheet generator, gm/ID tables |
-| tests/ | pytest, with the inputs the tests write in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | pytest, with the inputs the tests write in tests/cases/ and the planted layout and circuit faults in tests/faults/ |
 | signoff/ | `lna.toml` and `lna_core.toml`, the copies of the locked limits, the pending list |
 | doc/ | datasheet with its generated tables and plots, design review, design notes, the design records, the linearity sweep, the filter fit report and the layout picture |
