@@ -201,20 +201,54 @@ replica loops is in the rows above.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part stability
-   :end-before: .. part sweep
+   :end-before: .. part model
 
 Linearity
 ---------
 
 IIP3 is measured with two tones at 3 and 4 GHz and the product at 5 GHz, at
--30 dBm each, on transistors at every corner (rows above). A full-band sweep
-needs too much transient time for the sign-off, so it is run on the
-behavioural model by ``make linearity-sweep`` and plotted here when its
-results are present.
+-30 dBm each, on transistors at every corner (rows above). A sweep across the
+whole band needs too much transient time for the sign-off, so ``make
+linearity-sweep`` runs it on the behavioural model, fitted at each corner in
+the same command, with two tones 100 MHz apart and the first stepped from 3.1
+to 10.4 GHz. The record (``doc/linearity_sweep.txt``) repeats three points on
+the transistors at tt. There the model reads 0.5 dB low at 3.3 GHz, 0.9 dB
+high at 6.8 GHz and 3.8 dB high at 10.6 GHz, where the macro gives -3.50 dBm.
+The model's two cubics are taken at mid-band, so it misses the way the
+transistors' own nonlinearity grows towards the top of the band. Even so the
+macro keeps more than 6 dB over the -10 dBm limit at 10.6 GHz at tt, and the
+sign-off rows at 3 to 5 GHz hold at every corner.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part sweep
    :end-before: .. part unmet
+
+The 1 dB compression point of the model, for one tone stepped in 1 dB steps
+through the filter (same record):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 3.1 GHz (dBm)
+     - 6.5 GHz (dBm)
+     - 10.6 GHz (dBm)
+   * - tt
+     - -7.79
+     - -7.95
+     - -9.00
+   * - ss_hot
+     - -9.09
+     - -9.41
+     - -9.89
+   * - ff_cold
+     - -7.01
+     - -8.24
+     - -9.10
+   * - ss_cold
+     - -9.46
+     - -9.66
+     - -11.39
 
 Noise breakdown
 ---------------
@@ -304,12 +338,60 @@ their wiring is an estimate in ``spice/lna.spice``.
 Behavioural model
 -----------------
 
-A Verilog-A model of the amplifier (``model/lna.va``) covers gain, match,
-noise and a third-order polynomial. The model and its agreement row (gain at
-6.5 GHz within 1 dB of the extracted transistors) come from the model bench,
-and the full-band IIP3 sweep comes from ``make linearity-sweep``. The
-model and its bench are not part of the sign-off run above, so this datasheet
-gives no model figures yet. The agreement row stands as not measured.
+The Verilog-A model ``model/lna.va`` stands for the macro at one corner and
+one trim code. It has the macro's signal pins (rfin, outp, outn, vdd, vss) and
+reads as its equations:
+
+* the input admittance Yin(s) = gin + s cin + (yn0 + yn1 s)/(1 + yd1 s + yd2 s^2),
+  which sets the match with the board filter;
+* a noise voltage in series with the sensed pad voltage, whose density is a
+  white part plus parts rising as f^2 and falling as 1/f^2;
+* a cubic term c3 of the sensed pad voltage (the core);
+* the open-circuit differential gain, a fixed 100 MHz coupling corner times
+  three second-order sections with real coefficients;
+* a cubic term c3out of that open-circuit output (the buffer);
+* an output resistance rout on each side around the common-mode level vcm,
+  which with the 150 fF loads outside gives the buffer's pole, and the supply
+  current idd.
+
+OpenVAF compiles it in ``make model``. The ``model`` bench fits it in every
+sign-off run at each corner: after the trim search it simulates the core with
+its spirals, pad and bias at the trimmed code, and the buffer alone into its
+150 fF loads, each through its own drive, and joins the two in Python with the
+buffer loading the spirals. The gain sections come from a vector fit of that
+joined response from 1 to 16 GHz. The noise source makes up what the joined
+blocks add to the model's own noiseless figure, which already carries the
+source and the filter. The two cubics come from stepped tones at 6.5 and 6 GHz.
+
+The bench then runs the model in ngspice beside the assembled macro on
+transistors, with the core extracted. Its ``gain_error_db`` (the
+model_agreement row) checks that the blocks, characterised apart, compose into
+the assembled circuit. It is not an independent prediction, because the core's
+own transfer is one of the fitted inputs, and a block slip moves the model with
+it (the buffer fault of the design notes moves the model's gain too). The table
+gives the model's figures beside the macro's from the same run.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part model
+   :end-before: .. part sweep
+
+The model follows the gain only from about 1 to 16 GHz, so it is not meant
+for K or \|delta\| and says nothing at DC beyond its supply current. Its noise
+source is referred for the board filter's source impedance, because the
+macro's noise depends on that impedance through the cancellation.
+
+Verification
+------------
+
+Every figure in the tables comes from ``signoff run signoff/lna.toml`` on the
+tree named in their lead sentences, and ``signoff run signoff/lna_core.toml``
+checks the drawn core alone (DRC, LVS, its gain row and a planted layout
+fault). The macro's configuration also plants two circuit faults in copies of
+the project: the buffer's coupling MIMs drawn a tenth of their area, caught by
+function_typical, and the M2 replica loop's compensation MIM drawn a hundredth
+of its area, caught by bias_loop_stability. Both were caught in the run above.
+The design notes keep each failure met during the design with its cause and
+fix, and the attempts at the rows that are still missed.
 
 Unmet rows and open items
 -------------------------

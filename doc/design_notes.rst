@@ -382,11 +382,28 @@ reviews are in the design review.
 Open at the corners
 -------------------
 
-At code 15 the bias bench still leaves the CS stack short of headroom at
-ss_hot (M2C or the M2 replica, down to -152 mV) and ss_cold (-41 mV), because
-the bleed runs out of current with its gate at the level loop's 0.2 V floor.
+At code 15 the CS stack is short of headroom on slow dies. The bias bench
+gives -209 mV at ss_hot (in the level shifter of the M2 replica) and -41 mV at
+ss_cold (M2C), and the operating-point record gives M2C at -211 mV at ss_hot. The bleed runs out of
+current with its gate at the level loop's 0.2 V floor, and M2 then draws
+12.7 mA, 1.64 times mid-scale, through a stack that has 0.6 vdd to work in.
 The trim picks codes 6 to 8 on a slow die at 27 C (``trim`` at ss_hot and
-ss_cold, and the mismatch samples at tt), so no shipped part runs at code 15.
+ss_cold, and the mismatch samples at tt), so no corner of the limits file runs
+at code 15. Attempts:
+
+1. A fixed share of the M2 current as bleed (the first circuit): M2C in triode
+   already at the trimmed code at ss_hot (-151 mV).
+2. The level loop with a 150 um bleed (the present design): every device in
+   saturation at the trimmed code at every corner, code 15 as above.
+3. The bleed widened to 200 um (scratch copy, ``signoff sim signoff/lna.toml
+   bias --corner ss_hot,ss_cold`` and ``noise --corner tt,ss_hot``): the
+   least margin at ss_hot went from -209 to -149 mV, still in the M2 replica's
+   level shifter, ss_cold stayed at -41 mV in M2C, and the NF rose from 5.59 to
+   5.63 dB at tt and from 7.58 to 7.71 dB at ss_hot. Not kept.
+
+Holding code 15 on a slow die at 1.14 V would need a stack that works in less
+than 0.6 vdd at 1.64 times the mid-scale current, which the canceller's noise
+and gain do not leave room for here.
 
 Attempts at missed limits
 -------------------------
@@ -471,11 +488,15 @@ could catch nothing.
      - 13.13 to 26.63 degrees
 
 The small buffer MIM forms a divider with the follower gate and its wire load,
-so the buffer alone into 150 fF loses about 5.5 dB. A behavioural model fitted
-from block runs of the buffer therefore moves with it, and not only the
-transistor-level rows. With the small ``xc2`` the vg2 loop crosses over at 0.52 to
-1.02 GHz at codes 8 and 15, against 26 to 128 MHz clean, close to the shifter
-pole. The least
+so the buffer alone into 150 fF falls from a gain of 0.757 to 0.411. The model
+bench, run once at tt on a copy with the patch applied (``signoff sim
+signoff/lna.toml model --corner tt``), prints the model's own gain at 6.5 GHz
+as 8.00 dB against 12.79 dB clean, and the extracted macro reads 8.23 dB. Its
+model_agreement figure stays at 0.23 dB, because the refitted model follows
+the faulty block, which is why the fault is aimed at function_typical.
+
+With the small ``xc2`` the vg2 loop crosses over at 0.52 to 1.02 GHz at codes 8
+and 15, against 26 to 128 MHz clean, close to the shifter pole. The least
 margin is then in vg2 at code 8 or 15: 16.16 degrees at tt, 26.63 at ss_hot,
 13.13 at ff_cold and 16.89 at ss_cold.
 

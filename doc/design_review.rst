@@ -298,8 +298,11 @@ Review of the corner-closure and layout plan
        simulated.
      - high
      - Core faults patch the layout script and rebuild with ``make layout``.
-     - layout fault of ``signoff/lna_core.toml``; the circuit faults come
-       with the model.
+     - layout fault of ``signoff/lna_core.toml``. The two circuit faults of
+       ``signoff/lna.toml`` sit in the buffer and bias schematics and are
+       caught by function_typical and bias_loop_stability; the buffer fault
+       moves the model bench's own gain at 6.5 GHz from 12.79 to 8.00 dB at
+       tt while model_agreement stays met (0.23 dB), as the finding expected.
    * - P5
      - Swapping identical load units changes nothing, so it catches nothing.
      - medium

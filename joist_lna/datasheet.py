@@ -362,7 +362,10 @@ def plain_entries(run, spec, pending):
         if not any(math.isclose(value, each, rel_tol=1e-6, abs_tol=1e-9) for each in printed(folder, figure)):
             raise DatasheetError(f"{folder} printed no {figure} = {value:g}, the value of {spec['name']} "
                                  f"in values.csv")
-        entries.append(entry(spec, corner, value, netlist_label(folder / "cells.spice")))
+        label = netlist_label(folder / "cells.spice")
+        if bench_name == "model":
+            label = f"model against the macro with {label}"
+        entries.append(entry(spec, corner, value, label))
     return entries
 
 

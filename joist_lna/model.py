@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, fit, measure, ngspice
+from . import bench, fit, loops, measure, ngspice
 
 OSDI = bench.ROOT / "build" / "model" / "lna.osdi"
 SOURCE = bench.ROOT / "model" / "lna.va"
@@ -44,7 +44,7 @@ def split(text):
     the buffer alone or load the core, spirals and pad alone, every other line
     being the macro's own.
     """
-    lines = bench_lines(text)
+    lines = loops.logical_lines(text)
     heads = [index for index, line in enumerate(lines) if re.match(r"\s*\.subckt\s+lna\s", line + " ", re.I)]
     if len(heads) != 1:
         raise ValueError(f"the macro netlist defines lna {len(heads)} times, not once")
@@ -65,16 +65,6 @@ def split(text):
     lines[head] = " ".join(["", ".subckt", "lna_split", *head_words[2:], *fed, "bin1", "bin2"]).strip()
     lines[end] = ".ends lna_split"
     return "\n".join(lines[head:end + 1]) + "\n", fed
-
-
-def bench_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 SPLIT_DUT = "xdut rfin outp outn iref trim3 trim2 trim1 trim0 vdd 0 b1 b2 bin1 bin2 lna_split"

@@ -218,6 +218,7 @@ def test_model_figures_sit_beside_the_macro(case):
     assert cells(text, "Gain at 6.5 GHz (dB)", "model")[1:5] == ["13.00", "13.20", "11.00", "13.20"]
     assert cells(text, "Gain error at 6.5 GHz (dB)", "model")[1:4] == ["0.20", "", "2.20"]
     assert cells(text, "IIP3, 3 and 4 GHz tones (dBm)", "model")[1:3] == ["1.20", "0.90"]
+    assert cells(text, "Model against transistors")[6] == "model against the macro with extracted core, buffer and bias schematic"
 
 
 def test_model_run_missing_its_figure_fails(case):

@@ -26,7 +26,7 @@ range.
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` on the drawn core: the core is
+Figures from `signoff run signoff/lna.toml` at commit 829136c, on the drawn core: the core is
 extracted by Magic (capacitance only) and the buffer and bias block are
 simulated from their schematics. The sign-off prints these rows as "on the
 schematic" because the buffer and bias stay schematic. RF figures are taken at
@@ -48,18 +48,20 @@ in `signoff/pending` with their reason.
 | Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 5.83 | 9.50 | 5.13 | 4.92 | sparams |
 | Rollett \|delta\|, 0.1 to 20 GHz, all 16 codes (most) | below 1 | 0.570 | 0.599 | 0.552 | 0.578 | sparams |
 | Phase margin of the bias loops, codes 0, 8 and 15 (least) | at least 45 deg | 66.6 | 69.0 | 66.0 | 67.3 | loops |
+| Model against the macro, gain at 6.5 GHz (model / extracted, dB) | within 1 dB | 12.79 / 13.13 | 10.49 / 10.60 | 15.03 / 15.38 | 13.81 / 14.20 | model |
 
-The worst NF lies at 10.6 GHz at tt and ss_hot and at 3.1 GHz at the cold
-corners, and the worst gain lies between 7.7 and 8.5 GHz. The mismatch figure
-comes from `signoff sim signoff/lna.toml noise --corner tt --samples 20`, run
-after the sign-off run with the same netlists, because that run lost one sample
-to a tolerance in the bench that has since been set to ngspice's own (11 of
-the 20 samples read above 5.5 dB). The rsil bodies of the load units, which
-the extraction leaves on nets of their own, are put back as estimates in
-`spice/lna.spice`. The stretch NF of 4.5 dB is
-missed at every corner and the stretch IIP3 of -5 dBm is met. The bias settles
-to 1 mV on d1, d2 and both outputs by 256 ns after the supply ramp at every
-corner (function bench, ss_cold), and the tone starts at 350 ns.
+The worst NF lies at 10.6 GHz except at ff_cold (3.1 GHz), and the worst gain
+lies between 7.7 and 8.5 GHz. The mismatch row ran all 20 samples, 11 of which
+read above 5.5 dB. The rsil bodies of the load units, which the extraction
+leaves on nets of their own, are put back as estimates in `spice/lna.spice`.
+The stretch NF of 4.5 dB is missed at every corner and the stretch IIP3 of
+-5 dBm is met. The bias settles to 1 mV on d1, d2 and both outputs by 256 ns
+after the supply ramp at every corner (function bench, ss_cold), and the tone
+starts at 350 ns. The model row compares the Verilog-A model, fitted in the
+same run, with the assembled macro; the gap is 0.11 to 0.38 dB. Both planted
+circuit faults (the buffer's coupling MIMs drawn a tenth of their area, and
+the M2 replica loop's compensation MIM a hundredth) are caught, by
+function_typical and bias_loop_stability. The datasheet is `doc/datasheet.rst`.
 
 `signoff run signoff/lna_core.toml` signs off the drawn core alone: DRC clean
 in the kit's deck, LVS matched (16 devices, 12 ports), the planted layout fault
