@@ -383,7 +383,7 @@ class Fitted:
     def __init__(self, setup):
         if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
             raise ngspice.SimulationError(
-                f"{OSDI.relative_to(bench.ROOT)} is missing or older than the model; run make model")
+                f"{OSDI} is missing or older than the model; run make model")
         self.code, _, self.supply = bench.search(setup)
         self.kind = netlist_kind(setup.netlist)
 

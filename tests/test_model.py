@@ -1,5 +1,5 @@
-import json
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -144,3 +144,21 @@ def test_sweep_record_of_a_missing_corner_fails(monkeypatch):
     monkeypatch.setattr(records, "RECORDS", CASES / "records")
     with pytest.raises(records.RecordError):
         sweep.write(["ss_hot"], "make linearity-sweep", "unused.txt", "unused.csv")
+
+
+def test_model_bench_without_its_compiled_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "OSDI", bench.ROOT / "build" / "model" / "absent.osdi")
+    with pytest.raises(model.ngspice.SimulationError, match="make model"):
+        model.Fitted(setup=None)
+
+
+def test_model_older_than_its_source_fails(tmp_path, monkeypatch):
+    stale = tmp_path / "lna.osdi"
+    stale.write_text("")
+    source = tmp_path / "lna.va"
+    source.write_text("")
+    os.utime(stale, (1, 1))
+    monkeypatch.setattr(model, "OSDI", stale)
+    monkeypatch.setattr(model, "SOURCE", source)
+    with pytest.raises(model.ngspice.SimulationError, match="older than the model"):
+        model.Fitted(setup=None)
