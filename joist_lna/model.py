@@ -119,8 +119,8 @@ def block_ac(setup, code, supply):
     (_, z1), (_, z2), (_, buffer1), (_, buffer2) = columns
 
     inputs = np.stack([buffer1[:, :2], buffer2[:, :2]], axis=2)  # row: input node, column: driven side
-    outputs_ = np.stack([buffer1[:, 2:], buffer2[:, 2:]], axis=2)
-    driven = np.broadcast_to(np.eye(2), inputs.shape)
+    responses = np.stack([buffer1[:, 2:], buffer2[:, 2:]], axis=2)
+    sources_on = np.broadcast_to(np.eye(2), inputs.shape)
     inverse = np.linalg.inv(inputs)
     return {
         "freq": freq,
@@ -128,8 +128,8 @@ def block_ac(setup, code, supply):
         "yin": front[:, 1] / pad,
         "open": front[:, 2:] / pad[:, None],
         "z": np.stack([z1, z2], axis=2),
-        "buffer": outputs_ @ inverse,
-        "buffer_y": ((driven - inputs) / BUFFER_SOURCE_OHM) @ inverse,
+        "buffer": responses @ inverse,
+        "buffer_y": ((sources_on - inputs) / BUFFER_SOURCE_OHM) @ inverse,
     }
 
 
@@ -212,7 +212,7 @@ def in_band(freq, band):
     return (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
 
 
-def parameters(blocks, noise, tone, supply, vcm):
+def parameters(blocks, tone, supply, vcm):
     freq = blocks["freq"]
     keep = in_band(freq, FIT_BAND)
     composed = compose(blocks)
@@ -392,7 +392,7 @@ class Fitted:
         noise = block_noise(setup, self.code, self.supply)
         tone = block_tone(setup, self.code, self.supply)
         vcm, current = output_level(setup, self.code, self.supply)
-        self.params, self.composed, self.summary = parameters(self.blocks, noise, tone, current, vcm)
+        self.params, self.composed, self.summary = parameters(self.blocks, tone, current, vcm)
 
         # noise source: what the joined blocks add to the model's noiseless figure
         quiet = response(setup, *model_deck(setup, self.params), "quiet")
