@@ -139,7 +139,7 @@ Performance
 -----------
 
 Every figure in this section comes from one whole sign-off run of
-``signoff/lna.toml``, named in the lead sentence of each table. The netlist
+``signoff/lna.toml``, named in the first sentence of each table. The netlist
 column is read from each bench's ``cells.spice`` in the run folder, whose
 header names ``lna_core`` as extracted by Magic and the buffer and bias block
 as schematics. The sign-off's own tables call every row "schematic", because

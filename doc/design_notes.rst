@@ -279,7 +279,7 @@ Resistor bodies missing from the extraction
 Magic extracts each rsil unit's body as a net of its own with about 17 fF to
 substrate that touches neither end, and the kit's rsil model carries no
 capacitance (an AC run of a lone unit shows none), so the extracted core ran
-without the load units' own capacitance. Put back by hand as half a body on
+without the load units' own capacitance. Put back as half a body on
 each end, it took the NF at tt from 5.48 to 5.85 dB (scratch run on the
 extracted netlist).
 
