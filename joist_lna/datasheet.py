@@ -117,6 +117,13 @@ def printed(folder, name):
     return values
 
 
+def once(folder, name):
+    found = printed(folder, name)
+    if len(found) != 1:
+        raise DatasheetError(f"{folder} printed {name} {len(found)} times, not once")
+    return found[0]
+
+
 def errors(folder):
     path = Path(folder) / "command.log"
     if not path.is_file():
@@ -538,10 +545,7 @@ def stability_part(run):
                 raise DatasheetError(f"{folder} printed no {figure} = {value:g}")
             cells.append(f"{value:.3f}")
             for name in extra:
-                found = printed(folder, name)
-                if len(found) != 1:
-                    raise DatasheetError(f"{folder} printed {name} {len(found)} times, not once")
-                cells.append(f"{found[0]:g}")
+                cells.append(f"{once(folder, name):g}")
         table.append(cells + [netlist_label(folder / "cells.spice")])
     return ([f"Least Rollett K and most \\|delta\\| from 0.1 to 20 GHz over all 16 codes, from the sign-off run "
              f"({escape(run.label)}).", ""]
@@ -581,13 +585,6 @@ MODEL_FIGURES = (
     ("NF at 10.6 GHz (dB)", "nf_10g6_db"),
     ("IIP3, 3 and 4 GHz tones (dBm)", "iip3_dbm"),
 )
-
-
-def once(folder, name):
-    found = printed(folder, name)
-    if len(found) != 1:
-        raise DatasheetError(f"{folder} printed {name} {len(found)} times, not once")
-    return found[0]
 
 
 def model_part(run, pending):

@@ -270,6 +270,11 @@ def admittance_branch(admittance):
             "yd1": -total / product, "yd2": 1 / product}
 
 
+def source_at_pad(blocks):
+    """Noise density that the 50 ohm source at 290 K puts on the pad."""
+    return 4 * measure.BOLTZMANN * 290.0 * 50.0 * np.abs(blocks["source_to_pad"]) ** 2
+
+
 def noise_target(blocks, noise, composed):
     """NF of the blocks joined: each block's noise referred to the pad, then to the source."""
     freq = blocks["freq"]
@@ -278,8 +283,7 @@ def noise_target(blocks, noise, composed):
             raise ngspice.SimulationError(f"the {name} noise sweep has other frequencies than the AC sweep")
     front = noise["front"][1] / np.abs(blocks["open"][:, 0] - blocks["open"][:, 1]) ** 2
     buffer = noise["buffer"][1] / np.abs(composed) ** 2
-    source = 4 * measure.BOLTZMANN * 290.0 * 50.0 * np.abs(blocks["source_to_pad"]) ** 2
-    return (front + buffer) / source
+    return (front + buffer) / source_at_pad(blocks)
 
 
 # the model in its bench
@@ -399,8 +403,7 @@ class Fitted:
         target = noise_target(self.blocks, noise, self.composed)
         freq = self.blocks["freq"]
         keep = in_band(freq, NOISE_FIT_BAND)
-        source = 4 * measure.BOLTZMANN * 290.0 * 50.0 * np.abs(self.blocks["source_to_pad"]) ** 2
-        excess = (target - 10 ** (quiet["nf"] / 10)) * source
+        excess = (target - 10 ** (quiet["nf"] / 10)) * source_at_pad(self.blocks)
         white, rising, falling = fit.noise_shape(freq[keep], excess[keep])
         self.params.update({"noise_white": white, "noise_rising": rising, "noise_falling": falling})
         save(setup, self.params, self.summary, self.code)
