@@ -331,17 +331,19 @@ Model IIP3 from the core alone
 
 With the cubic taken from the core alone (a 6.5 GHz tone stepped at the pad,
 read at b1 - b2), the model gave IIP3 = 4.57 dBm at tt against 0.88 dBm on the
-extracted macro. A two-tone run of the core side alone gave 4.0 dBm with the
-buffer parted and 4.9 dBm joined, so the followers set the macro's IIP3.
+extracted macro (``signoff sim signoff/lna.toml model --corner tt``). Two-tone
+scratch decks on the bench's split netlist at tt gave 4.0 dBm at b1 - b2 with
+the buffer parted and 4.9 dBm joined, so the followers set the macro's IIP3.
 
 Fix: the buffer gets its own cubic from a 6 GHz tone stepped at its inputs in
 the same transient, referred to the model's open-circuit output (``c3out``).
-The model then gives 1.41 dBm against 0.88 dBm at tt.
+The model then gives 1.41 dBm against 0.88 dBm at tt (same bench).
 
 Gain fit band
 -------------
 
-Six poles fitted from 0.5 to 20 GHz left 0.7 dB of error inside the band at tt,
+Six poles fitted from 0.5 to 20 GHz left 0.7 dB of error inside the band at tt
+(the fit repeated in a scratch script on the block runs of the model bench at tt),
 because the open-circuit gain (the load pole divided out) has a sharp peak
 near 11 to 12 GHz and falls by 20 dB above it. Fitted from 1 to 16 GHz the same
 six poles follow it within 0.11 dB from 3.1 to 10.6 GHz.
