@@ -35,16 +35,6 @@ xwtop1 top1 vss cparasitic c=5f $ 60 um to the shunt spiral
 xwtop2 top2 vss cparasitic c=5f
 xwbleed bleed vss cparasitic c=8f $ 100 um of Metal3 from the bias block
 
-* Body capacitance of the rsil load units. Magic extracts each unit's body as
-* a net of its own with about 17 fF to substrate that touches neither end, and
-* the kit's rsil model carries no capacitance either, so the extracted core
-* would run without it. Half a body goes on each end here, three units on the
-* CS side.
-xbody_d1 d1 vss cparasitic c=8.5f
-xbody_top1 top1 vss cparasitic c=8.5f
-xbody_d2 d2 vss cparasitic c=25.5f
-xbody_top2 top2 vss cparasitic c=25.5f
-
 * pad: C3 tuning MIM and the bond pad
 xmim rfin vss lna_pad_mim
 xpad rfin vss cparasitic c=50f $ estimate, the kit's bondpad model is empty
