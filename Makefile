@@ -44,13 +44,20 @@ filter: venv
 gmid: venv
 	$(SIGNOFF) sim $(CONFIG) gmid --corner tt,ss_hot,ff_cold,ss_cold
 
-# design records, on the schematic because an extracted core is renumbered
-oppoint: venv
+# Operating points on the extracted core. The corners tt and ss_hot run at
+# -40, 27 and 120 C, which gives them at their own temperatures too.
+SWEPT := tt,ss_hot
+UNSWEPT := ff_cold,ss_cold
+
+oppoint: venv build/gds/lna_core.gds
 	rm -f build/records/oppoint_*.json
-	$(SIGNOFF) sim $(CONFIG) oppoint --corner $(EVERY_CORNER) --samples 0 --schematic -j 2
-	$(PYTHON) -m joist_lna.records write oppoint --corners $(EVERY_CORNER) \
+	$(SIGNOFF) sim $(CONFIG) oppoint --corner $(UNSWEPT) --samples 0 -j 2 --out build/scratch/oppoint
+	$(SIGNOFF) sim $(CONFIG) oppoint --corner $(SWEPT) --at temp=-40,27,120 --samples 0 -j 2 \
+		--out build/scratch/oppoint_temperature
+	$(PYTHON) -m joist_lna.records write oppoint --corners $(EVERY_CORNER) --temperatures $(SWEPT) \
 		--command "make oppoint" --output doc/operating_points.txt
 
+# noise breakdown on the schematic, because its groups name the core devices by instance and the extraction renumbers them
 noise-breakdown: venv
 	rm -f build/records/noisebreak_*.json
 	$(SIGNOFF) sim $(CONFIG) noisebreak --corner $(CORNERS) --samples 0 --schematic -j 2

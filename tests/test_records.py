@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -122,10 +123,74 @@ def test_noise_figure_of_the_source_share():
     assert 10 * math.log10(100 / 50) == pytest.approx(float(records.measure.noise_figure_db(inoise)), abs=1e-6)
 
 
+# core transistors read from the netlist
+
+def layout_of(name):
+    return records.device_layout((CASES / name).read_text())
+
+
+def test_fingers_grouped_by_their_nets():
+    layout, summary = layout_of("core_fingers.spice")
+    assert {name: (group["fingers"], group["swapped"]) for name, group in summary.items()} == {
+        "m1": (2, 1), "m3": (3, 2), "m2": (3, 1), "m2c": (2, 1)}
+    fingers = dict(layout)
+    assert fingers["m3"] == [("xdut.xcore.x2", "nmos"), ("xdut.xcore.x3", "nmos"), ("xdut.xcore.x4", "nmos")]
+    assert fingers["m2"][2] == ("xdut.xcore.x7", "nmos")
+    assert fingers["bleed"] == [("xdut.xbias.xpbleed", "pmos")]
+    assert [name for name, _ in layout] == list(records.DEVICE_NAMES)
+
+
+def test_schematic_core_gives_one_device_a_group():
+    layout, summary = layout_of("core_schematic.spice")
+    fingers = dict(layout)
+    assert fingers["m1"] == [("xdut.xcore.xcg.xm1", "nmos")]
+    assert fingers["m2c"] == [("xdut.xcore.xcs.xm2c", "nmos")]
+    assert all(group["fingers"] == 1 and group["swapped"] == 0 for group in summary.values())
+
+
+def test_group_missing_from_the_netlist():
+    with pytest.raises(RecordError, match="no transistor of m3 in lna_core"):
+        layout_of("core_no_m3.spice")
+
+
+def test_finger_on_no_group():
+    with pytest.raises(RecordError, match="x6 on vss, xcs_g2, d2 falls in no group"):
+        layout_of("core_stray_finger.spice")
+
+
+def test_finger_in_two_groups():
+    found = records.transistors(records.read_cells((CASES / "core_fingers.spice").read_text()), "lna_core")
+    groups = records.CORE_GROUPS + (("m2r", "vss", "xcs_g2", "bleed", "M2 named the other way round"),)
+    with pytest.raises(RecordError, match="x5 falls in the groups m2, m2r"):
+        records.group_fingers(found, groups)
+
+
+def test_netlist_without_the_core():
+    text = (CASES / "core_fingers.spice").read_text().replace("lna_core", "lna_top")
+    with pytest.raises(RecordError, match="no subcircuit lna_core"):
+        records.device_layout(text)
+
+
+def test_netlist_label():
+    assert records.netlist_label((CASES / "core_fingers.spice").read_text()) == "lna_core, extracted by Magic"
+    assert records.netlist_label((CASES / "core_schematic.spice").read_text()) == "lna_core"
+    with pytest.raises(RecordError, match="no comment line"):
+        records.netlist_label(".subckt lna_core a b\n.ends\n")
+
+
+def test_unreadable_line_in_the_core():
+    text = (CASES / "core_fingers.spice").read_text().replace("Cw0 bleed d1", "M9 bleed d1")
+    with pytest.raises(RecordError, match="m9 in lna_core is not an instance"):
+        records.device_layout(text)
+
+
 # operating points
 
+ONE_EACH = [(name, [(name, "nmos")]) for name in records.DEVICE_NAMES]
+
+
 def test_operating_point_of_a_known_table():
-    point = records.read_operating_point(CASES / "oppoint_settled.txt", 8)
+    point = records.read_operating_point(CASES / "oppoint_settled.txt", 8, ONE_EACH)
     assert point["supply_ma"] == pytest.approx(15.0)
     m1, m2c = point["devices"]["m1"], point["devices"]["m2c"]
     assert m1 == pytest.approx({"margin_mv": 300.0, "gm_ms": 10.0, "id_ma": 1.0})
@@ -133,14 +198,36 @@ def test_operating_point_of_a_known_table():
     assert point["devices"]["bleed"]["margin_mv"] == pytest.approx(380.0)
 
 
+def finger_table(path, fingers):
+    """A wrdata table from 390 to 500 ns of the supply (10 mA) and fingers of (vds, vdss, gm, ids), held."""
+    time = np.linspace(390e-9, 500e-9, 23)
+    columns = [np.full_like(time, 10e-3)] + [np.full_like(time, value) for finger in fingers for value in finger]
+    np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]))
+    return path
+
+
+def test_fingers_summed_and_least_margin(tmp_path):
+    fingers = [(0.5, 0.2, 2e-3, 0.2e-3), (0.5, 0.25, 3e-3, 0.3e-3), (0.5, 0.1, 5e-3, 0.5e-3)]
+    layout = [("m2", [(f"xdut.xcore.x{index}", "nmos") for index in range(3)])]
+    point = records.read_operating_point(finger_table(tmp_path / "op.txt", fingers), 8, layout)
+    assert point["devices"]["m2"] == pytest.approx({"margin_mv": 250.0, "gm_ms": 10.0, "id_ma": 1.0})
+
+
+def test_fingers_that_disagree_on_vds(tmp_path):
+    fingers = [(0.5, 0.2, 2e-3, 0.2e-3), (-0.5, 0.2, 2e-3, 0.2e-3)]
+    layout = [("m1", [("xdut.xcore.x0", "nmos"), ("xdut.xcore.x1", "nmos")])]
+    with pytest.raises(RecordError, match="fingers of m1 differ by 1000.00 mV in VDS"):
+        records.read_operating_point(finger_table(tmp_path / "op.txt", fingers), 8, layout)
+
+
 def test_operating_point_still_moving():
     with pytest.raises(RecordError, match="margin of m2c moved 5.00 mV"):
-        records.read_operating_point(CASES / "oppoint_drifting.txt", 8)
+        records.read_operating_point(CASES / "oppoint_drifting.txt", 8, ONE_EACH)
 
 
 def test_operating_point_table_of_wrong_width():
     with pytest.raises(ngspice.SimulationError, match="not a table of 37 vectors"):
-        records.read_operating_point(CASES / "wrong_width.txt", 8)
+        records.read_operating_point(CASES / "wrong_width.txt", 8, ONE_EACH)
 
 
 def test_reading_at_the_end():
@@ -173,16 +260,90 @@ def test_least_margin_of_nothing():
         records.least_margin({("m2", 8): float("nan")})
 
 
+# gm over temperature
+
+def at_temperature(record, temp, factors):
+    """A copy of a record at another temperature, every gm scaled by factors[device]."""
+    copy = json.loads(json.dumps(record))
+    copy["temp"] = temp
+    for point in copy["codes"].values():
+        for device, values in point["devices"].items():
+            values["gm_ms"] *= factors.get(device, 1.0)
+    return copy
+
+
+def tt_record():
+    return records.load_record("oppoint", "tt", 27.0, CASES / "records")
+
+
+def test_changes_of_known_gm():
+    reference = tt_record()
+    sweep = {27.0: reference, -40.0: at_temperature(reference, -40.0, {"m1": 1.02, "m2": 0.9}),
+             120.0: at_temperature(reference, 120.0, {"m1": 0.97, "m3": 1.05})}
+    changes = records.gm_over_temperature(sweep)
+    assert list(changes) == [0, 8, 15]
+    assert changes[8]["m1"][-40.0] == pytest.approx((8.1601193281 * 1.02, 2.0))
+    assert changes[8]["m1"][27.0][1] == pytest.approx(0.0)
+    assert changes[0]["m2"][-40.0][1] == pytest.approx(-10.0)
+    assert changes[15]["m3"][120.0][1] == pytest.approx(5.0)
+    assert changes[15]["mp"][120.0][1] == pytest.approx(0.0)
+    assert records.largest_change(changes, "m1") == pytest.approx((-3.0, 0, 120.0))
+    assert records.largest_change(changes, "m2")[0] == pytest.approx(-10.0)
+
+
+def test_temperature_missing():
+    reference = tt_record()
+    with pytest.raises(RecordError, match="no record at 120 C"):
+        records.gm_over_temperature({27.0: reference, -40.0: at_temperature(reference, -40.0, {})})
+
+
+def test_temperatures_with_another_code():
+    reference = tt_record()
+    other = at_temperature(reference, 120.0, {})
+    other["trim_code"] = 7
+    with pytest.raises(RecordError, match=r"trimmed codes \[7, 8\]"):
+        records.gm_over_temperature({27.0: reference, -40.0: at_temperature(reference, -40.0, {}), 120.0: other})
+
+
+def test_gm_missing_at_a_code():
+    reference = tt_record()
+    cold = at_temperature(reference, -40.0, {})
+    del cold["codes"]["15"]
+    with pytest.raises(RecordError, match="holds no gm of m1 at code 15"):
+        records.gm_over_temperature({27.0: reference, -40.0: cold, 120.0: at_temperature(reference, 120.0, {})})
+
+
 # written records
 
+def write_swept(folder):
+    reference = tt_record()
+    for temp, factor in ((-40.0, 1.1), (120.0, 0.96)):
+        record = at_temperature(reference, temp, {"m1": factor, "m2": factor ** 2})
+        (folder / f"oppoint_tt_{records.temperature_tag(temp)}.json").write_text(json.dumps(record))
+    (folder / "oppoint_tt_27c.json").write_text(json.dumps(reference))
+    (folder / "corners.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+
+
 def test_operating_point_record(tmp_path):
+    write_swept(tmp_path)
     output = tmp_path / "operating_points.txt"
-    records.write_oppoint(records.load_records("oppoint", ["tt"], CASES / "records"), "make oppoint", output)
+    records.write_oppoint(*records.load_oppoint(["tt"], ["tt"], tmp_path / "corners.toml", tmp_path),
+                          "make oppoint", output)
     text = output.read_text()
-    assert text.startswith("Generated by make oppoint, do not edit.\n")
-    assert "--schematic" in text.splitlines()[1]
+    lines = text.splitlines()
+    assert lines[0] == "Generated by make oppoint, do not edit."
+    assert "--schematic" not in text
+    assert "Netlist of the core: lna_core, extracted by Magic" in lines
     assert "m2c                    455.8     120.6    -145.5" in text
     assert "The least margin is -145.5 mV, in m2c at code 15." in text
+    assert "m2      100       49        bleed     xcs_g2    vss       canceller" in lines
+    start = next(index for index, line in enumerate(lines) if line.startswith("gm (mS), code 8 "))
+    assert lines[start].endswith("120 C  -40 C, %  120 C, %")
+    assert lines[start + 1].split()[0] == "m1"
+    assert lines[start + 1].split()[-2:] == ["+10.0", "-4.0"]
+    largest = [line.split() for line in lines if line.startswith(("m1 ", "m3 ", "m2 ")) and line.endswith(("+-2", "+-5"))]
+    assert largest == [["m1", "tt", "+10.0", "0", "-40", "+-2"], ["m3", "tt", "+0.0", "0", "-40", "+-2"],
+                       ["m2", "tt", "+21.0", "0", "-40", "+-5"]]
 
 
 def test_noise_record(tmp_path):
@@ -198,18 +359,44 @@ def test_noise_record(tmp_path):
 
 
 def test_record_missing():
-    with pytest.raises(RecordError, match="oppoint_ss_hot.json is missing"):
-        records.load_records("oppoint", ["tt", "ss_hot"], CASES / "records")
+    with pytest.raises(RecordError, match="oppoint_ss_hot_120c.json is missing"):
+        records.load_record("oppoint", "ss_hot", 120.0, CASES / "records")
+
+
+def test_swept_temperature_missing(tmp_path):
+    write_swept(tmp_path)
+    (tmp_path / "oppoint_tt_120c.json").unlink()
+    with pytest.raises(RecordError, match="oppoint_tt_120c.json is missing"):
+        records.load_oppoint(["tt"], ["tt"], tmp_path / "corners.toml", tmp_path)
+
+
+def test_corner_not_in_the_configuration(tmp_path):
+    write_swept(tmp_path)
+    with pytest.raises(RecordError, match="names no corner ss_hot"):
+        records.load_oppoint(["tt", "ss_hot"], [], tmp_path / "corners.toml", tmp_path)
+
+
+def test_corner_temperatures_of_the_project():
+    temperatures = records.corner_temperatures(records.bench.ROOT / "signoff" / "lna.toml")
+    assert temperatures == {"tt": 27.0, "ss_hot": 120.0, "ff_cold": -40.0, "ss_cold": -40.0}
 
 
 def test_record_cut_short():
-    with pytest.raises(RecordError, match="oppoint_cut.json"):
-        records.load_records("oppoint", ["cut"], CASES / "records")
+    with pytest.raises(RecordError, match="oppoint_cut_27c.json"):
+        records.load_record("oppoint", "cut", 27.0, CASES / "records")
 
 
 def test_record_of_another_corner():
     with pytest.raises(RecordError, match="holds oppoint at tt"):
-        records.load_records("oppoint", ["ss_cold"], CASES / "records")
+        records.load_record("oppoint", "ss_cold", -40.0, CASES / "records")
+
+
+def test_records_of_two_netlists(tmp_path):
+    first = tt_record()
+    second = at_temperature(first, 27.0, {})
+    second["netlist"] = "lna_core"
+    with pytest.raises(RecordError, match="different netlists"):
+        records.same_netlist([first, second])
 
 
 # supply power by block
@@ -235,7 +422,7 @@ def test_blocks_drawing_more_than_the_supply():
 
 def test_power_table_in_the_record(tmp_path):
     output = tmp_path / "operating_points.txt"
-    records.write_oppoint(records.load_records("oppoint", ["tt"], CASES / "records"), "make oppoint", output)
+    records.write_oppoint([tt_record()], [], "make oppoint", output)
     lines = output.read_text().splitlines()
     start = next(index for index, line in enumerate(lines) if line.startswith("Power (mW)"))
     supply = next(line for line in lines[start:] if line.startswith("supply")).split()[1:]
