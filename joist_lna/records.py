@@ -37,6 +37,7 @@ QUANTITIES = ("vds", "vdss", "gm", "ids")
 CORE = "lna_core"
 CORE_PATH = "xdut.xcore"
 TRANSISTORS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+GROUND = ("0", "gnd")
 CORE_GROUPS = (
     ("m1", "d1", "xcg_g1", "rfin", "common gate"),
     ("m3", "xcg_d3", "xcg_g3", "vss", "boost"),
@@ -193,6 +194,8 @@ def transistors(cells, cell, prefix=(), nets=None):
     nets = {port: port for port in ports} if nets is None else nets
 
     def outer(net):
+        if net in GROUND:
+            return net
         return nets.get(net, "_".join(prefix + (net,)))
 
     found = []
@@ -702,7 +705,8 @@ reports each finger in the direction in which it conducts, so a swapped finger
 reads like its neighbours, and a run fails if the fingers of one transistor
 differ by more than {spread:g} mV in VDS. A finger that matches no transistor
 or two of them, or a transistor without fingers, also fails the run. The
-buffer and bias devices are read by their schematic names.
+buffer and bias devices are read by their schematic names. The extraction adds capacitance
+alone, so these DC values are those of the schematic core too.
 
 The margin is VDS - VDsat, and a negative margin means that the device has left
 saturation. The supply current is drawn from vdd with IREF included.

@@ -148,6 +148,14 @@ def test_schematic_core_gives_one_device_a_group():
     assert all(group["fingers"] == 1 and group["swapped"] == 0 for group in summary.values())
 
 
+def test_ground_is_not_renamed_in_a_subcircuit():
+    text = ".subckt lna_core d1 rfin\nxcg d1 rfin cg\n.ends\n.subckt cg d s\nxm1 d g s 0 sg13_lv_nmos w=2u\n.ends\n"
+    found = records.transistors(records.read_cells(text), "lna_core")
+    assert found == [records.Transistor("xcg.xm1", "nmos", "d1", "xcg_g", "rfin")]
+    text = text.replace("xm1 d g s 0", "xm1 d g 0 0")
+    assert records.transistors(records.read_cells(text), "lna_core")[0].source == "0"
+
+
 def test_group_missing_from_the_netlist():
     with pytest.raises(RecordError, match="no transistor of m3 in lna_core"):
         layout_of("core_no_m3.spice")
