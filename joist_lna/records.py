@@ -706,7 +706,9 @@ reads like its neighbours, and a run fails if the fingers of one transistor
 differ by more than {spread:g} mV in VDS. A finger that matches no transistor
 or two of them, or a transistor without fingers, also fails the run. The
 buffer and bias devices are read by their schematic names. The extraction adds capacitance
-alone, so these DC values are those of the schematic core too.
+alone, so at a given code the DC values are those of the schematic core. The
+trimmed code can differ from the schematic's, because the trim search reads
+Re(Zin) with the extracted loads.
 
 The margin is VDS - VDsat, and a negative margin means that the device has left
 saturation. The supply current is drawn from vdd with IREF included.
