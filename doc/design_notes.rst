@@ -273,21 +273,24 @@ reason: with the code held from 27 C the gain and the match drift with
 temperature. It is on the pending list beside the ss_hot rows. The two
 crossings of process against passives work, so no fifth corner was added.
 
-Resistor bodies missing from the extraction
--------------------------------------------
+Resistor bodies counted twice
+-----------------------------
 
-Magic extracts each rsil unit's body as a net of its own with about 17 fF to
-substrate that touches neither end, and the kit's rsil model carries no
-capacitance (an AC run of a lone unit shows none), so the extracted core ran
-without the load units' own capacitance. Put back as half a body on
-each end, it took the NF at tt from 5.48 to 5.85 dB (scratch run on the
-extracted netlist).
+The load units' body capacitance was first taken to be missing from the
+extraction, because Magic puts each rsil body on a floating net of its own
+with about 17 fF to substrate, and 8.5, 8.5, 25.5 and 25.5 fF were added on
+d1, top1, d2 and top2 in ``spice/lna.spice``. That cost the NF at tt 0.37 dB.
 
-Fix: the estimate stands on d1, top1, d2 and top2 in ``spice/lna.spice`` (8.5,
-8.5, 25.5 and 25.5 fF), and a pending row keeps the tool's gap open. The shunt
-spirals were swept again on the extracted core with the bodies in place, from
-3.6 and 1.6 nH to 3.3 and 2.0 nH, and the filter refitted. The NF at tt is now
-5.59 dB at 10.6 GHz (``signoff run signoff/lna.toml``).
+Cause: the kit's rsil card (r3_cmc with ca and cp) already carries the body,
+split between the two ends and the bn terminal, and the extraction ties bn to
+vss. A lone 1.5 by 78 um unit, driven at one end with the other end and bn at
+AC ground, reads 7.21 fF from the driven end to bn and 365.2 ohm at 6.5 GHz
+(``signoff sim signoff/lna.toml rsil_unit --corner tt``). The floating body
+nets touch nothing.
+
+Fix: the four estimates are gone. The worst NF on the extracted core, with the
+bias of the time, fell from 5.59 to 5.48 dB at tt and from 7.58 to 7.23 dB
+at ss_hot (``signoff sim signoff/lna.toml noise --corner tt,ss_hot``).
 
 Supply check between decks too tight
 ------------------------------------
@@ -309,6 +312,51 @@ Each rsil unit ends in one bar contact and a Metal1 pad 1.46 um wide. At ff_cold
 the level loop holds the drop across RL2 at 0.4 vdd while RL2 is 0.68 times
 nominal, so each RL2 unit carries about 2 mA, where the pad's rating of 1 mA/um
 at 105 C allows about 1.5 mA. This is on the pending list.
+
+Gate resistance of the drawn devices
+------------------------------------
+
+The kit's MOS card runs with ``rfmode=0``, which leaves about 0.5 ohm at the
+gate whatever the size. Its ``rfmode=1`` does not divide the gate resistance
+among the fingers (41 ohm on a 200 um, 100-finger device), so we keep
+``rfmode=0`` and estimate each RF device's gate from its drawn fingers. Every
+finger of the core is 2 um wide at L = 0.13 um and is contacted at one end into
+the Metal1 gate bar. The kit's models give no sheet resistance for the
+silicided gate, so we take the 7 ohm/sq of rsil, which is silicided poly too.
+A finger is then 108 ohm, or 36 ohm seen from its contacted end, plus 15 ohm
+for its contact (Magic's extraction rules).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - Gate resistance
+     - Above the model's 0.5 ohm
+   * - M1
+     - 20
+     - 2.6 ohm
+     - 2.1 ohm
+   * - M3
+     - 40
+     - 1.3 ohm
+     - 0.8 ohm
+   * - M2
+     - 100
+     - 0.5 ohm
+     - 0.0 ohm
+   * - M2C
+     - 100
+     - 0.5 ohm
+     - 0.0 ohm, and its gate is AC ground through 1.35 pF
+
+The Metal1 gate bar adds well under 0.2 ohm, because it is tapped every 12 um
+at most. In a scratch copy of the schematic core with 2.2, 0.9 and 0.1 ohm in
+series with the gates of M1, M3 and M2, the worst NF at tt rose from 5.487 to
+5.505 dB, at 3.1 GHz (``signoff sim signoff/lna.toml noise --corner tt
+--schematic``). That is 0.4% of F - 1, less than the spread of one mismatch
+sample, so no resistor is placed. The gates of the drawn core are inner nets of
+the extraction, so a resistor there would also need a port of its own.
 
 Laplace filters in OpenVAF
 --------------------------
