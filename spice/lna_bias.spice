@@ -85,11 +85,57 @@ xsshift4 shift_source vdd shift4_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnshift4 shift4_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
 
 * trimmed pMOS mirror
-xpdiode trimmed trimmed vdd vdd sg13_lv_pmos w=168u l=1u ng=21 $ 4.7 uA a finger at mid-scale, low density so the feeds stay saturated at 0.2 V
-xpfeed1 drain1 trimmed vdd vdd sg13_lv_pmos w=80u l=1u ng=10 $ M1 replica plus one shifter unit
-xpfeed3 drain3 trimmed vdd vdd sg13_lv_pmos w=168u l=1u ng=21 $ M3 replica plus two shifter units
-xpfeed2 cascode_top trimmed vdd vdd sg13_lv_pmos w=672u l=1u ng=84 $ M2 replica (7.4 mA in M2) plus four shifter units
-xpsink sink_gate trimmed vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ one finger a sink unit
+xpdiode trimmed trimmed vdd vdd sg13_lv_pmos w=168u l=1u ng=21 $ 4.7 uA a finger at mid-scale
+xpfeed1 drain1 slope vdd vdd sg13_lv_pmos w=80u l=1u ng=10 $ M1 replica plus one shifter unit
+xpfeed3 drain3 slope vdd vdd sg13_lv_pmos w=168u l=1u ng=21 $ M3 replica plus two shifter units
+xpfeed2 cascode_top slope vdd vdd sg13_lv_pmos w=672u l=1u ng=84 $ M2 replica (7.4 mA in M2) plus four shifter units
+xpsink sink_gate slope vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ one finger a sink unit
+
+* IREF copy for the slope stage
+xsrefcopy refcopy vdd refcopy_tap vss sg13_lv_nmos w=1u l=0.13u ng=1 $ trim unit, so it shares the drift of the trimmed units
+xnrefcopy refcopy_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xprefcopy refcopy refcopy vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ same density as xpdiode
+
+* constant-gm cell
+* The cell's nMOS pair runs at the current density of M1 at L = 0.13 um, so
+* the cell holds gm/ID of M1 along with its own gm = 1/R.
+xcn1 cell_gate cell_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half an M1 finger
+xcn2 cell_top cell_gate cell_source vss sg13_lv_nmos w=4u l=0.13u ng=4 $ K = 4
+xrcell cell_source vss vss rppd w=1u l=16u b=0 $ sets gm of xcn1
+xcp1 cell_gate cell_top vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xcp2 cell_top cell_top vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xccelltop cell_top vdd cap_cmim w=10u l=10u
+
+* cell start-up
+xstart cell_top iref cell_gate vss sg13_lv_nmos w=1u l=4u ng=1 $ off once cell_gate rises near the IREF gate
+
+* slope stage
+* A translinear loop in weak inversion gives I(xrd) = I(xra) I(xrc) / I(xrb),
+* the trimmed current times the cell current over IREF. xrb and xrc share the
+* source node, so their body effect cancels. The tail closes a loop that holds
+* I(xrb) at its IREF copy. These devices draw about 25% more current at 0.7 V
+* of VDS than at 0.2 V even at L = 2 um, so each sits under a cascode from the
+* IREF gate, and followers drive the gates of xra and xrc.
+xptrim trim_drain trimmed vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 1:84 of the trimmed current
+xpref loop_ref refcopy vdd vdd sg13_lv_pmos w=3u l=1u ng=1 $ 3:16 of one trim unit, near the cell copy at 27 C
+xpcell cell_drain cell_top vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 1:16 of the cell
+xra trim_low loop_trim vss vss sg13_lv_nmos w=20u l=2u ng=4 $ weak inversion up to code 15
+xrb ref_low loop_trim loop_source vss sg13_lv_nmos w=320u l=2u ng=64 $ 16 times xra, lifts loop_source 40 mV at code 0
+xrc cell_low loop_cell loop_source vss sg13_lv_nmos w=320u l=2u ng=64 $ as xrb
+xrd slope_low loop_cell vss vss sg13_lv_nmos w=160u l=2u ng=32 $ 8 times xra
+xrac trim_drain iref trim_low vss sg13_lv_nmos w=5u l=0.5u ng=1
+xrbc loop_ref iref ref_low vss sg13_lv_nmos w=10u l=0.5u ng=2
+xrcc cell_drain iref cell_low vss sg13_lv_nmos w=10u l=0.5u ng=2 $ as xrbc
+xrdc slope iref slope_low vss sg13_lv_nmos w=40u l=0.5u ng=8 $ 8 times xrac
+xrt loop_source loop_ref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ tail, in triode
+xftrim vdd trim_drain loop_trim vss sg13_lv_nmos w=1u l=4u ng=1 $ long, so trim_drain clears the cascode when hot
+xnftrim loop_trim iref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ one trim unit, in triode when hot
+xfcell vdd cell_drain loop_cell vss sg13_lv_nmos w=1u l=4u ng=1
+xnfcell loop_cell iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xcloop loop_ref vss cap_cmim w=10u l=10u $ dominant pole of the tail loop
+xctrim trim_drain vss cap_cmim w=26u l=26u $ 1 pF, dominant pole of the xra loop
+xccell cell_drain vss cap_cmim w=26u l=26u $ as xctrim
+xpslope slope slope vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ 4.7 uA a finger at mid-scale, as xpdiode
 
 * trimmed sinks for the level shifters
 xnsink_diode1 sink_gate sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 $ trim unit size, one pMOS finger each
