@@ -17,7 +17,15 @@ LOOPS = {
     "vg3": "xm3rep",
     "vg2": "xm2rep",
     "level": "xpbleed",
+    "slope_tail": "xrt",
+    "slope_trim": "xftrim",
+    "slope_cell": "xfcell",
 }
+
+# The constant-gm cell is a positive feedback loop whose gain must stay below
+# unity at every frequency, so it is judged by its largest gain, not a margin.
+CELL_LOOPS = {"cell": "xcp1"}
+CELL_GAIN_MAX_DB = -2.0
 
 # The level loop turns its bleed off at low codes, where M2 alone leaves d2
 # above its target; it is then idle, not unstable, and has no crossover.
@@ -30,6 +38,7 @@ LOADS = ("lna_core", "lna_buf")
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 Margin = namedtuple("Margin", "degrees crossover_hz dc_gain_db")
+Peak = namedtuple("Peak", "gain_db freq_hz dc_gain_db")
 
 
 # probe insertion
@@ -154,6 +163,28 @@ def margin(freq, gain):
     return Margin(worst[0], worst[1], float(magnitude[0]))
 
 
+def peak(freq, gain):
+    """Largest magnitude of the return ratio T of a positive feedback loop.
+
+    Such a loop has T real and negative at the lowest frequency, where its
+    phase must lie within 90 degrees of 180.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape or len(freq) < 2:
+        raise ValueError(f"frequency and loop gain differ in shape or are too short: {freq.shape} and {gain.shape}")
+    if not np.all(np.isfinite(freq)) or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("the frequencies are not positive and rising")
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise ValueError("the loop gain holds a value that is zero or not finite")
+    phase = math.degrees(np.angle(gain[0]))
+    if abs(phase) < 90:
+        raise ValueError(f"the loop feeds back negatively at {freq[0]:.4g} Hz (phase {phase:.1f} deg)")
+    magnitude = 20 * np.log10(np.abs(gain))
+    index = int(np.argmax(magnitude))
+    return Peak(float(magnitude[index]), float(freq[index]), float(magnitude[0]))
+
+
 def least(margins):
     """(key, Margin) of the smallest phase margin in {key: Margin}."""
     if not margins:
@@ -206,17 +237,27 @@ def phase_margins(setup):
     probed = copy.copy(setup)
     probed.netlist = setup.folder / f"{BIAS_CELL}_probed.spice"
     probed.folder.mkdir(parents=True, exist_ok=True)
-    probed.netlist.write_text(probe(netlist))
+    every = LOOPS | CELL_LOOPS
+    probed.netlist.write_text(probe(netlist, every))
 
     # The core and buffer come from spice/ unless the sign-off netlist already holds them.
     defined = subckt_names(netlist)
     loads = "".join(f'.include "{bench.ROOT}/spice/{cell}.spice"\n' for cell in LOADS if cell not in defined)
-    deck = bench.circuit(probed, bench.MID_CODE, loads + bench.source(setup, "vs emf 0 dc 0 ac 0")) + control(setup)
-    outputs = [f"{name}_code{code}_{run}.txt" for code in CODES for name in LOOPS for run in ("voltage", "current")]
+    deck = bench.circuit(probed, bench.MID_CODE, loads + bench.source(setup, "vs emf 0 dc 0 ac 0")) + control(setup, every)
+    outputs = [f"{name}_code{code}_{run}.txt" for code in CODES for name in every for run in ("voltage", "current")]
     ngspice.run(deck, setup.folder, "loops", outputs=outputs)
 
-    margins, idle, failures = {}, {}, []
+    margins, idle, peaks, failures = {}, {}, {}, []
     for code in CODES:
+        for name in CELL_LOOPS:
+            try:
+                peaks[name, code] = peak(*read_loop(setup.folder, name, code))
+            except (ValueError, ngspice.SimulationError) as error:
+                failures.append(f"loop {name} at code {code}: {error}")
+                continue
+            if peaks[name, code].gain_db > CELL_GAIN_MAX_DB:
+                failures.append(f"loop {name} at code {code} reaches {peaks[name, code].gain_db:.2f} dB, "
+                                f"above {CELL_GAIN_MAX_DB} dB")
         for name in LOOPS:
             try:
                 freq, gain = read_loop(setup.folder, name, code)
@@ -229,6 +270,11 @@ def phase_margins(setup):
     for name in MAY_IDLE & set(LOOPS):
         if all((name, code) in idle for code in CODES):
             failures.append(f"loop {name} is idle at every code, so its margin was never measured")
+    for (name, code), each in peaks.items():
+        print(f"gain_max_{name}_code{code}_db = {each.gain_db:.2f}")
+        print(f"gain_max_{name}_code{code}_mhz = {each.freq_hz / 1e6:.4g}")
+    if peaks:
+        print(f"cell_loop_gain_max_db = {max(each.gain_db for each in peaks.values()):.2f}")
     if failures:
         raise ngspice.SimulationError("; ".join(failures))
 
