@@ -9,7 +9,7 @@ TYPICAL := function power trim sparams noise linearity
 EVERY_CORNER := tt,ss_hot,ff_cold,ss_cold
 CORNERS := tt,ss_hot
 
-.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown layout layout-png model linearity-sweep clean
+.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown startup layout layout-png model linearity-sweep clean
 
 all: venv layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -56,6 +56,13 @@ noise-breakdown: venv
 	$(SIGNOFF) sim $(CONFIG) noisebreak --corner $(CORNERS) --samples 0 --schematic -j 2
 	$(PYTHON) -m joist_lna.records write noisebreak --corners $(CORNERS) \
 		--command "make noise-breakdown CORNERS=$(CORNERS)" --output doc/noise_breakdown.txt
+
+# bias start-up after a fast and a slow supply ramp, on the extracted core
+startup: venv layout
+	rm -rf build/startup
+	$(SIGNOFF) sim $(CONFIG) startup --corner $(EVERY_CORNER) --samples 0 --out build/startup -j 2
+	$(PYTHON) -m joist_lna.startup --run build/startup --corners $(EVERY_CORNER) \
+		--command "make startup" --output doc/startup.txt
 
 # The kit's PCells need the klayout module of PYTHON_EXE, so gdstk is installed for that Python.
 $(LAYOUT_LIB)/done:

@@ -115,27 +115,46 @@ xstart cell_top iref cell_gate vss sg13_lv_nmos w=1u l=4u ng=1 $ off once cell_g
 * source node, so their body effect cancels. The tail closes a loop that holds
 * I(xrb) at its IREF copy. These devices draw about 25% more current at 0.7 V
 * of VDS than at 0.2 V even at L = 2 um, so each sits under a cascode from the
-* IREF gate, and followers drive the gates of xra and xrc.
-xptrim trim_drain trimmed vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 1:84 of the trimmed current
-xpref loop_ref refcopy vdd vdd sg13_lv_pmos w=3u l=1u ng=1 $ 3:16 of one trim unit, near the cell copy at 27 C
-xpcell cell_drain cell_top vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ 1:16 of the cell
-xra trim_low loop_trim vss vss sg13_lv_nmos w=5u l=0.5u ng=1 $ weak inversion up to code 15, short for a light loop_trim
-xrb ref_low loop_trim loop_source vss sg13_lv_nmos w=80u l=0.5u ng=16 $ 16 times xra, lifts loop_source 40 mV at code 0
-xrc cell_low loop_cell loop_source vss sg13_lv_nmos w=80u l=0.5u ng=16 $ as xrb
-xrd slope_low loop_cell vss vss sg13_lv_nmos w=40u l=0.5u ng=8 $ 8 times xra
-xrac trim_drain iref trim_low vss sg13_lv_nmos w=1u l=1u ng=1 $ narrow, so trim_low sits near 0.2 V and trim_drain clears it when hot
-xrbc loop_ref iref ref_low vss sg13_lv_nmos w=1u l=1u ng=1
-xrcc cell_drain iref cell_low vss sg13_lv_nmos w=1u l=1u ng=1 $ as xrbc
-xrdc slope iref slope_low vss sg13_lv_nmos w=8u l=1u ng=8 $ 8 times xrac
-xrt loop_source loop_ref vss vss sg13_lv_nmos w=2u l=1u ng=1 $ tail, in triode, wide enough that loop_ref stays below 0.9 V when hot
+* IREF gate, and followers drive the gates of xra and xrc. The loop capacitors
+* go to vdd, so that the supply ramp lifts their nodes and the loops start within
+* 100 ns rather than slewing up on a few microamperes.
+xptrim trim_drain trimmed vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ 1:42 of the trimmed current
+xpref loop_ref refcopy vdd vdd sg13_lv_pmos w=6u l=1u ng=1 $ 3:8 of one trim unit, near the cell copy at 27 C
+xpcell cell_drain cell_top vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ 1:8 of the cell
+xra trim_low loop_trim vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ weak inversion up to code 15, short for a light loop_trim
+xrb ref_low loop_trim loop_source vss sg13_lv_nmos w=160u l=0.5u ng=32 $ 16 times xra, lifts loop_source 40 mV at code 0
+xrc cell_low loop_cell loop_source vss sg13_lv_nmos w=160u l=0.5u ng=32 $ as xrb
+xrd slope_low loop_cell vss vss sg13_lv_nmos w=80u l=0.5u ng=16 $ 8 times xra
+xrac trim_drain iref trim_low vss sg13_lv_nmos w=2u l=1u ng=2 $ narrow, so trim_low sits near 0.2 V and trim_drain clears it when hot
+xrbc loop_ref iref ref_low vss sg13_lv_nmos w=2u l=1u ng=2
+xrcc cell_drain iref cell_low vss sg13_lv_nmos w=2u l=1u ng=2 $ as xrbc
+xrdc slope_small iref slope_low vss sg13_lv_nmos w=16u l=1u ng=16 $ 8 times xrac
+xrt loop_source loop_ref vss vss sg13_lv_nmos w=4u l=1u ng=1 $ tail, in triode, wide enough that loop_ref stays below 0.9 V when hot
 xftrim vdd trim_drain loop_trim vss sg13_lv_nmos w=2u l=2u ng=1 $ long, so trim_drain clears the cascode when hot
-xnftrim loop_trim iref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ one trim unit, in triode when hot
+xnftrim loop_trim iref vss vss sg13_lv_nmos w=2u l=2u ng=1 $ two trim units, in triode when hot
 xfcell vdd cell_drain loop_cell vss sg13_lv_nmos w=2u l=2u ng=1
-xnfcell loop_cell iref vss vss sg13_lv_nmos w=1u l=2u ng=1
-xcloop loop_ref vss cap_cmim w=20u l=20u $ 0.6 pF, dominant pole of the tail loop
-xctrim trim_drain vss cap_cmim w=11.5u l=11.5u $ 0.2 pF, dominant pole of the xra loop
-xccell cell_drain vss cap_cmim w=20u l=20u $ 0.6 pF, as the tail loop shares loop_source
-xpslope slope slope vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ 4.7 uA a finger at mid-scale, as xpdiode
+xnfcell loop_cell iref vss vss sg13_lv_nmos w=2u l=2u ng=1
+xcloop loop_ref vdd cap_cmim w=26u l=26u $ 1 pF, dominant pole of the tail loop
+xctrim trim_drain vdd cap_cmim w=18u l=18u $ 0.5 pF, dominant pole of the xra loop
+xccell cell_drain vdd cap_cmim w=26u l=26u $ 1 pF, as the tail loop shares loop_source
+
+* slope output, mirrored up to the current of xpdiode
+* The feeds load slope with about 8 pF, which only a current near that of
+* xpdiode slews within the power bench's 250 ns.
+xpsmall slope_small slope_small vdd vdd sg13_lv_pmos w=32u l=1u ng=4 $ 4.7 uA a finger at mid-scale
+xpcopy slope_sink slope_small vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ half of xpsmall
+xnsink slope_sink slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1 $ trim unit size, 9.3 uA at mid-scale
+xnslope1 slope slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1 $ ten units, so slope carries the mid-scale current of xpdiode
+xnslope2 slope slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnslope3 slope slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnslope4 slope slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnslope5 slope slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnslope6 slope slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnslope7 slope slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnslope8 slope slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnslope9 slope slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1
+xnslope10 slope slope_sink vss vss sg13_lv_nmos w=1u l=2u ng=1
+xpslope slope slope vdd vdd sg13_lv_pmos w=168u l=1u ng=21 $ as xpdiode
 
 * trimmed sinks for the level shifters
 xnsink_diode1 sink_gate sink_gate vss vss sg13_lv_nmos w=1u l=2u ng=1 $ trim unit size, one pMOS finger each

@@ -226,3 +226,67 @@ def test_ideal_loop_in_ngspice(tmp_path):
     assert found.crossover_hz == pytest.approx(crossover, rel=0.01)
     assert found.degrees == pytest.approx(180 + math.degrees(np.angle(transfer(crossover))), abs=0.3)
     assert found.dc_gain_db == pytest.approx(20 * math.log10(500), abs=0.01)
+
+
+# positive feedback loop of the constant-gm cell
+
+def test_peak_of_cell_loop():
+    transfer = poles(-0.5, 1e5, 1e8)
+    found = loops.peak(FREQ, transfer(FREQ))
+    assert found.gain_db == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert found.dc_gain_db == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert found.freq_hz == FREQ[0]
+
+
+def test_peak_finds_a_resonance_above_dc():
+    freq = np.logspace(3, 10, 561)
+    resonance = 1 / (1 - (freq / 3e7) ** 2 + 1j * freq / 3e7 / 5)
+    found = loops.peak(freq, poles(-0.4, 1e9)(freq) * resonance)
+    assert found.gain_db > 20 * math.log10(0.4 * 4)
+    assert found.freq_hz == pytest.approx(3e7, rel=0.05)
+    assert found.dc_gain_db == pytest.approx(20 * math.log10(0.4), abs=0.01)
+
+
+def test_peak_of_negative_feedback_fails():
+    with pytest.raises(ValueError, match="negatively"):
+        loops.peak(FREQ, poles(0.5, 1e5)(FREQ))
+
+
+def test_peak_of_gain_that_is_not_finite_fails():
+    gain = poles(-0.5, 1e5)(FREQ)
+    gain[10] = np.inf
+    with pytest.raises(ValueError, match="not finite"):
+        loops.peak(FREQ, gain)
+
+
+def test_peak_of_short_table_fails():
+    with pytest.raises(ValueError, match="too short"):
+        loops.peak(FREQ[:1], poles(-0.5, 1e5)(FREQ[:1]))
+
+
+def test_cell_limit_is_below_unity():
+    assert loops.CELL_GAIN_MAX_DB < 0
+
+
+def test_probe_breaks_slope_and_cell_loops():
+    probed = loops.probe(BIAS, loops.LOOPS | loops.CELL_LOOPS)
+    assert "vprobe_cell probe_cell cell_top dc 0 ac 0" in probed
+    assert "xcp1 cell_gate probe_cell vdd vdd sg13_lv_pmos" in probed
+    assert "xcp2 cell_top cell_top vdd vdd" in probed
+    assert "xrt loop_source probe_slope_tail vss vss" in probed
+    assert "vprobe_slope_trim probe_slope_trim trim_drain dc 0 ac 0" in probed
+    assert "vprobe_slope_cell probe_slope_cell cell_drain dc 0 ac 0" in probed
+
+
+def test_ideal_positive_loop_in_ngspice(tmp_path):
+    # the ideal loop with its last stage at +0.01, so T = -500 * 0.001 at DC
+    deck = IDEAL.replace("e3 n4 0 n3 0 -10", "e3 n4 0 n3 0 0.01").format(
+        probe="\n".join(loops.probe_lines("ideal", "drive")),
+        runs="\n".join(loops.probe_runs("ideal", 0, path="", sweep="dec 40 1 10G")))
+    ngspice.run(deck, tmp_path, "ideal", outputs=["ideal_code0_voltage.txt", "ideal_code0_current.txt"])
+    freq, gain = loops.read_loop(tmp_path, "ideal", 0)
+    assert gain[0].real == pytest.approx(-0.5, rel=1e-3)
+    found = loops.peak(freq, gain)
+    assert found.gain_db == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    with pytest.raises(ValueError, match="positively"):
+        loops.margin(freq, gain)
