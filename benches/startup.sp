@@ -7,7 +7,7 @@
 
 xdut rfin outp outn iref trim3 trim2 trim1 trim0 vdd 0 lna
 
-* supply, IREF and the trim pins ramp together, the operating point takes the dc values
+* supply, IREF and the trim pins ramp together, the DC operating point takes the dc values
 vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 iref vdd iref dc 100u pwl(0 0 {ramp} 100u)
 
@@ -26,12 +26,6 @@ cmixp outp 0 150f
 cmixn outn 0 150f
 
 .control
-* M1 and M2 are read at the spirals above them, because the extracted core is
-* renumbered, and M3 at its replica in the bias block.
-save i(l.xdut.xsh1.xl.l1) i(l.xdut.xsh2.xl.l1) @n.xdut.xbias.xpbleed.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart.nsg13_lv_nmos[ids]
-save @n.xdut.xbias.xm3rep.nsg13_lv_nmos[ids]
-
 * DC values
 op
 let cell_dc = @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]
@@ -55,11 +49,21 @@ let index = 0
 foreach ramp 10n 1m
   alterparam ramp = $ramp
   reset
+
+  * The dc values go to zero, because the transient would start from them.
+  alter vsup dc = 0
+  alter iref dc = 0
+
+  * M1 and M2 are read at the spirals above them, because the extracted core
+  * is renumbered, and M3 at its replica in the bias block.
+  save i(l.xdut.xsh1.xl.l1) i(l.xdut.xsh2.xl.l1) @n.xdut.xbias.xpbleed.nsg13_lv_pmos[ids]
+  save @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids] @n.xdut.xbias.xstart.nsg13_lv_nmos[ids]
+  save @n.xdut.xbias.xm3rep.nsg13_lv_nmos[ids]
   if index = 0
-    tran 1n 2.01u
+    tran 1n 2.1u
     let read = 2.01u
   else
-    tran 1u 1.002m
+    tran 1u 1.003m
     let read = 1.002m
   end
   meas tran cell_read find @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids] at=$&read
@@ -87,7 +91,7 @@ let m3_slow_pct = 100 * ratios[6]
 let m2_slow_pct = 100 * ratios[7]
 let startup_min_pct = 100 * vecmin(ratios)
 let cell_ua = cell_dc * 1e6
-let start_leak_pct = 100 * start_dc / cell_dc
+let start_leak_pct = 100 * abs(start_dc) / cell_dc
 let start_fast_na = start_read[0] * 1e9
 let start_slow_na = start_read[1] * 1e9
 print startup_min_pct
