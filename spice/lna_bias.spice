@@ -107,7 +107,12 @@ xcp2 cell_top cell_top vdd vdd sg13_lv_pmos w=32u l=1u ng=4
 xccelltop cell_top vdd cap_cmim w=10u l=10u
 
 * cell start-up
-xstart cell_top iref cell_gate vss sg13_lv_nmos w=1u l=4u ng=1 $ off once cell_gate rises near the IREF gate
+* The start-up device is driven from a sense copy of the cell current, because a
+* device between the IREF gate and cell_gate leaves a second state at ss and
+* -40 C where both sit in weak inversion and pass only a few nanoamperes.
+xstartload start_gate vss vdd vdd sg13_lv_pmos w=1u l=10u ng=1 $ about 2 uA, lifts start_gate while the cell is off
+xstartsense start_gate cell_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ a copy of xcn1, ten times the load once the cell runs
+xstart cell_top start_gate vss vss sg13_lv_nmos w=1u l=1u ng=1 $ pulls cell_top down from vdd, off near 0 V of VGS once the cell runs
 
 * slope stage
 * A translinear loop in weak inversion gives I(xrd) = I(xra) I(xrc) / I(xrb),
