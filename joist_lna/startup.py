@@ -23,9 +23,10 @@ FIGURES = (
     ("startup_min_pct", "least of the ramps (% of DC)", 2),
 )
 
-TEXT = """The constant-gm cell of the bias block has a second, zero-current state, and
-its start-up device (xstart) pulls it out of that state while the IREF gate sits
-above the cell's gate. The startup bench ramps the supply, IREF and the trim pins
+TEXT = """The constant-gm cell of the bias block has a second, zero-current state. Its
+start-up device (xstart) pulls the cell's pMOS gate down while a sense copy of
+the cell current (xstartsense) is smaller than a 2 uA pMOS load, and is held off
+once the cell runs. The startup bench ramps the supply, IREF and the trim pins
 together at the mid-scale code, once in 10 ns and once in 1 ms, and reads each
 current 2 us after the end of the ramp against its DC operating point. M1 and M2
 are read at the spirals above them and M3 at its replica, because the extracted
