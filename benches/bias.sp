@@ -5,11 +5,15 @@ vdd vdd 0 {vdd}
 vsense vdd vdd_bias 0
 iref vdd iref 100u
 
-* trim pins, set per code in the sweep
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+* trim pins, set per code in the sweep through 1 kohm as in the macro's benches
+vtrim3 drive3 0 0
+vtrim2 drive2 0 0
+vtrim1 drive1 0 0
+vtrim0 drive0 0 0
+rtrim3 drive3 trim3 1k
+rtrim2 drive2 trim2 1k
+rtrim1 drive1 trim1 1k
+rtrim0 drive0 trim0 1k
 
 xbias iref trim3 trim2 trim1 trim0 vg1 vg3 vg2 vcas output2 bleed vgb vbt vdd_bias 0 lna_bias
 
@@ -63,6 +67,9 @@ let mid_vgb = 0
 let mid_vbt = 0
 let mid_out = 0
 let mid_tail = 0
+let open1 = 0
+let open3 = 0
+let open2 = 0
 setplot op1
 set worst_device = none
 set worst_code = none
@@ -121,6 +128,21 @@ let mid_vbt = v(vbt)
 let mid_out = v(out)
 let mid_tail = i(vfollower)
 
+* every trim pin open, which the pulls must read as code 8; the drivers are
+* left at code 7 behind the open pins, so only the pulls can give code 8
+alter vtrim0 dc = $&supply
+alter vtrim1 dc = $&supply
+alter vtrim2 dc = $&supply
+alter vtrim3 dc = 0
+alter rtrim3 resistance = 1e15
+alter rtrim2 resistance = 1e15
+alter rtrim1 resistance = 1e15
+alter rtrim0 resistance = 1e15
+op
+let open1 = -i(vdrain1)
+let open3 = -i(vdrain3)
+let open2 = i(vsource2)
+
 
 * trim ratio against (3 + code)/11 of mid-scale
 let ideal = (vector(16) + 3) / 11
@@ -128,6 +150,13 @@ let error1 = abs(current1 / (current1[8] * ideal) - 1)
 let error3 = abs(current3 / (current3[8] * ideal) - 1)
 let error2 = abs(current2 / (current2[8] * ideal) - 1)
 let trim_error = vecmax(error1)
+let open_error = abs(open1 / current1[8] - 1)
+if abs(open3 / current3[8] - 1) > open_error
+  let open_error = abs(open3 / current3[8] - 1)
+end
+if abs(open2 / current2[8] - 1) > open_error
+  let open_error = abs(open2 / current2[8] - 1)
+end
 if vecmax(error3) > trim_error
   let trim_error = vecmax(error3)
 end
@@ -135,7 +164,7 @@ if vecmax(error2) > trim_error
   let trim_error = vecmax(error2)
 end
 
-if vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mid_supply > 0
+if vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mid_supply > 0 and open1 > 0 and open3 > 0 and open2 > 0
   let i_m1_code0 = current1[0] * 1e3
   let i_m1_code8 = current1[8] * 1e3
   let i_m1_code15 = current1[15] * 1e3
@@ -162,6 +191,10 @@ if vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mi
   let i_tail_ma = mid_tail * 1e3
   let bias_supply_ma = mid_supply * 1e3
   let sat_margin_min_mv = worst_margin * 1e3
+  let i_m1_open = open1 * 1e3
+  let i_m3_open = open3 * 1e3
+  let i_m2_open = open2 * 1e3
+  let open_pins_error_pct = 100 * open_error
   print i_m1_code0 i_m1_code8 i_m1_code15
   print i_m3_code0 i_m3_code8 i_m3_code15
   print i_m2_code0 i_m2_code8 i_m2_code15
@@ -172,6 +205,7 @@ if vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mi
   print vcas_v vgb_v vbt_v
   print follower_out_v i_tail_ma
   print bias_supply_ma sat_margin_min_mv
+  print i_m1_open i_m3_open i_m2_open open_pins_error_pct
   echo "lowest saturation margin in $worst_device at code $worst_code"
 else
   echo "error: a current is missing or zero, no figures printed"

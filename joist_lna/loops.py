@@ -19,9 +19,13 @@ LOOPS = {
     "level": "xpbleed",
 }
 
-# The level loop turns its bleed off at low codes, where M2 alone leaves d2
-# above its target; it is then idle, not unstable, and has no crossover.
-MAY_IDLE = {"level"}
+# The level loop turns its bleed off at low codes and at the cold corners, where
+# M2 alone leaves d2 above its target; it is then idle, not unstable, and has no
+# crossover. With d2 below its target it has run out of bleed, which fails.
+LEVEL = "level"
+LEVEL_SENSE = "d2"  # the macro's net that the level loop holds, inside xdut
+LEVEL_TARGET = "level"  # its target inside the bias instance
+LEVEL_TOLERANCE = 5e-3
 CODES = (0, 8, 15)
 SWEEP = "dec 40 1 10G"
 BIAS_CELL = "lna_bias"
@@ -30,6 +34,7 @@ LOADS = ("lna_core", "lna_buf")
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 Margin = namedtuple("Margin", "degrees crossover_hz dc_gain_db")
+LevelPoint = namedtuple("LevelPoint", "d2 target bleed")
 
 
 # probe insertion
@@ -176,6 +181,52 @@ def read_loop(folder, name, code):
     return freq, loop_gain(voltage[:, 0], current[:, 0])
 
 
+# operating point of the level loop
+
+def level_lines(code, path=BIAS_PATH, loops=LOOPS):
+    """Control lines that print d2, its target and the bleed current at one code's operating point."""
+    top = path.rsplit(".", 1)[0]
+    bleed = f"@n.{path}.{loops[LEVEL]}.nsg13_lv_pmos[ids]"
+    return ["op", f"echo level_point {code} $&v({top}.{LEVEL_SENSE}) $&v({path}.{LEVEL_TARGET}) $&{bleed}"]
+
+
+def level_points(text, codes=CODES):
+    """{code: LevelPoint} from the level_point lines of a run's log, one for each code."""
+    points = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "level_point":
+            continue
+        try:
+            code, values = int(words[1]), [float(word) for word in words[2:]]
+        except (IndexError, ValueError) as error:
+            raise ngspice.SimulationError(f"not a level point: {line.strip()!r}") from error
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise ngspice.SimulationError(f"not a level point: {line.strip()!r}")
+        if code in points:
+            raise ngspice.SimulationError(f"the level point of code {code} is printed twice")
+        points[code] = LevelPoint(values[0], values[1], abs(values[2]))
+    missing = [code for code in codes if code not in points]
+    if missing:
+        raise ngspice.SimulationError(f"no level point printed for code {', '.join(map(str, missing))}")
+    return points
+
+
+def judge_level(point, freq, gain, tolerance=LEVEL_TOLERANCE):
+    """("held", Margin) or ("idle", loop gain in dB at the lowest frequency) of the level loop.
+
+    A d2 more than tolerance under its target means that the bleed is at full
+    drive and the loop has lost its target, which raises ValueError.
+    """
+    if point.d2 < point.target - tolerance:
+        raise ValueError(f"d2 is {point.d2:.4f} V against its target of {point.target:.4f} V with the bleed "
+                         f"at {point.bleed * 1e3:.3f} mA, so the bleed has run out of current")
+    gain = np.asarray(gain, dtype=complex)
+    if np.all(np.abs(gain) < 1):
+        return "idle", float(20 * np.log10(np.abs(gain[0])))
+    return "held", margin(freq, gain)
+
+
 # bench
 
 def probe_runs(name, code, path=BIAS_PATH, sweep=SWEEP):
@@ -196,6 +247,7 @@ def control(setup, loops=LOOPS, codes=CODES):
     lines = []
     for code in codes:
         lines.append(bench.corner_lines(setup, code).rstrip())
+        lines += level_lines(code)
         for name in loops:
             lines += probe_runs(name, code)
     return ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
@@ -213,22 +265,25 @@ def phase_margins(setup):
     loads = "".join(f'.include "{bench.ROOT}/spice/{cell}.spice"\n' for cell in LOADS if cell not in defined)
     deck = bench.circuit(probed, bench.MID_CODE, loads + bench.source(setup, "vs emf 0 dc 0 ac 0")) + control(setup)
     outputs = [f"{name}_code{code}_{run}.txt" for code in CODES for name in LOOPS for run in ("voltage", "current")]
-    ngspice.run(deck, setup.folder, "loops", outputs=outputs)
+    points = level_points(ngspice.run(deck, setup.folder, "loops", outputs=outputs))
 
     margins, idle, failures = {}, {}, []
     for code in CODES:
         for name in LOOPS:
             try:
                 freq, gain = read_loop(setup.folder, name, code)
-                if name in MAY_IDLE and np.all(np.abs(gain) < 1):
-                    idle[name, code] = float(20 * np.log10(np.abs(gain[0])))
+                if name != LEVEL:
+                    margins[name, code] = margin(freq, gain)
                     continue
-                margins[name, code] = margin(freq, gain)
+                state, value = judge_level(points[code], freq, gain)
+                if state == "idle":
+                    idle[name, code] = value
+                else:
+                    margins[name, code] = value
             except (ValueError, ngspice.SimulationError) as error:
                 failures.append(f"loop {name} at code {code}: {error}")
-    for name in MAY_IDLE & set(LOOPS):
-        if all((name, code) in idle for code in CODES):
-            failures.append(f"loop {name} is idle at every code, so its margin was never measured")
+    if LEVEL in LOOPS and all((LEVEL, code) in idle for code in CODES):
+        failures.append(f"loop {LEVEL} is idle at every code, so its margin was never measured")
     if failures:
         raise ngspice.SimulationError("; ".join(failures))
 
@@ -241,6 +296,10 @@ def phase_margins(setup):
         print(f"dc_gain_{name}_code{code}_db = {each.dc_gain_db:.2f}")
     for (name, code), gain_db in idle.items():
         print(f"loop {name} idle at code {code}, loop gain below unity at every frequency ({gain_db:.2f} dB at the lowest)")
+    for code, point in points.items():
+        print(f"d2_code{code}_v = {point.d2:.4f}")
+        print(f"d2_target_code{code}_v = {point.target:.4f}")
+        print(f"bleed_code{code}_ma = {point.bleed * 1e3:.4f}")
 
 
 def main(argv=None):

@@ -136,7 +136,7 @@ xc2 vg2 vss cap_cmim w=40u l=40u $ 2.4 pF, this loop has the largest gm
 * M2 current would pull d2 below 0.6 vdd, so the CS stack keeps its headroom at
 * every code while RL2 spans 0.68 to 1.47 times nominal. Feeding the cascode
 * source keeps the bleed's drain capacitance off d2. d2 is sensed directly on a
-* small gate, because its RF swing is a few millivolts and xcb filters it.
+* small gate, because its RF swing is a few millivolts and xco filters it.
 xrtop vdd level vss rppd w=1u l=57.6u b=0 $ 0.4 vdd
 xrbottom level vss vss rppd w=1u l=86.4u b=0 $ 0.6 vdd, about 30 uA
 xclevel level vss cap_cmim w=10u l=10u
@@ -144,17 +144,29 @@ xslevel1 tail_level vdd level1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnlevel1 level1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
 xslevel2 tail_level vdd level2_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnlevel2 level2_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ 18 uA tail, untrimmed
-xsense sense_mirror sense tail_level vss sg13_lv_nmos w=4u l=0.5u ng=2
-xtarget bleed_gate level tail_level vss sg13_lv_nmos w=4u l=0.5u ng=2
-xpsense sense_mirror sense_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xptarget bleed_gate sense_mirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-xpbleed bleed bleed_gate vdd vdd sg13_lv_pmos w=150u l=0.3u ng=75 $ sized against its noise, so at ss_hot it runs out of current from code 7 up
-xcb bleed_gate vdd cap_cmim w=30u l=30u $ dominant pole of the level loop
+xsense sense_mirror sense tail_level vss sg13_lv_nmos w=4u l=1u ng=2 $ L = 1 um for the gain that holds d2 within 5 mV
+xtarget level_out level tail_level vss sg13_lv_nmos w=4u l=1u ng=2
+xpsense sense_mirror sense_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ wide, so the sense side keeps its VDS at 1.14 V and 120 C
+xptarget level_out sense_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xco level_out zero cap_cmim w=50u l=50u $ 3.7 pF, dominant pole of the level loop
+xrzero zero vdd vss rppd w=1u l=6u b=0 $ 1.6 kohm, zero against the pole of the bleed gate
+
+* bleed drive
+* The amplifier's output cannot fall far below its tail, which left the old
+* bleed gate at 0.2 V and short of current at ss_hot. The bleed is now the
+* output of a mirror, whose diode takes the gate voltage that the current needs.
+* When d2 sits above its target the amplifier's output rises to vdd and turns
+* the whole chain off, so the bleed idles at low codes and at the cold corners.
+xpdrive2 fold level_out vdd vdd sg13_lv_pmos w=16u l=1u ng=4 $ 20 uA at code 15 and 120 C with the hot currents
+xnfold fold fold vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xnmirror bleed_gate fold vss vss sg13_lv_nmos w=16u l=0.5u ng=4 $ 1:8, wide so it pulls the bleed gate to 0.1 V
+xpdrive bleed_gate bleed_gate vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 $ one bleed finger, 1:100
+xpbleed bleed bleed_gate vdd vdd sg13_lv_pmos w=180u l=0.13u ng=90 $ 16 mA at ss_hot, code 15, with the hot currents; short, for half the drain capacitance of L = 0.3 um
+xcb bleed_gate vdd cap_cmim w=20u l=20u $ 0.6 pF, keeps the diode's noise, mirrored 100 times, out of the band
 
 * untrimmed pMOS mirror
 xpu_diode untrimmed untrimmed vdd vdd sg13_lv_pmos w=64u l=0.26u ng=4 $ 9.1 uA a finger, weak inversion for vcas headroom at ss
 xptail vbt untrimmed vdd vdd sg13_lv_pmos w=160u l=0.26u ng=10 $ 91 uA, 1:40 of the 3.6 mA tail
-xpcas vcas untrimmed vdd vdd sg13_lv_pmos w=64u l=0.26u ng=4 $ 36 uA
 xpfollower vgb untrimmed vdd vdd sg13_lv_pmos w=208u l=0.26u ng=13 $ 118 uA, near the follower's current density in one finger
 
 * tail replica
@@ -162,8 +174,13 @@ xtailrep vbt vbt vss vss sg13_lv_nmos w=2u l=0.26u ng=1 $ one tail finger, 1:40 
 xct vbt vss cap_cmim w=20u l=20u $ 0.6 pF on each untrimmed output
 
 * cascode replica
-xcasrep vcas vcas cas_source vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one M2C finger near its mid-scale density
-xrcas cas_source vss vss rppd w=1u l=46u b=0 $ 12 kohm, about 0.43 V so that M2 keeps 0.3 V of VDS at 7.4 mA
+* vcas sits one M2C VGS above a fixed share of vdd, so M2 and M2C share the
+* 0.6 vdd that the level loop leaves them. A fixed drop on rppd set M2's VDS
+* alone, and M2C was in triode at ss_hot from code 8 up.
+xpcas vcas untrimmed vdd vdd sg13_lv_pmos w=64u l=0.26u ng=4 $ 36 uA
+xcasrep vcas vcas cas_source vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one M2C finger near its density at tt
+xrcastop vdd cas_source vss rppd w=1u l=16u b=0 $ 4.2 kohm, 190 uA, stiff against the 36 uA of xpcas
+xrcas cas_source vss vss rppd w=1u l=7u b=0 $ 1.8 kohm, cas_source at 0.34 vdd, so M2 keeps about 0.34 vdd of VDS
 xcc vcas vss cap_cmim w=20u l=20u
 
 * follower replica
@@ -172,6 +189,15 @@ xcc vcas vss cap_cmim w=20u l=20u
 xfolrep vgb vgb follower_source vss sg13_lv_nmos w=2u l=0.13u ng=1 $ one follower finger
 xrfol follower_source vss vss rppd w=1u l=13.2u b=0 $ 3.4 kohm, 0.4 V at 118 uA
 xcf vgb vss cap_cmim w=20u l=20u
+
+* trim pin pulls
+* An open pin reads mid-scale, code 8. The pulls are copies of the reference
+* mirrors at a few hundred nA or less, so a driven pin moves by well under a
+* millivolt and the pull-up adds nothing measurable to the supply current.
+xpull3 trim3 untrimmed vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 $ about 10 nA
+xpull2 trim2 iref vss vss sg13_lv_nmos w=0.15u l=10u ng=1 $ about 0.3 uA
+xpull1 trim1 iref vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+xpull0 trim0 iref vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 
 * estimated wire loads
 xw1 vg1 vss cparasitic c=20f

@@ -226,3 +226,60 @@ def test_ideal_loop_in_ngspice(tmp_path):
     assert found.crossover_hz == pytest.approx(crossover, rel=0.01)
     assert found.degrees == pytest.approx(180 + math.degrees(np.angle(transfer(crossover))), abs=0.3)
     assert found.dc_gain_db == pytest.approx(20 * math.log10(500), abs=0.01)
+
+
+# level loop: held, idle or lost
+
+LEVEL_GAIN = poles(100.0, 1e5, 2e8)(FREQ)
+IDLE_GAIN = poles(0.01, 1e5)(FREQ)
+
+
+def test_level_held_is_judged_by_its_margin():
+    points = loops.level_points((CASES / "level_held.txt").read_text())
+    assert points[15] == pytest.approx(loops.LevelPoint(0.6845113, 0.6836498, 11.2128e-3))
+    state, found = loops.judge_level(points[15], FREQ, LEVEL_GAIN)
+    crossover, degrees = reference(poles(100.0, 1e5, 2e8), (1e5, 2e8))
+    assert state == "held"
+    assert found.degrees == pytest.approx(degrees, abs=0.3)
+    assert found.crossover_hz == pytest.approx(crossover, rel=0.01)
+
+
+def test_level_idle_above_its_target_passes():
+    points = loops.level_points((CASES / "level_idle.txt").read_text())
+    state, gain_db = loops.judge_level(points[0], FREQ, IDLE_GAIN)
+    assert state == "idle"
+    assert gain_db == pytest.approx(-40.0, abs=0.01)
+
+
+def test_level_lost_below_its_target_fails_and_says_why():
+    points = loops.level_points((CASES / "level_lost.txt").read_text())
+    assert points[8].bleed == pytest.approx(4.415e-3)
+    with pytest.raises(ValueError, match=r"d2 is 0\.5582 V against its target of 0\.6836 V with the bleed at 4\.415 mA"):
+        loops.judge_level(points[8], FREQ, IDLE_GAIN)
+    # a loop gain above unity does not rescue a lost target
+    with pytest.raises(ValueError, match="run out of current"):
+        loops.judge_level(points[15], FREQ, LEVEL_GAIN)
+
+
+def test_level_within_tolerance_under_its_target_is_held():
+    point = loops.LevelPoint(0.6836 - 0.004, 0.6836, 16e-3)
+    assert loops.judge_level(point, FREQ, LEVEL_GAIN)[0] == "held"
+    with pytest.raises(ValueError, match="run out"):
+        loops.judge_level(point._replace(d2=0.6836 - 0.006), FREQ, LEVEL_GAIN)
+
+
+def test_level_points_garbled_or_missing_fail():
+    with pytest.raises(SimulationError, match="not a level point"):
+        loops.level_points((CASES / "level_garbled.txt").read_text())
+    held = (CASES / "level_held.txt").read_text()
+    with pytest.raises(SimulationError, match="no level point printed for code 15"):
+        loops.level_points("\n".join(line for line in held.splitlines() if not line.startswith("level_point 15")))
+    with pytest.raises(SimulationError, match="printed twice"):
+        loops.level_points(held + "level_point 8 0.69 0.68 -1e-3\n")
+
+
+def test_level_lines_name_the_macro_nets():
+    lines = loops.level_lines(8)
+    assert lines[0] == "op"
+    assert lines[1] == ("echo level_point 8 $&v(xdut.d2) $&v(xdut.xbias.level) "
+                        "$&@n.xdut.xbias.xpbleed.nsg13_lv_pmos[ids]")
