@@ -21,9 +21,10 @@ RECORDS = bench.ROOT / "build" / "records"
 # operating points
 OPPOINT_CODES = (0, 8, 15)
 RAMP = 10e-9
-# Code 0 is still settling at 300 ns (the bleed moves 9 mV from 250 ns at tt),
-# so the operating point is read at 500 ns.
-READ_AT = 500e-9
+# Code 0 is still settling at 500 ns (the slope stage's loops start on a few
+# microamperes, and the supply moves 0.1 to 0.6 mA from 400 ns at tt), so the
+# operating point is read at 1 us.
+READ_AT = 1000e-9
 SETTLE_WINDOW = 100e-9
 SETTLE_MARGIN_MV = 2.0
 SETTLE_SUPPLY = 0.01

@@ -207,8 +207,8 @@ def test_operating_point_of_a_known_table():
 
 
 def finger_table(path, fingers):
-    """A wrdata table from 390 to 500 ns of the supply (10 mA) and fingers of (vds, vdss, gm, ids), held."""
-    time = np.linspace(390e-9, 500e-9, 23)
+    """A wrdata table over the last 110 ns before the reading of the supply (10 mA) and fingers of (vds, vdss, gm, ids), held."""
+    time = np.linspace(records.READ_AT - 110e-9, records.READ_AT, 23)
     columns = [np.full_like(time, 10e-3)] + [np.full_like(time, value) for finger in fingers for value in finger]
     np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]))
     return path
@@ -239,11 +239,12 @@ def test_operating_point_table_of_wrong_width():
 
 
 def test_reading_at_the_end():
-    time = np.linspace(0, 500e-9, 501)
-    wave = np.column_stack([np.minimum(time / 450e-9, 1), 2 * np.ones_like(time)])
+    end = records.READ_AT
+    time = np.linspace(0, end, 501)
+    wave = np.column_stack([np.minimum(time / (end - 50e-9), 1), 2 * np.ones_like(time)])
     final, change = records.reading(time, wave)
     assert final == pytest.approx([1, 2])
-    assert change == pytest.approx([50 / 450, 0], abs=1e-9)
+    assert change == pytest.approx([50e-9 / (end - 50e-9), 0], abs=1e-9)
 
 
 def test_reading_of_a_short_run():
