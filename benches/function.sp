@@ -16,7 +16,7 @@ rt1 0 trim1 1k
 rt0 0 trim0 1k
 
 * 50 ohm source through the board filter, the tone starts once the bias has settled
-vs emf 0 dc 0 sin(0 6.325m 6.5G 350n 0 0)
+vs emf 0 dc 0 sin(0 6.325m 6.5G 450n 0 0)
 rs emf src 50
 xfilt src rfin board_filter
 xdown rfin downbond
@@ -25,7 +25,7 @@ xdown rfin downbond
 cmixp outp 0 150f
 cmixn outn 0 150f
 
-.tran 2p 364n 0 2p
+.tran 2p 464n 0 2p
 .control
 run
 wrdata tone.txt v(rfin) v(outp) v(outn) v(xdut.d1) v(xdut.d2)

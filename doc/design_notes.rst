@@ -396,6 +396,203 @@ because the open-circuit gain (the load pole divided out) has a sharp peak
 near 11 to 12 GHz and falls by 20 dB above it. Fitted from 1 to 16 GHz the same
 six poles follow it within 0.11 dB from 3.1 to 10.6 GHz.
 
+Match and gain drifting with temperature
+----------------------------------------
+
+With the code held from 27 C, Re(Zin) rose about 15% from 27 C to 120 C on the
+extracted core (55.13 ohm at ss_hot against 48.47 ohm at 27 C at code 7,
+``signoff sim signoff/lna.toml trim --corner ss_hot``), and gm fell 11 to 20%
+in M1, M3, M2 and M2C (``make oppoint``: M1 -13.9% and M2 -14.6% at tt and
+code 15, M2 -20.0% on the ss process).
+
+Cause: IREF is flat over temperature, and the trim mirror copied it, so every
+trimmed current was flat too while gm at a fixed current follows the
+mobility.
+
+Fix: a slope stage after the trim mirror. A constant-gm cell against rppd
+(``xcn1``, ``xcn2`` with K = 4 and ``xrcell``) runs at the current density of
+M1, and a translinear loop of four nMOS in weak inversion (``xra`` to ``xrd``)
+multiplies the trimmed current by the cell current over a copy of IREF. The
+code and IREF set the level at 27 C and the cell sets only the slope. The
+output is mirrored up to the current of ``xpdiode`` and feeds the M1, M3 and M2
+replicas and the shifter sinks. The followers keep their flat bias. The cell
+current rises 18.5% at 120 C and falls 9.1% at -40 C against 27 C.
+
+Translinear loop off by a factor of two
+---------------------------------------
+
+The first translinear loop gave 1.4 to 2.4 times the product it should have
+(scratch deck of the loop alone at tt).
+
+Cause: at L = 0.5 um and even at 2 um the lv nMOS carries about 25% more
+current at 0.7 V of VDS than at 0.2 V, and the four devices of the loop sat at
+drain voltages that differed by several hundred millivolts.
+
+Fix: each loop device sits under a narrow cascode with its gate on the IREF
+gate, and source followers (``xftrim``, ``xfcell``) drive the gates of the two
+diode devices, so the four drains sit near 0.2 V.
+
+Bias settled late
+-----------------
+
+With the slope stage in place the function bench first read -23 dB at tt.
+
+Cause: the feeds load the slope stage's output with about 8 pF, which a
+loop current of 9 uA slewed far too slowly, and the loop nodes themselves were
+charged by 1.7 uA.
+
+Fix: the loop's output is mirrored up to the mid-scale current of ``xpdiode``
+(100 uA) before it drives the feeds, and the loop capacitors go to vdd, so
+they start the loop with the supply instead of holding it off. The function
+bench then read 13.26 dB at tt (``signoff sim signoff/lna.toml function
+--corner tt``). Code 0 still settles slowly, so the operating-point record now
+reads at 1 us.
+
+Cell stuck after a fast ramp at ss_cold
+---------------------------------------
+
+The constant-gm cell has a second state with no current. A start-up device
+between the IREF gate and the cell's gate left the cell at 0.014% of its
+current at ss_cold after the 10 ns ramp (``signoff sim signoff/lna.toml
+startup --corner ss_cold``).
+
+Cause: at ss and -40 C both the start-up device and the cell sat in weak
+inversion and passed a few nanoamperes, a second stable point.
+
+Fix: the start-up device (``xstart``) is driven from a node that a 2 uA pMOS
+load lifts while a sense copy of the cell current (``xstartsense``) is small,
+and it pulls the cell's pMOS gate down. Once the cell runs the sense copy
+holds it off. The startup row reads the cell, M1, M3 and M2 currents 2 us
+after a 10 ns and a 1 ms ramp at every corner, and ``make startup`` writes
+``doc/startup.txt``.
+
+Level loop out of bleed at ss_hot
+---------------------------------
+
+On the extracted core at ss_hot, d2 read 0.594 V against its 0.684 V target
+at code 7 and 0.558 V at code 8, and M2C was 20 mV out of saturation at
+code 8. The loops bench passed, because it took a loop without a crossover as
+idle.
+
+Cause: the level amplifier's output cannot fall far below its tail, which
+left the bleed gate at about 0.2 V and the 150 um bleed short of current once
+M2 drew more than RL2 could carry. vcas sat a fixed rppd drop above an M2C
+VGS, so M2 got its VDS and M2C the rest, which was too little at ss_hot.
+
+Fix: the amplifier drives the bleed through a pMOS stage and two mirrors
+(``xpdrive2``, ``xnfold`` and ``xnmirror``, then ``xpdrive`` into ``xpbleed``),
+whose diode reaches a 0.1 V gate, and the bleed is 180 um at L = 0.13 um, the
+smallest that holds d2 at code 15 and 120 C with 1.3 times the currents. vcas
+is one M2C VGS above 0.34 vdd from a stiff rppd divider, so M2 and M2C share
+the 0.6 vdd that the level loop leaves them. The loops bench now fails the
+level loop when d2 sits more than 5 mV under its target (bleed at full drive)
+and passes an idle bleed with d2 above it. With the old bias the new check
+fails at ss_hot code 8 (0.558 V against 0.684 V, bleed at 4.42 mA).
+
+A first version drove an nMOS stage from the amplifier's output and latched
+at ff_cold, code 0: a high d2 raised the tail and turned the bleed on, which
+held d2 at vdd. The drive now starts on the side that rises when d2 is high,
+so a high d2 turns the bleed off. A 2 kohm filter at the bleed gate left the
+level loop 8 to 13 degrees of margin, and was replaced by a zero resistor
+(``xrzero``) at the dominant-pole capacitor.
+
+The wider, shorter bleed has more gm at the same current, and its noise
+raised the NF at tt by 0.15 dB and at ss_hot by 0.33 dB (``signoff sim
+signoff/lna.toml noise --corner tt,ss_hot``, with the rsil body estimates
+then still in place). The bleed has to carry signal to be quiet, and that is
+the next step for the noise.
+
+Open trim pins
+--------------
+
+The trim pins reached only the gates of the switch devices, so an open pin
+left the code undefined. Weak pulls inside lna_bias now make an open pin read
+the mid-scale code 8: a 10 nA pMOS copy of the untrimmed mirror on trim3 and
+0.3 uA nMOS copies of IREF on the others. The bias bench's ``open_pins_error_pct``
+compares the currents with all four pins open against code 8 and reads below
+6e-5 % at every corner, and 54.6% with the pulls taken out (``signoff sim
+signoff/lna.toml bias``).
+
+Cell current following the supply
+---------------------------------
+
+With the slope stage, Re(Zin) at ss_cold reads 55.92 ohm at code 10 against
+51.01 ohm at 27 C and 1.2 V (``signoff sim signoff/lna.toml trim --corner
+ss_cold``), above the specification's 55 ohm. ss_hot reads 52.59 ohm and the
+ff, 120 C, 1.14 V crossing 52.54 ohm.
+
+Cause: the trim is picked at 1.2 V and every slow and hot corner runs at
+1.14 V. The drain of ``xcn2`` follows vdd, and DIBL at L = 0.13 um moves the
+cell current 4.6% between 1.14 and 1.2 V (a deck of the cell alone at tt), so
+the slope stage's output at code 8 falls 7.5% at 1.14 V on the ss process.
+The cell also takes 9.1% off at -40 C, about 5% more than gm at a fixed
+current gains on the ss process.
+
+Attempts, each on the extracted core at ss_cold with this design:
+
+1. The slope stage as built: 55.92 ohm.
+2. Both halves of the cell under cascodes from one IREF-fed gate, with the
+   pMOS pair at L = 2 um. A deck of the cell alone moved 1.3% between 1.14 and
+   1.2 V at the three processes, but in the macro the operating point settled
+   in a state with the cell's gate at 0.29 V, and the trim picked code 15 and
+   read 18.26 ohm at ss_cold (``signoff sim signoff/lna.toml trim``). Not
+   kept.
+3. A share of the cell resistor in rsil, to take the slope down: with 5.5% of
+   the resistance in rsil, ss_cold read 55.56 ohm and ss_hot 53.33 ohm, and
+   with 9%, 55.32 and 53.76 ohm (``signoff sim signoff/lna.toml trim`` on
+   scratch copies). The hot corners rise as fast as ss_cold falls. Not kept.
+
+A cell whose current does not follow the supply is the remaining fix. The row
+stays on the pending list.
+
+Gain at the cold corners
+------------------------
+
+With gm held, the gain at ss_cold fell from 13.57 to 11.71 dB on the extracted
+core (``signoff run signoff/lna_core.toml``), and at ff_cold from 14.36 to
+13.77 dB.
+
+Cause: with the input matched, the gain from the pad is about 2 RL1/Rs
+whatever gm does, and rsil loses about 20% from 27 C to -40 C. The flat bias
+hid this, because its gm rose 10 to 15% when cold and the match moved to 45
+ohm. Holding the match holds the gain to the loads' own slope. At ss_hot the
+same slope raises RL, which helps the gain at low frequencies but slows the
+drain nodes.
+
+This is not fixed here. The peaking networks are to be tuned with the gain at
+every corner in the objective, and loads with a lower temperature slope are
+the other way.
+
+gm over temperature against its aims
+------------------------------------
+
+The operating-point record (``make oppoint``, on the extracted core, code held
+from 27 C) gives the change of gm from 27 C at -40 and 120 C. At code 8, M1
+stays within 3.5% and M3 within 1.2% on the tt process, and M1 within 1.2% on
+the ss process. At codes 0 and 15 the change reaches 6.8% for M1 (tt, code 15,
+120 C) and 5.1% for M3 (ss, code 0, 120 C), against an aim of 2%. M2 stays
+within 4.5% everywhere, inside its 5% aim. Two things miss the aim: the cell
+runs at the density of M1 at mid-scale, so M1 at codes 0 and 15 sits nearer
+weak and strong inversion than the cell and follows another slope, and the
+translinear loop itself is about 4% off at 120 C at codes 0 and 15, where its
+devices reach moderate inversion. The same code dependence raises the bias
+bench's trim error to 10 to 14%, which moves the size of a trim step but not
+the code that the trim picks. M2C's gm moves 22 to 25% because the level loop
+moves M2's current between the bleed and the cascode, which is intended.
+
+Bias still settling when the tone starts
+----------------------------------------
+
+In the sign-off run of f4f6615 the function bench at ss_hot printed a settling
+time of 350.00 ns for d2, the moment the tone started, and passed.
+
+Cause: the settling time is the last sample outside 1 mV before the tone, so a
+node still moving at the tone read as settled just before it. The slope stage
+and the mirror-driven bleed settle more slowly than the old bias.
+
+Fix: a node still outside 1 mV at the last sample before the tone now reads
+as not settled, which fails the bench, and the tone starts at 450 ns.
+
 Recorded runs of the review findings
 ------------------------------------
 
@@ -451,9 +648,14 @@ at code 15. Attempts:
    level shifter, ss_cold stayed at -41 mV in M2C, and the NF rose from 5.59 to
    5.63 dB at tt and from 7.58 to 7.71 dB at ss_hot. Not kept.
 
-Holding code 15 on a slow die at 1.14 V would need a stack that works in less
-than 0.6 vdd at 1.64 times the mid-scale current, which the canceller's noise
-and gain do not leave room for here.
+4. The level loop drives a 180 um bleed at L = 0.13 um through mirrors that
+   reach a 0.1 V gate, and vcas sits one M2C VGS above 0.34 vdd (the present
+   design, section "Level loop out of bleed at ss_hot"). On the extracted core
+   M2 and M2C now keep 102 mV or more at codes 0, 8 and 15 at every corner
+   (``make oppoint``). The bias block's own devices still leave saturation at
+   the slow corners in the bias bench: -35 mV in xpcas at ss_hot, code 15, and
+   -31 mV in xpcas at ss_cold, code 0 (``signoff sim signoff/lna.toml bias
+   --corner tt,ss_hot,ff_cold,ss_cold``), so the item stays open.
 
 Attempts at missed limits
 -------------------------

@@ -309,3 +309,136 @@ Review of the corner-closure and layout plan
      - The layout fault leaves the last RL2 unit unconnected.
      - fault ``rl2_unit_open``: caught by LVS in ``signoff run
        signoff/lna_core.toml``.
+
+Review of the drawn and modelled macro
+--------------------------------------
+
+A reader ran the macro with the extracted core at tt and ss_hot beside the
+sign-off and a set of one-change runs at code 7. The findings and the runs
+that now cover them are below. E2, E5 and the second half of E6 belong to the
+noise and layout work that follows, and stand on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - E1
+     - The rsil body capacitance was counted twice, once by the kit's card
+       and once by estimates on the load ends.
+     - high
+     - The four estimates and their pending row are gone.
+     - ``signoff sim signoff/lna.toml rsil_unit --corner tt``: 7.21 fF from
+       the driven end to bn. NF on the extracted core with the bias of the
+       time: 5.59 to 5.48 dB at tt and 7.58 to 7.23 dB at ss_hot.
+   * - E2
+     - The follower feed is in triode and the buffer tails are as noisy as
+       the followers.
+     - high
+     - Open, with the noise work (pending row ``buffer-bias``).
+     - not run yet
+   * - E3
+     - At ss_hot the level loop ran at its limit at the trimmed code and
+       M2C left saturation at code 8, while the loops bench passed.
+     - high
+     - The bleed is driven through mirrors down to a 0.1 V gate and is
+       180 um at L = 0.13 um; vcas sits one M2C VGS above 0.34 vdd. The
+       loops bench fails the level loop when d2 sits more than 5 mV under its
+       target.
+     - ``make oppoint`` on the extracted core: M2 and M2C keep 102 mV or more
+       at codes 0, 8, the trimmed code and 15 at every corner. The loops
+       bench fails the old bias at ss_hot, code 8 (0.558 V against 0.684 V).
+       The NF cost of the stronger bleed is in the design notes.
+   * - E4
+     - The trim pins had no pulls, so an open pin left the code undefined.
+     - medium
+     - Weak pulls make an open pin read code 8.
+     - ``signoff sim signoff/lna.toml bias``: ``open_pins_error_pct`` below
+       6e-5 % at every corner, 54.6% with the pulls taken out.
+   * - E5
+     - The core's wiring is not sized for its currents.
+     - high
+     - Open, with the redrawn core (pending row ``core-current-density``).
+     - not run yet
+   * - E6
+     - The records ran on the schematic core.
+     - medium
+     - The operating-point record reads the extracted core, its fingers
+       grouped by their nets, and names the netlist. The noise breakdown
+       still runs on the schematic (pending row ``noise-breakdown-extracted``).
+     - ``make oppoint`` (``doc/operating_points.txt``).
+   * - E7
+     - Re(Zin) rose 15% from 27 C to 120 C with the code held.
+     - high
+     - A constant-gm cell against rppd and a translinear ratio stage after
+       the trim mirror hold gm over temperature.
+     - zin_trimmed at the sign-off run of f4f6615: 50.36, 52.59, 48.47 and
+       55.92 ohm at tt, ss_hot, ff_cold and ss_cold, and 52.54 ohm at the
+       ff, 120 C, 1.14 V crossing. ss_cold misses because the cell current
+       follows the supply (three attempts in the design notes).
+   * - E8
+     - The kit's rfmode=1 puts 41 ohm at a 100-finger gate, and rfmode=0
+       about 0.5 ohm whatever the size.
+     - low
+     - rfmode=0 is kept. The gate resistance of each device is estimated
+       from its drawn fingers (M1 2.6, M3 1.3, M2 and M2C 0.5 ohm), and no
+       resistor is placed.
+     - A scratch run of the schematic core with the excess in series with
+       the gates: worst NF at tt 5.487 to 5.505 dB.
+
+Review of the worst-corner plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - W1
+     - The NF budget started from tt although the ss process already misses
+       at 27 C.
+     - high
+     - The budget is set on the ss process at 27 C and 1.14 V, per frequency.
+     - Open, with the noise work.
+   * - W2
+     - A quiet bleed and quiet tails cannot be sized at 1.14 V with the hot
+       currents.
+     - high
+     - They are to carry signal. The present bleed is sized for headroom
+       and costs NF (design notes).
+     - Open, with the noise work.
+   * - W3
+     - A mirror cannot copy a constant-gm cell into a trimmed current, the
+       cell has a zero-current state, and the match needs gm1 and gm3 within
+       2%.
+     - high
+     - IREF, then the trim mirror, then a ratio stage that multiplies by the
+       cell current over IREF. The cell has a start-up device, and its loop
+       and the ratio stage's loops are in the loops bench.
+     - startup row: 100.0% after a 10 ns and a 1 ms ramp at every corner,
+       start-up device at most 3 nA. bias_loop_stability: 47.0 degrees at
+       least, cell loop gain at most -5.4 dB. ``make oppoint``: gm1 and gm3
+       within 3.8% at code 8, 6.8% at code 15 (aim 2%), gm2 within 4.5%.
+   * - W4
+     - Failing a loop that sits at a limit would fail the idle bleed, and
+       the straps were to be sized at the wrong corner.
+     - high
+     - Only a bleed at full drive with d2 below its target fails. The strap
+       sizing is open with the redrawn core.
+     - loops bench: the level loop holds or idles at codes 0, 8 and 15 at
+       every corner.
+   * - W5
+     - The work was too long for one order, and the crossing was to be run
+       once and dropped.
+     - high
+     - The work is split in three. The ff, 120 C, 1.14 V crossing is kept as
+       the rows zin_trimmed_fast_hot and function_fast_hot.
+     - 52.54 ohm and 12.78 dB at the sign-off run of f4f6615.

@@ -130,13 +130,8 @@ def loop_gain(gate_voltage, probe_current):
         return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def margin(freq, gain):
-    """Margin of a return ratio T: 180 degrees plus the phase of T at its least stable unity crossing.
-
-    The phase is unwrapped from the lowest frequency, where it must lie within
-    90 degrees of zero, and magnitude and phase are interpolated on a log
-    frequency axis.
-    """
+def checked(freq, gain):
+    """Frequency and loop gain as arrays, after checking that they fit together and are finite."""
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if freq.ndim != 1 or freq.shape != gain.shape or len(freq) < 2:
@@ -145,6 +140,17 @@ def margin(freq, gain):
         raise ValueError("the frequencies are not positive and rising")
     if not np.all(np.isfinite(gain)) or np.any(gain == 0):
         raise ValueError("the loop gain holds a value that is zero or not finite")
+    return freq, gain
+
+
+def margin(freq, gain):
+    """Margin of a return ratio T: 180 degrees plus the phase of T at its least stable unity crossing.
+
+    The phase is unwrapped from the lowest frequency, where it must lie within
+    90 degrees of zero, and magnitude and phase are interpolated on a log
+    frequency axis.
+    """
+    freq, gain = checked(freq, gain)
 
     magnitude = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -174,14 +180,7 @@ def peak(freq, gain):
     Such a loop has T real and negative at the lowest frequency, where its
     phase must lie within 90 degrees of 180.
     """
-    freq = np.asarray(freq, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if freq.ndim != 1 or freq.shape != gain.shape or len(freq) < 2:
-        raise ValueError(f"frequency and loop gain differ in shape or are too short: {freq.shape} and {gain.shape}")
-    if not np.all(np.isfinite(freq)) or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
-        raise ValueError("the frequencies are not positive and rising")
-    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
-        raise ValueError("the loop gain holds a value that is zero or not finite")
+    freq, gain = checked(freq, gain)
     phase = math.degrees(np.angle(gain[0]))
     if abs(phase) < 90:
         raise ValueError(f"the loop feeds back negatively at {freq[0]:.4g} Hz (phase {phase:.1f} deg)")

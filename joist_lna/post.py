@@ -11,13 +11,17 @@ import numpy as np
 from . import measure, ngspice
 
 TONE = 6.5e9
-TONE_START = 350e-9
-WINDOW = (360e-9, 364e-9)
+TONE_START = 450e-9
+WINDOW = (460e-9, 464e-9)
 SETTLE_BAND = 1e-3
 
 
 def settling_time(time, wave, final, band=SETTLE_BAND, until=TONE_START):
-    """Last time before `until` at which the wave lies outside final +- band, or the first sample if never."""
+    """Last time before `until` at which the wave lies outside final +- band, or the first sample if never.
+
+    A wave still outside the band at the last sample before `until` has not
+    settled at all, and gives `until` itself.
+    """
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.ndim != 1 or time.shape != wave.shape:
@@ -28,6 +32,8 @@ def settling_time(time, wave, final, band=SETTLE_BAND, until=TONE_START):
     if not before.any():
         raise ValueError(f"no sample before {until} s")
     outside = np.nonzero(before & (np.abs(wave - final) > band))[0]
+    if len(outside) and outside[-1] == np.nonzero(before)[0][-1]:
+        return float(until)
     return float(time[outside[-1]]) if len(outside) else float(time[0])
 
 

@@ -27,6 +27,13 @@ def test_band_is_two_sided_and_in_volts():
     assert settling_time(time, wave, 1.0, band=2e-3, until=100e-9) == pytest.approx(0.0)
 
 
+def test_still_moving_at_the_tone_start():
+    time = np.linspace(0, 100e-9, 1001)
+    wave = 1.0 + 0.01 * (1 - time / 100e-9) ** 2
+    assert settling_time(time, wave, 1.0, until=50e-9) == pytest.approx(50e-9)
+    assert settling_time(time, wave, 1.0, until=100e-9) == pytest.approx(68.4e-9, abs=0.2e-9)
+
+
 @pytest.mark.parametrize("wave", [np.array([0.1, np.nan, 0.2]), np.array([0.1, 0.2])])
 def test_garbled_input_fails(wave):
     with pytest.raises(ValueError):

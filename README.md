@@ -26,42 +26,53 @@ range.
 
 ## Results
 
-Figures from `signoff run signoff/lna.toml` at commit 829136c, on the drawn core: the core is
+Figures from `signoff run signoff/lna.toml` at commit f4f6615, on the drawn core: the core is
 extracted by Magic (capacitance only) and the buffer and bias block are
 simulated from their schematics. The sign-off prints these rows as "on the
 schematic" because the buffer and bias stay schematic. RF figures are taken at
-the code that the trim procedure picks at 27 C and 1.2 V (code 7 at tt, ss_hot
-and ss_cold, code 8 at ff_cold), held at the corner. Rows that are missed stand
-in `signoff/pending` with their reason.
+the code that the trim procedure picks at 27 C and 1.2 V (code 8 at tt, 10 at
+ss_hot and ss_cold, 6 at ff_cold), held at the corner. Rows that are missed
+stand in `signoff/pending` with their reason.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|---|
-| Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 12.55 | **10.24** | 14.36 | 13.57 | sparams |
-| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 13.73 | **11.13** | 15.36 | 14.79 | function |
-| S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.84 | -10.36 | -10.36 | -10.50 | sparams |
-| S11 at mid-scale code (printed) | at most -8 dB | -10.85 | -10.98 | -10.36 | -10.33 | sparams |
-| Noise figure, 3.1 to 10.6 GHz (worst) | at most 5.5 dB | **5.59** | **7.58** | 4.77 | 4.65 | noise |
-| Noise figure, 20 mismatch samples at tt (worst) | at most 5.5 dB | **5.69** | | | | noise |
-| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | 0.88 | -1.47 | 1.73 | -0.73 | linearity |
-| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 50.96 | **55.13** | 45.25 | 45.52 | trim |
-| Supply power with IREF, mid-scale code | at most 24 mW | 21.56 | | | | power |
-| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 5.83 | 9.50 | 5.13 | 4.92 | sparams |
+| Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 12.58 | **10.39** | 13.77 | **11.71** | sparams |
+| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 13.27 | **10.07** | 16.08 | **11.67** | function |
+| S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.80 | -10.86 | -10.37 | -10.31 | sparams |
+| S11 at mid-scale code (printed) | at most -8 dB | -10.80 | -9.80 | -10.18 | -9.12 | sparams |
+| Noise figure, 3.1 to 10.6 GHz (worst) | at most 5.5 dB | **5.71** | **7.43** | 4.87 | 4.94 | noise |
+| Noise figure, 20 mismatch samples at tt (worst) | at most 5.5 dB | **5.76** | | | | noise |
+| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | 0.88 | -0.86 | 1.90 | -0.37 | linearity |
+| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 50.36 | 52.59 | 48.47 | **55.92** | trim |
+| Supply power with IREF, mid-scale code | at most 24 mW | 21.23 | | | | power |
+| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 8.01 | 11.70 | 6.01 | 8.25 | sparams |
 | Rollett \|delta\|, 0.1 to 20 GHz, all 16 codes (most) | below 1 | 0.570 | 0.599 | 0.552 | 0.578 | sparams |
-| Phase margin of the bias loops, codes 0, 8 and 15 (least) | at least 45 deg | 66.6 | 69.0 | 66.0 | 67.3 | loops |
-| Model against the macro, gain at 6.5 GHz (model / extracted, dB) | within 1 dB | 12.79 / 13.13 | 10.49 / 10.60 | 15.03 / 15.38 | 13.81 / 14.20 | model |
+| Phase margin of the bias loops, codes 0, 8 and 15 (least) | at least 45 deg | 55.6 | 65.6 | 47.0 | 60.0 | loops |
+| Bias currents after a 10 ns and a 1 ms supply ramp (least, against DC) | at least 95% | 100.0 | 100.0 | 100.0 | 100.0 | startup |
+| Model against the macro, gain at 6.5 GHz (model / extracted, dB) | within 1 dB | 12.93 / 13.28 | 10.79 / 10.90 | 14.65 / 14.99 | 12.30 / 12.61 | model |
 
-The worst NF lies at 10.6 GHz except at ff_cold (3.1 GHz), and the worst gain
-lies between 7.7 and 8.5 GHz. The mismatch row ran all 20 samples, 11 of which
-read above 5.5 dB. The rsil bodies of the load units, which the extraction
-leaves on nets of their own, are put back as estimates in `spice/lna.spice`.
+The ff process at 120 C and 1.14 V, a crossing of the specification's ranges,
+is kept as two rows of the project's own: Re(Zin) after trim reads 52.54 ohm
+and the tone gain 12.78 dB there. The startup row is also the project's own.
+The bias block now holds gm over temperature: a constant-gm cell against rppd
+sets the temperature slope of the trimmed currents, so the match holds hot
+(ss_hot 52.59 ohm, against 55.13 ohm with flat currents). The cell current
+follows the supply, which leaves ss_cold at 55.92 ohm, and with gm held the
+gain follows the rsil loads, which lose about 20% at -40 C. Both are on the
+pending list with their analysis in `doc/design_notes.rst`.
+
+The worst NF lies at 3.1 GHz at tt, ff_cold and ss_cold and at 10.6 GHz at
+ss_hot. The mismatch row ran all 20 samples, all of which read above 5.5 dB.
 The stretch NF of 4.5 dB is missed at every corner and the stretch IIP3 of
--5 dBm is met. The bias settles to 1 mV on d1, d2 and both outputs by 256 ns
-after the supply ramp at every corner (function bench, ss_cold), and the tone
-starts at 350 ns. The model row compares the Verilog-A model, fitted in the
-same run, with the assembled macro; the gap is 0.11 to 0.38 dB. Both planted
-circuit faults (the buffer's coupling MIMs drawn a tenth of their area, and
-the M2 replica loop's compensation MIM a hundredth) are caught, by
-function_typical and bias_loop_stability. The datasheet is `doc/datasheet.rst`.
+-5 dBm is met. In that run the function tone started at 350 ns, and d2 was
+still settling at ss_hot when it started, so the tone now starts at 450 ns and
+the bench fails when a node is still outside 1 mV at the last sample before
+the tone. The model row compares the Verilog-A model, fitted in the same run,
+with the assembled macro; the gap is 0.11 to 0.35 dB. Both planted circuit
+faults (the buffer's coupling MIMs drawn a tenth of their area, and the M2
+replica loop's compensation MIM a hundredth) are caught, by function_typical
+and bias_loop_stability. The datasheet (`doc/datasheet.rst`) still gives the
+figures of the earlier run that it names.
 
 `signoff run signoff/lna_core.toml` signs off the drawn core alone: DRC clean
 in the kit's deck, LVS matched (16 devices, 12 ports), the planted layout fault
@@ -85,11 +96,14 @@ signed off; `SIGNOFF OPEN` means that everything missed is on the pending list.
 (through `$PYTHON_EXE`, which has the klayout module) and gdstk, and
 `make layout-png` redraws `doc/lna_core_layout.png`. `make sparams`,
 `make noise`, `make linearity`, `make trim` and `make loops` run one bench at
-tt. `make oppoint` writes the operating points of the core devices at every
-corner to `doc/operating_points.txt`, and `make noise-breakdown` (with
+tt. `make oppoint` writes the operating points of the core devices to
+`doc/operating_points.txt`. It reads the extracted core, whose finger devices
+it groups by their nets, at every corner, and at -40, 27 and 120 C on the tt
+and ss processes with gm at each. `make noise-breakdown` (with
 `CORNERS=tt,ss_hot` by default) writes the share of each device in the output
-noise to `doc/noise_breakdown.txt`; both run on the schematics, because the
-extracted core's devices are renumbered. `make yin` records the core admittance at the pad at every corner, and
+noise to `doc/noise_breakdown.txt`, and still runs on the schematics.
+`make startup` writes the start-up record of the bias block to
+`doc/startup.txt`. `make yin` records the core admittance at the pad at every corner, and
 `make filter` fits the board filter to it and writes `spice/board.spice` and
 `spice/input_mim.spice`. `make gmid` writes the gm/ID tables to `build/gmid/`.
 
