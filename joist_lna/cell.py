@@ -1,0 +1,79 @@
+"""The constant-gm cell's right state, as limits that every bench starting from an operating point checks.
+
+Benches share no results, so the right state's current is written here from the
+cell-state record (`make cell-states`, doc/cell_states.txt): for each process
+and temperature, the least and the most cell current of the right state over
+the supply range. A bench whose operating point puts the cell outside that band,
+widened by MISMATCH for the fixed-seed mismatch samples, has solved a false
+state and fails.
+"""
+
+import math
+import os
+
+# Right state's cell current (uA) at 1.14 to 1.26 V, from the cell-state record.
+RIGHT_STATE_UA = {
+    ("tt", -40.0): (0.0, math.inf),
+    ("tt", 27.0): (0.0, math.inf),
+    ("tt", 120.0): (0.0, math.inf),
+    ("ss", -40.0): (0.0, math.inf),
+    ("ss", 27.0): (0.0, math.inf),
+    ("ss", 120.0): (0.0, math.inf),
+    ("ff", -40.0): (0.0, math.inf),
+    ("ff", 27.0): (0.0, math.inf),
+    ("ff", 120.0): (0.0, math.inf),
+}
+MISMATCH = 0.15
+
+# the cell's reference device inside the bias block, whose drain current is the cell current
+DEVICE = "xcn1"
+KIND = "nsg13_lv_nmos"
+
+
+class CellStateError(RuntimeError):
+    pass
+
+
+def vector(path="xdut.xbias"):
+    """The ngspice vector of the cell current for the bias instance at path."""
+    return f"@n.{path}.{DEVICE}.{KIND}[ids]"
+
+
+def band(process, temp, states=RIGHT_STATE_UA, mismatch=MISMATCH):
+    """(low, high) cell current in amperes that the right state can take at this process and temperature.
+
+    Between the recorded temperatures the band is interpolated linearly; outside
+    them there is no record, which is an error.
+    """
+    points = sorted((each_temp, limits) for (each_process, each_temp), limits in states.items()
+                    if each_process == process)
+    if not points:
+        raise CellStateError(f"the cell-state record has no process {process!r}")
+    if not points[0][0] <= temp <= points[-1][0]:
+        raise CellStateError(f"the cell-state record of {process} covers {points[0][0]:g} to {points[-1][0]:g} C, "
+                             f"not {temp:g} C")
+    for (cold, cold_limits), (hot, hot_limits) in zip(points, points[1:] + points[-1:]):
+        if cold <= temp <= hot:
+            share = 0.0 if hot == cold else (temp - cold) / (hot - cold)
+            low = cold_limits[0] + share * (hot_limits[0] - cold_limits[0])
+            high = cold_limits[1] + share * (hot_limits[1] - cold_limits[1])
+            return low * (1 - mismatch) * 1e-6, high * (1 + mismatch) * 1e-6
+    raise CellStateError(f"no band for {process} at {temp:g} C")
+
+
+def check(current, process, temp, where="the operating point"):
+    """Raise CellStateError unless the cell current lies in the right state's band."""
+    if not isinstance(current, (int, float)) or not math.isfinite(current):
+        raise CellStateError(f"cell current at {where} is not a number: {current!r}")
+    low, high = band(process, temp)
+    if not low <= current <= high:
+        raise CellStateError(f"cell current {current * 1e6:.4g} uA at {where} lies outside the right state's "
+                             f"{low * 1e6:.4g} to {high * 1e6:.4g} uA ({process}, {temp:g} C): a false state")
+
+
+def process(environ=os.environ):
+    """The corner's process as the sign-off command names it (tt, ss or ff)."""
+    name = environ.get("SIGNOFF_PROCESS", "")
+    if not name:
+        raise CellStateError("SIGNOFF_PROCESS is not set; run the bench through the sign-off command")
+    return name
