@@ -9,7 +9,7 @@ TYPICAL := function power trim sparams noise linearity
 EVERY_CORNER := tt,ss_hot,ff_cold,ss_cold
 CORNERS := tt,ss_hot
 
-.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown startup layout layout-png model linearity-sweep clean
+.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown startup cell-states layout layout-png model linearity-sweep clean
 
 all: venv layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -70,6 +70,16 @@ startup: venv layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner $(EVERY_CORNER) --samples 0 --out build/startup -j 2
 	$(PYTHON) -m joist_lna.startup --run build/startup --corners $(EVERY_CORNER) \
 		--command "make startup" --output doc/startup.txt
+
+# every DC state of the constant-gm cell, one process a corner; the sweep itself
+# covers -40, 27 and 120 C and 1.14, 1.2 and 1.26 V
+PROCESSES := tt,ss_hot,ff_cold
+
+cell-states: venv
+	rm -f build/records/cellstates_*.json
+	$(SIGNOFF) sim $(CONFIG) cellstates --corner $(PROCESSES) --samples 0 -j 3 --out build/scratch/cellstates
+	$(PYTHON) -m joist_lna.cellstates write --corners $(PROCESSES) --command "make cell-states" \
+		--output doc/cell_states.txt
 
 # The kit's PCells need the klayout module of PYTHON_EXE, so gdstk is installed for that Python.
 $(LAYOUT_LIB)/done:

@@ -11,17 +11,18 @@ state and fails.
 import math
 import os
 
-# Right state's cell current (uA) at 1.14 to 1.26 V, from the cell-state record.
+# Right state's cell current (uA) at 1.14 to 1.26 V, typed in from the cell-state record
+# (`make cell-states`, commit of the cascoded cell).
 RIGHT_STATE_UA = {
-    ("tt", -40.0): (0.0, math.inf),
-    ("tt", 27.0): (0.0, math.inf),
-    ("tt", 120.0): (0.0, math.inf),
-    ("ss", -40.0): (0.0, math.inf),
-    ("ss", 27.0): (0.0, math.inf),
-    ("ss", 120.0): (0.0, math.inf),
-    ("ff", -40.0): (0.0, math.inf),
-    ("ff", 27.0): (0.0, math.inf),
-    ("ff", 120.0): (0.0, math.inf),
+    ("tt", -40.0): (23.458, 23.657),
+    ("tt", 27.0): (24.989, 25.174),
+    ("tt", 120.0): (28.737, 28.972),
+    ("ss", -40.0): (20.100, 20.252),
+    ("ss", 27.0): (21.442, 21.595),
+    ("ss", 120.0): (24.753, 24.969),
+    ("ff", -40.0): (27.105, 27.352),
+    ("ff", 27.0): (28.927, 29.141),
+    ("ff", 120.0): (33.387, 33.647),
 }
 MISMATCH = 0.15
 

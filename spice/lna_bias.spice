@@ -98,13 +98,30 @@ xprefcopy refcopy refcopy vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ same density as
 
 * constant-gm cell
 * The cell's nMOS pair runs at the current density of M1 at L = 0.13 um, so
-* the cell holds gm/ID of M1 along with its own gm = 1/R.
-xcn1 cell_gate cell_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half an M1 finger
-xcn2 cell_top cell_gate cell_source vss sg13_lv_nmos w=4u l=0.13u ng=4 $ K = 4
-xrcell cell_source vss vss rppd w=1u l=16u b=0 $ sets gm of xcn1
-xcp1 cell_gate cell_top vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-xcp2 cell_top cell_top vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+* the cell holds gm/ID of M1 along with its own gm = 1/R. Both halves sit under
+* cascodes, because DIBL at L = 0.13 um moved the plain cell's current 4.6%
+* between 1.14 and 1.2 V. The pMOS half is a wide-swing cascode mirror, so its
+* two devices share one VDS whatever the cascode gate does.
+xcn1 cell_n1 cell_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half an M1 finger
+xcn1c cell_gate cell_vcn cell_n1 vss sg13_lv_nmos w=16u l=1u ng=2 $ long, for output resistance against vdd
+xcn2 cell_n2 cell_gate cell_source vss sg13_lv_nmos w=4u l=0.13u ng=4 $ K = 4
+xcn2c cell_top cell_vcn cell_n2 vss sg13_lv_nmos w=16u l=1u ng=2 $ as xcn1c, so both drains of the pair sit alike
+xrcell cell_source vss vss rppd w=1u l=15u b=0 $ sets gm of xcn1, 26 uA at tt as the plain cell at 1.2 V
+xcp1 cell_p1 cell_top vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xcp1c cell_gate cell_vcp cell_p1 vdd sg13_lv_pmos w=32u l=1u ng=4
+xcp2 cell_p2 cell_top vdd vdd sg13_lv_pmos w=32u l=1u ng=4
+xcp2c cell_top cell_vcp cell_p2 vdd sg13_lv_pmos w=32u l=1u ng=4
 xccelltop cell_top vdd cap_cmim w=10u l=10u
+
+* cell cascode gates
+* Both come from an IREF unit, so they carry no current of the cell and add no
+* state to it. cell_vcp follows vdd one diode below it, cell_vcn sits near the
+* diode's zero-temperature-coefficient point.
+xscascode cell_vcp vdd cascode_tap vss sg13_lv_nmos w=1u l=0.13u ng=1 $ trim unit
+xncascode cascode_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
+xpvcp cell_vcp cell_vcp vdd vdd sg13_lv_pmos w=3u l=2u ng=1 $ cell_p1 about 0.2 V below vdd
+xpvcn cell_vcn cell_vcp vdd vdd sg13_lv_pmos w=3u l=2u ng=1
+xnvcn cell_vcn cell_vcn vss vss sg13_lv_nmos w=2u l=6u ng=1 $ 0.57 to 0.69 V over the corners, flat enough that xcn2c holds 0.3 V when hot
 
 * cell start-up
 * The start-up device is driven from a sense copy of the cell current, because a
