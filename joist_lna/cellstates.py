@@ -170,9 +170,9 @@ def summary(record):
 def bench_main():
     setup = bench.Setup()
     record = run(setup)
-    corner = records.corner_name()
+    # a mismatch sample runs in a folder of its own name, which keeps its record apart from the corner's
     RECORDS.mkdir(parents=True, exist_ok=True)
-    (RECORDS / f"cellstates_{corner}.json").write_text(json.dumps(record, indent=1) + "\n")
+    (RECORDS / f"cellstates_{setup.folder.name}.json").write_text(json.dumps(record, indent=1) + "\n")
     figures = summary(record)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -102,15 +102,15 @@ xprefcopy refcopy refcopy vdd vdd sg13_lv_pmos w=16u l=1u ng=2 $ same density as
 * cascodes, because DIBL at L = 0.13 um moved the plain cell's current 4.6%
 * between 1.14 and 1.2 V. The pMOS half is a wide-swing cascode mirror, so its
 * two devices share one VDS whatever the cascode gate does.
-xcn1 cell_n1 cell_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half an M1 finger
-xcn1c cell_gate cell_vcn cell_n1 vss sg13_lv_nmos w=16u l=1u ng=2 $ long, for output resistance against vdd
-xcn2 cell_n2 cell_gate cell_source vss sg13_lv_nmos w=4u l=0.13u ng=4 $ K = 4
-xcn2c cell_top cell_vcn cell_n2 vss sg13_lv_nmos w=16u l=1u ng=2 $ as xcn1c, so both drains of the pair sit alike
-xrcell cell_source vss vss rppd w=1u l=15u b=0 $ sets gm of xcn1, 26 uA at tt as the plain cell at 1.2 V
-xcp1 cell_p1 cell_top vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-xcp1c cell_gate cell_vcp cell_p1 vdd sg13_lv_pmos w=32u l=1u ng=4
-xcp2 cell_p2 cell_top vdd vdd sg13_lv_pmos w=32u l=1u ng=4
-xcp2c cell_top cell_vcp cell_p2 vdd sg13_lv_pmos w=32u l=1u ng=4
+xcn1 cell_n1 cell_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=4 $ two M1 fingers, four times the area of the plain cell against mismatch
+xcn1c cell_gate cell_vcn cell_n1 vss sg13_lv_nmos w=64u l=1u ng=8 $ long, for output resistance against vdd
+xcn2 cell_n2 cell_gate cell_source vss sg13_lv_nmos w=16u l=0.13u ng=16 $ K = 4
+xcn2c cell_top cell_vcn cell_n2 vss sg13_lv_nmos w=64u l=1u ng=8 $ as xcn1c, so both drains of the pair sit alike
+xrcell cell_source vss vss rppd w=4u l=15u b=0 $ sets gm of xcn1, 100 uA at tt
+xcp1 cell_p1 cell_top vdd vdd sg13_lv_pmos w=128u l=1u ng=16
+xcp1c cell_gate cell_vcp cell_p1 vdd sg13_lv_pmos w=128u l=1u ng=16
+xcp2 cell_p2 cell_top vdd vdd sg13_lv_pmos w=128u l=1u ng=16
+xcp2c cell_top cell_vcp cell_p2 vdd sg13_lv_pmos w=128u l=1u ng=16
 xccelltop cell_top vdd cap_cmim w=10u l=10u
 
 * cell cascode gates
@@ -128,7 +128,7 @@ xnvcn cell_vcn cell_vcn vss vss sg13_lv_nmos w=2u l=6u ng=1 $ 0.57 to 0.69 V ove
 * device between the IREF gate and cell_gate leaves a second state at ss and
 * -40 C where both sit in weak inversion and pass only a few nanoamperes.
 xstartload start_gate vss vdd vdd sg13_lv_pmos w=1u l=10u ng=1 $ about 2 uA, lifts start_gate while the cell is off
-xstartsense start_gate cell_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ a copy of xcn1, ten times the load once the cell runs
+xstartsense start_gate cell_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ a quarter of xcn1, ten times the load once the cell runs
 xstart cell_top start_gate vss vss sg13_lv_nmos w=1u l=1u ng=1 $ pulls cell_top down from vdd, off near 0 V of VGS once the cell runs
 
 * slope stage
@@ -142,7 +142,7 @@ xstart cell_top start_gate vss vss sg13_lv_nmos w=1u l=1u ng=1 $ pulls cell_top 
 * 100 ns rather than slewing up on a few microamperes.
 xptrim trim_drain trimmed vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ 1:42 of the trimmed current
 xpref loop_ref refcopy vdd vdd sg13_lv_pmos w=6u l=1u ng=1 $ 3:8 of one trim unit, near the cell copy at 27 C
-xpcell cell_drain cell_top vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ 1:8 of the cell
+xpcell cell_drain cell_top vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ 1:32 of the cell
 xra trim_low loop_trim vss vss sg13_lv_nmos w=10u l=0.5u ng=2 $ weak inversion up to code 15, short for a light loop_trim
 xrb ref_low loop_trim loop_source vss sg13_lv_nmos w=160u l=0.5u ng=32 $ 16 times xra, lifts loop_source 40 mV at code 0
 xrc cell_low loop_cell loop_source vss sg13_lv_nmos w=160u l=0.5u ng=32 $ as xrb
