@@ -39,6 +39,15 @@ def vector(path="xdut.xbias"):
     return f"@n.{path}.{DEVICE}.{KIND}[ids]"
 
 
+def between(cold, hot, share):
+    """Linear interpolation that keeps an unbounded limit unbounded, because inf - inf is nan."""
+    if cold == hot or share == 0:
+        return cold
+    if share == 1:
+        return hot
+    return cold + share * (hot - cold)
+
+
 def band(process, temp, states=RIGHT_STATE_UA, mismatch=MISMATCH):
     """(low, high) cell current in amperes that the right state can take at this process and temperature.
 
@@ -55,8 +64,7 @@ def band(process, temp, states=RIGHT_STATE_UA, mismatch=MISMATCH):
     for (cold, cold_limits), (hot, hot_limits) in zip(points, points[1:] + points[-1:]):
         if cold <= temp <= hot:
             share = 0.0 if hot == cold else (temp - cold) / (hot - cold)
-            low = cold_limits[0] + share * (hot_limits[0] - cold_limits[0])
-            high = cold_limits[1] + share * (hot_limits[1] - cold_limits[1])
+            low, high = (between(cold_end, hot_end, share) for cold_end, hot_end in zip(cold_limits, hot_limits))
             return low * (1 - mismatch) * 1e-6, high * (1 + mismatch) * 1e-6
     raise CellStateError(f"no band for {process} at {temp:g} C")
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice
+from . import cell, measure, ngspice, startup as startup_record
 
 TONE = 6.5e9
 TONE_START = 450e-9
@@ -62,7 +62,24 @@ def function(folder):
                          f"{TONE_START * 1e9:.0f} ns")
 
 
-POSTS = {"function": function}
+def startup(folder, environ=os.environ):
+    found = startup_record.figures(Path(folder) / "run.log")
+
+    # A false operating point would make a good ramp read far from 100%, or a stuck ramp read 100%.
+    process = cell.process(environ)
+    try:
+        temp = float(environ.get("SIGNOFF_TEMP", ""))
+    except ValueError as error:
+        raise ValueError(f"SIGNOFF_TEMP is not a temperature: {environ.get('SIGNOFF_TEMP')!r}") from error
+    for code in startup_record.CODES:
+        cell.check(found[startup_record.cell_name(code)] * 1e-6, process, temp, f"DC at code {code}")
+
+    name, value = startup_record.farthest({each: found[each] for each in startup_record.READINGS})
+    print(f"startup_worst_pct = {value:.4f}")
+    print(f"farthest from DC: {startup_record.describe(name)}")
+
+
+POSTS = {"function": function, "startup": startup}
 
 
 def main(argv=None):
@@ -72,7 +89,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         POSTS[args.bench](folder)
-    except (ngspice.SimulationError, ValueError) as error:
+    except (ngspice.SimulationError, cell.CellStateError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

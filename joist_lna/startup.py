@@ -7,65 +7,110 @@ import sys
 import textwrap
 from pathlib import Path
 
-FIGURES = (
-    ("cell_ua", "cell current at DC (uA)", 2),
-    ("start_leak_pct", "start-up device at DC (% of cell)", 5),
-    ("cell_fast_pct", "cell, 10 ns ramp (% of DC)", 2),
-    ("m1_fast_pct", "M1, 10 ns ramp (% of DC)", 2),
-    ("m3_fast_pct", "M3 replica, 10 ns ramp (% of DC)", 2),
-    ("m2_fast_pct", "M2, 10 ns ramp (% of DC)", 2),
-    ("cell_slow_pct", "cell, 1 ms ramp (% of DC)", 2),
-    ("m1_slow_pct", "M1, 1 ms ramp (% of DC)", 2),
-    ("m3_slow_pct", "M3 replica, 1 ms ramp (% of DC)", 2),
-    ("m2_slow_pct", "M2, 1 ms ramp (% of DC)", 2),
-    ("start_fast_na", "start-up device, 10 ns ramp (nA)", 3),
-    ("start_slow_na", "start-up device, 1 ms ramp (nA)", 3),
-    ("startup_min_pct", "least of the ramps (% of DC)", 2),
-)
+CODES = (0, 8, 15)
+DEVICES = (("cell", "cell"), ("m1", "M1"), ("m3", "M3 replica"), ("m2", "M2"))
+RAMPS = (("fast", "10 ns"), ("slow", "1 ms"))
+READINGS = tuple(f"{device}_{speed}_code{code}_pct" for code in CODES for speed, _ in RAMPS for device, _ in DEVICES)
+
+
+def cell_name(code):
+    return f"cell_code{code}_ua"
+
+
+def code_figures(code):
+    """[(name, title, digits)] that the deck prints at one code."""
+    rows = [(cell_name(code), "cell current at DC (uA)", 2),
+            (f"start_leak_code{code}_pct", "start-up device at DC (% of cell)", 5)]
+    rows += [(f"{device}_{speed}_code{code}_pct", f"{title}, {ramp} ramp (% of DC)", 2)
+             for speed, ramp in RAMPS for device, title in DEVICES]
+    rows += [(f"start_{speed}_code{code}_na", f"start-up device, {ramp} ramp (nA)", 3) for speed, ramp in RAMPS]
+    return rows
+
+
+FIGURES = tuple(row for code in CODES for row in code_figures(code))
 
 TEXT = """The constant-gm cell of the bias block has a second, zero-current state. Its
 start-up device (xstart) pulls the cell's pMOS gate down while a sense copy of
 the cell current (xstartsense) is smaller than a 2 uA pMOS load, and is held off
 once the cell runs. The startup bench ramps the supply, IREF and the trim pins
-together at the mid-scale code, once in 10 ns and once in 1 ms, and reads each
-current 2 us after the end of the ramp against its DC operating point. M1 and M2
-are read at the spirals above them and M3 at its replica, because the extracted
-core is renumbered. The start-up device's current is given at DC as a share of
-the cell current, and after each ramp."""
+together at codes 0, 8 and 15, once in 10 ns and once in 1 ms, and reads each
+current 2 us after the end of the ramp against the DC operating point at the
+same code. M1 and M2 are read at the spirals above them and M3 at its replica,
+because the extracted core is renumbered. The start-up device's current is
+given at DC as a share of the cell current, and after each ramp.
+
+The DC cell current at each code must lie in the right state's band, so that
+a false operating point can never be the reference. The row takes the reading
+farthest from 100% over the devices, codes and ramps, and holds it between 95
+and 105%."""
 
 
-def figures(log):
-    """{name: value} of the figures that the startup deck printed in its log."""
+def figures(log, names=tuple(name for name, _, _ in FIGURES)):
+    """{name: value} of the figures that the startup deck printed in its log; each name exactly once."""
     path = Path(log)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
+    wanted = set(names)
     found = {}
     for line in path.read_text(errors="replace").splitlines():
-        match = re.match(r"^(\w+)\s+=\s+(\S+)\s*$", line)
-        if match and match.group(1) in {name for name, _, _ in FIGURES}:
-            try:
-                value = float(match.group(2))
-            except ValueError as error:
-                raise ValueError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from error
-            if not math.isfinite(value):
-                raise ValueError(f"{path}: {match.group(1)} is {value}")
-            found[match.group(1)] = value
-    missing = [name for name, _, _ in FIGURES if name not in found]
+        match = re.match(r"^(\w+)\s*=\s*(.*?)\s*$", line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise ValueError(f"{path}: {name} is not a number: {text!r}") from error
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} is {value}")
+        if name in found:
+            raise ValueError(f"{path}: {name} is printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"{path} lacks {', '.join(missing)}")
     return found
 
 
+def farthest(readings):
+    """(name, value) of the reading farthest from 100%; of two as far, the first name in order."""
+    if not readings:
+        raise ValueError("no readings to compare")
+    for name, value in readings.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is {value}")
+    name = max(sorted(readings), key=lambda each: abs(readings[each] - 100))
+    return name, readings[name]
+
+
+def describe(name):
+    """'M2 after the 1 ms ramp at code 15' of a reading's name."""
+    match = re.fullmatch(r"(\w+?)_(fast|slow)_code(\d+)_pct", name)
+    if not match:
+        raise ValueError(f"{name} is not a reading")
+    device, speed, code = match.groups()
+    return f"{dict(DEVICES)[device]} after the {dict(RAMPS)[speed]} ramp at code {code}"
+
+
 def write(run, corners, command, output):
     columns = {corner: figures(Path(run) / "spec" / "startup" / corner / "run.log") for corner in corners}
+    worst = {corner: farthest({name: columns[corner][name] for name in READINGS}) for corner in corners}
     lines = [f"Generated by {command}, do not edit.",
              f"The target runs signoff sim signoff/lna.toml startup --corner {','.join(corners)} --samples 0,",
              "then python -m joist_lna.startup.", ""]
-    lines += textwrap.wrap(" ".join(TEXT.split()), 78) + [""]
+    for paragraph in TEXT.split("\n\n"):
+        lines += textwrap.wrap(" ".join(paragraph.split()), 78) + [""]
     width = max(len(title) for _, title, _ in FIGURES) + 2
-    lines.append("".ljust(width) + "".join(corner.rjust(12) for corner in corners))
-    for name, title, digits in FIGURES:
-        lines.append(title.ljust(width) + "".join(f"{columns[corner][name]:.{digits}f}".rjust(12) for corner in corners))
+    heading = "".join(corner.rjust(12) for corner in corners)
+    for code in CODES:
+        lines.append(f"Code {code}".ljust(width) + heading)
+        for name, title, digits in code_figures(code):
+            lines.append(title.ljust(width)
+                         + "".join(f"{columns[corner][name]:.{digits}f}".rjust(12) for corner in corners))
+        lines.append("")
+    lines.append("farthest from DC (%)".ljust(width) + "".join(f"{worst[corner][1]:.2f}".rjust(12) for corner in corners))
+    lines.append("")
+    lines += [f"At {corner} the farthest is {describe(worst[corner][0])}." for corner in corners]
     Path(output).write_text("\n".join(lines) + "\n")
 
 

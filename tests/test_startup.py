@@ -2,9 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from joist_lna import startup
+from joist_lna import cell, post, startup
 
 CASES = Path(__file__).resolve().parent / "cases"
+ENVIRON = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
 
 
 def spec_folder(tmp_path, corners):
@@ -15,28 +16,38 @@ def spec_folder(tmp_path, corners):
     return tmp_path
 
 
+def edited_log(tmp_path, edit, corner="tt"):
+    log = tmp_path / "run.log"
+    log.write_text(edit((CASES / "startup" / corner / "run.log").read_text()))
+    return tmp_path
+
+
+# figures of the deck
+
 def test_figures_of_a_log():
     found = startup.figures(CASES / "startup" / "ss_hot" / "run.log")
-    assert found["startup_min_pct"] == 97.25
-    assert found["cell_ua"] == pytest.approx(30.99)
-    assert found["start_leak_pct"] == pytest.approx(2.4e-6)
-    assert len(found) == len(startup.FIGURES)
+    assert found["m3_fast_code8_pct"] == 97.25
+    assert found["cell_code15_ua"] == pytest.approx(30.99)
+    assert found["start_leak_code0_pct"] == pytest.approx(2.4e-6)
+    assert len(found) == len(startup.FIGURES) == 3 * 12
 
 
 def test_missing_figure_fails(tmp_path):
-    text = (CASES / "startup" / "tt" / "run.log").read_text()
-    log = tmp_path / "run.log"
-    log.write_text("\n".join(line for line in text.splitlines() if not line.startswith("m2_slow_pct")))
-    with pytest.raises(ValueError, match="lacks m2_slow_pct"):
-        startup.figures(log)
+    folder = edited_log(tmp_path, lambda text: text.replace("m2_slow_code15_pct = 99.5\n", ""))
+    with pytest.raises(ValueError, match="lacks m2_slow_code15_pct"):
+        startup.figures(folder / "run.log")
 
 
 def test_garbled_figure_fails(tmp_path):
-    text = (CASES / "startup" / "tt" / "run.log").read_text()
-    log = tmp_path / "run.log"
-    log.write_text(text.replace("cell_ua = 2.6150000000e+01", "cell_ua = 2.615e+01x"))
-    with pytest.raises(ValueError, match="cell_ua is not a number"):
-        startup.figures(log)
+    folder = edited_log(tmp_path, lambda text: text.replace("cell_code8_ua = 26.15", "cell_code8_ua = 26.15x"))
+    with pytest.raises(ValueError, match="cell_code8_ua is not a number"):
+        startup.figures(folder / "run.log")
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    folder = edited_log(tmp_path, lambda text: text + "m1_fast_code0_pct = 100\n")
+    with pytest.raises(ValueError, match="printed twice"):
+        startup.figures(folder / "run.log")
 
 
 def test_missing_log_fails(tmp_path):
@@ -44,16 +55,81 @@ def test_missing_log_fails(tmp_path):
         startup.figures(tmp_path / "run.log")
 
 
+# farthest reading from DC
+
+@pytest.mark.parametrize("readings, expected", [
+    ({"m1_fast_code0_pct": 93.0, "m2_slow_code15_pct": 106.0}, ("m1_fast_code0_pct", 93.0)),
+    ({"m1_fast_code0_pct": 106.0, "m2_slow_code15_pct": 93.0}, ("m2_slow_code15_pct", 93.0)),
+    ({"m1_fast_code0_pct": 96.0, "m2_slow_code15_pct": 106.0}, ("m2_slow_code15_pct", 106.0)),
+    ({"m1_fast_code0_pct": 106.0, "m2_slow_code15_pct": 96.0}, ("m1_fast_code0_pct", 106.0)),
+])
+def test_farthest_in_either_order(readings, expected):
+    assert startup.farthest(readings) == expected
+
+
+def test_farthest_of_nothing_or_not_finite():
+    with pytest.raises(ValueError):
+        startup.farthest({})
+    with pytest.raises(ValueError, match="nan"):
+        startup.farthest({"cell_fast_code8_pct": 100.0, "m1_fast_code8_pct": float("nan")})
+
+
+def test_reading_described():
+    assert startup.describe("m2_slow_code15_pct") == "M2 after the 1 ms ramp at code 15"
+    assert startup.describe("m3_fast_code0_pct") == "M3 replica after the 10 ns ramp at code 0"
+    with pytest.raises(ValueError):
+        startup.describe("cell_code8_ua")
+
+
+# post step of the deck
+
+def test_post_prints_the_farthest(capsys):
+    post.startup(CASES / "startup" / "tt", ENVIRON)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["startup_worst_pct = 99.5000", "farthest from DC: M2 after the 1 ms ramp at code 15"]
+
+
+def test_post_above_100(tmp_path, capsys):
+    folder = edited_log(tmp_path, lambda text: text.replace("m1_fast_code0_pct = 100.3", "m1_fast_code0_pct = 106"))
+    post.startup(folder, ENVIRON)
+    assert capsys.readouterr().out.splitlines()[0] == "startup_worst_pct = 106.0000"
+
+
+def test_post_missing_figure_fails(tmp_path):
+    folder = edited_log(tmp_path, lambda text: text.replace("cell_code15_ua = 26.15\n", ""))
+    with pytest.raises(ValueError, match="lacks cell_code15_ua"):
+        post.startup(folder, ENVIRON)
+    assert post.main(["startup"]) == 1
+
+
+def test_post_false_operating_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(cell.RIGHT_STATE_UA, ("tt", 27.0), (20.0, 30.0))
+    post.startup(CASES / "startup" / "tt", ENVIRON)
+    folder = edited_log(tmp_path, lambda text: text.replace("cell_code8_ua = 26.15", "cell_code8_ua = 0.0031"))
+    with pytest.raises(cell.CellStateError, match="DC at code 8"):
+        post.startup(folder, ENVIRON)
+
+
+def test_post_without_the_corner_fails():
+    with pytest.raises(cell.CellStateError, match="SIGNOFF_PROCESS"):
+        post.startup(CASES / "startup" / "tt", {"SIGNOFF_TEMP": "27"})
+    with pytest.raises(ValueError, match="SIGNOFF_TEMP"):
+        post.startup(CASES / "startup" / "tt", {"SIGNOFF_PROCESS": "tt"})
+
+
+# written record
+
 def test_record_names_its_generator_and_corners(tmp_path):
     run = spec_folder(tmp_path, ["tt", "ss_hot"])
     output = tmp_path / "startup.txt"
     startup.write(run, ["tt", "ss_hot"], "make startup", output)
     lines = output.read_text().splitlines()
     assert lines[0] == "Generated by make startup, do not edit."
-    least = next(line for line in lines if line.startswith("least of the ramps"))
-    assert least.split()[-2:] == ["99.50", "97.25"]
-    cell = next(line for line in lines if line.startswith("cell current at DC"))
-    assert cell.split()[-2:] == ["26.15", "30.99"]
+    farthest = next(line for line in lines if line.startswith("farthest from DC"))
+    assert farthest.split()[-2:] == ["99.50", "97.25"]
+    cells = [line for line in lines if line.startswith("cell current at DC")]
+    assert len(cells) == 3 and cells[0].split()[-2:] == ["26.15", "30.99"]
+    assert "At ss_hot the farthest is M3 replica after the 10 ns ramp at code 8." in lines
 
 
 def test_record_of_a_missing_corner_fails(tmp_path):
