@@ -61,6 +61,11 @@ TEMPERATURES = (-40.0, 27.0, 120.0)
 REFERENCE_TEMP = 27.0
 TEMPERATURE_DEVICES = ("m1", "m3", "m2", "m2c", "mp", "mn")
 TEMPERATURE_AIMS = (("m1", 2.0), ("m3", 2.0), ("m2", 5.0))
+HELD_GM = ("m1", "m3")
+
+# mid-scale currents against tt at 27 C
+CURRENT_DEVICES = ("m1", "m3", "m2")
+REFERENCE_CORNER = "tt"
 
 # Supply current by block. Every core branch runs from vdd through its own load,
 # and the bleed ends in the M2 drain, so RL2 carries M2's current less the bleed.
@@ -687,6 +692,56 @@ def largest_change(changes, device):
     return max(sorted(found, key=lambda each: (each[1], each[2])), key=lambda each: abs(each[0]))
 
 
+def beyond_aim(changes, device, aim):
+    """[(code, change in %, temperature, excess over the aim in %)] of a device's larger change at each code."""
+    rows = []
+    for code, devices in changes.items():
+        found = [(devices[device][temp][1], temp) for temp in sorted(devices[device]) if temp != REFERENCE_TEMP]
+        if not found:
+            raise RecordError(f"no change of {device} at code {code} to compare")
+        change, temp = max(found, key=lambda each: abs(each[0]))
+        rows.append((code, change, temp, max(0.0, abs(change) - aim)))
+    return rows
+
+
+def current_of(record, code, device):
+    try:
+        value = float(record["codes"][str(code)]["devices"][device]["id_ma"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise RecordError(f"the record at {record.get('corner')}, {record.get('temp')} C holds no ID of "
+                          f"{device} at code {code}") from error
+    if not math.isfinite(value):
+        raise RecordError(f"the ID of {device} at code {code} is {value}")
+    return value
+
+
+def reference_record(records, corner=REFERENCE_CORNER, temp=REFERENCE_TEMP):
+    """The record of the typical corner at 27 C among records."""
+    for record in records:
+        if record.get("corner") == corner and record.get("temp") == temp:
+            return record
+    raise RecordError(f"no record of {corner} at {temp:g} C to compare the currents with")
+
+
+def mid_scale_currents(records, reference, code=bench.MID_CODE, devices=CURRENT_DEVICES):
+    """{device: {corner: ID at the code in % of the reference's}}."""
+    shares = {}
+    for device in devices:
+        base = current_of(reference, code, device)
+        if not base > 0:
+            raise RecordError(f"the ID of {device} at code {code} at {reference['corner']} is {base}")
+        shares[device] = {record["corner"]: 100 * current_of(record, code, device) / base for record in records}
+    return shares
+
+
+def farthest_corner(shares):
+    """(corner, share) of the share farthest from 100%; of two as far, the first corner given."""
+    if not shares:
+        raise RecordError("no corners to compare")
+    corner = max(shares, key=lambda each: abs(shares[each] - 100))
+    return corner, shares[corner]
+
+
 OPPOINT_TEXT = """\
 These are the operating points of the macro after power-up. The supply, IREF
 and trim pins ramp from zero in {ramp:g} ns, as in the power bench, and every
@@ -726,8 +781,17 @@ The bias is meant to hold gm over temperature. The same bench is run at -40,
 27 and 120 C on the tt process at 1.2 V and on the ss process at 1.14 V (the
 ss_hot corner, with its wcs passives, at each temperature). The code picked at
 27 C and 1.2 V is held, and codes 0, 8 and 15 are shown. The change is the
-gm's change from 27 C. The aims are a change within {aims}, and the last table
-gives the largest change of each over the codes and temperatures shown.
+gm's change from 27 C. The aims are a change within {aims}. After each
+process a table gives, for gm1 and gm3 at each code, the larger change of the
+two temperatures and how far it lies beyond the aim (0.0 within it). The last
+table gives the largest change of each device over the codes and temperatures
+shown.
+"""
+
+CURRENT_TEXT = """\
+The drain currents of M1, M3 and M2 at the mid-scale code ({code}) are given
+below at every corner, in percent of those at {corner} and {temp:g} C ({base}
+mA). The last columns give the share farthest from 100% and its corner.
 """
 
 
@@ -810,6 +874,46 @@ def temperature_tables(title, records):
     return lines, changes
 
 
+def current_tables(records, reference):
+    shares = mid_scale_currents(records, reference)
+    corners = [record["corner"] for record in records]
+    base = ", ".join(f"{device.upper()} {current_of(reference, bench.MID_CODE, device):.3f}"
+                     for device in CURRENT_DEVICES)
+    lines = wrap(CURRENT_TEXT.format(code=bench.MID_CODE, corner=reference["corner"], temp=reference["temp"],
+                                     base=base))
+    rows = []
+    for device in CURRENT_DEVICES:
+        corner, share = farthest_corner(shares[device])
+        rows.append([device] + [f"{shares[device][each]:.1f}" for each in corners] + [f"{share:.1f}", corner])
+    heading = [f"ID, code {bench.MID_CODE} (%)"] + corners + ["farthest", "at"]
+    return lines + table(heading, rows) + [""]
+
+
+def aim_summary(device, rows, aim):
+    """A sentence on how far a device's gm lies beyond its aim, from the rows of beyond_aim."""
+    name = f"g{device}"
+    over = [row for row in rows if row[3] > 0]
+    if not over:
+        return f"{name} stays within +-{aim:g}% at every code shown."
+    code, change, temp, excess = max(over, key=lambda row: row[3])
+    codes = [str(row[0]) for row in over]
+    listed = codes[0] if len(codes) == 1 else ", ".join(codes[:-1]) + f" and {codes[-1]}"
+    return (f"{name} lies beyond +-{aim:g}% at code{'s' if len(codes) > 1 else ''} {listed}, by up to "
+            f"{excess:.1f}% of its 27 C value (code {code}, {change:+.1f}% at {temp:g} C).")
+
+
+def aim_tables(changes):
+    rows, words = [], []
+    for device in HELD_GM:
+        aim = dict(TEMPERATURE_AIMS)[device]
+        found = beyond_aim(changes, device, aim)
+        rows += [[f"g{device}", str(code), f"{change:+.1f}", f"{temp:g}", f"{excess:.1f}"]
+                 for code, change, temp, excess in found]
+        words.append(aim_summary(device, found, aim))
+    lines = table(["against the aim", "code", "change, %", "temp, C", "beyond, %"], rows) + [""]
+    return lines + wrap(" ".join(words))
+
+
 def aims_text(aims=TEMPERATURE_AIMS):
     """'+-2% for M1 and M3 and within +-5% for M2' of [(device, aim in %)]."""
     by_aim = {}
@@ -851,6 +955,7 @@ def write_oppoint(records, processes, command, output):
     lines += table(["device", "instance", "role"], rows, width=22) + [""]
     for record in records:
         lines += oppoint_tables(record)
+    lines += current_tables(records, reference_record(records + by_temperature))
 
     if not processes:
         Path(output).write_text("\n".join(lines).rstrip() + "\n")
@@ -859,7 +964,7 @@ def write_oppoint(records, processes, command, output):
     largest = []
     for title, each in processes:
         text, changes = temperature_tables(title, each)
-        lines += text
+        lines += text + aim_tables(changes)
         for device, aim in TEMPERATURE_AIMS:
             change, code, temp = largest_change(changes, device)
             largest.append([device, title.split()[0], f"{change:+.1f}", str(code), f"{temp:g}", f"+-{aim:g}"])

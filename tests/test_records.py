@@ -438,3 +438,107 @@ def test_power_table_in_the_record(tmp_path):
     blocks = [line.rsplit(None, len(supply))[1:] for line in lines[start + 1:start + 7]]
     for column, total in enumerate(supply):
         assert sum(float(row[column]) for row in blocks) == pytest.approx(float(total), abs=0.03)
+
+
+# mid-scale currents against tt at 27 C
+
+def at_corner(record, corner, temp, factors):
+    """A copy of a record at another corner, every ID scaled by factors[device]."""
+    copy = json.loads(json.dumps(record))
+    copy["corner"], copy["temp"] = corner, temp
+    for point in copy["codes"].values():
+        for device, values in point["devices"].items():
+            values["id_ma"] *= factors.get(device, 1.0)
+    return copy
+
+
+def test_mid_scale_currents_of_known_factors():
+    reference = tt_record()
+    cold = at_corner(reference, "ss_cold", -40.0, {"m1": 0.9, "m2": 1.2})
+    shares = records.mid_scale_currents([reference, cold], reference)
+    assert shares["m1"] == {"tt": pytest.approx(100.0), "ss_cold": pytest.approx(90.0)}
+    assert shares["m3"]["ss_cold"] == pytest.approx(100.0)
+    assert shares["m2"]["ss_cold"] == pytest.approx(120.0)
+
+
+@pytest.mark.parametrize("shares, expected", [
+    ({"ff_cold": 93.0, "ss_hot": 106.0}, ("ff_cold", 93.0)),
+    ({"ff_cold": 106.0, "ss_hot": 93.0}, ("ss_hot", 93.0)),
+    ({"ff_cold": 96.0, "ss_hot": 106.0}, ("ss_hot", 106.0)),
+    ({"ff_cold": 106.0, "ss_hot": 96.0}, ("ff_cold", 106.0)),
+])
+def test_farthest_corner_in_either_order(shares, expected):
+    assert records.farthest_corner(shares) == expected
+
+
+def test_currents_without_tt_at_27_c():
+    reference = tt_record()
+    hot = at_corner(reference, "tt", 120.0, {})
+    with pytest.raises(RecordError, match="no record of tt at 27 C"):
+        records.reference_record([hot, at_corner(reference, "ss_hot", 27.0, {})])
+
+
+def test_current_missing_at_mid_scale():
+    reference = tt_record()
+    cold = at_corner(reference, "ss_cold", -40.0, {})
+    del cold["codes"]["8"]["devices"]["m3"]
+    with pytest.raises(RecordError, match="holds no ID of m3 at code 8"):
+        records.mid_scale_currents([reference, cold], reference)
+
+
+def test_current_table_in_the_record(tmp_path):
+    reference = tt_record()
+    output = tmp_path / "operating_points.txt"
+    records.write_oppoint([reference, at_corner(reference, "ss_cold", -40.0, {"m1": 0.85, "m3": 1.04})], [],
+                          "make oppoint", output)
+    lines = output.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("ID, code 8 (%)"))
+    assert lines[start].split()[-4:] == ["tt", "ss_cold", "farthest", "at"]
+    assert [line.split() for line in lines[start + 1:start + 4]] == [
+        ["m1", "100.0", "85.0", "85.0", "ss_cold"], ["m3", "100.0", "104.0", "104.0", "ss_cold"],
+        ["m2", "100.0", "100.0", "100.0", "tt"]]
+    assert "(M1 0.810, M3 1.732, M2 7.212 mA)" in " ".join(lines)
+
+
+# gm1 and gm3 against their aim
+
+def changes_of(cold, hot):
+    """changes of m1 at codes 0 and 8, from {code: change in %} at -40 and 120 C."""
+    return {code: {"m1": {-40.0: (1.0, cold[code]), 27.0: (1.0, 0.0), 120.0: (1.0, hot[code])}}
+            for code in cold}
+
+
+def test_beyond_aim_of_known_changes():
+    rows = records.beyond_aim(changes_of({0: -3.0, 8: 1.0}, {0: 2.5, 8: -1.5}), "m1", 2.0)
+    assert rows == [(0, -3.0, -40.0, pytest.approx(1.0)), (8, -1.5, 120.0, 0.0)]
+
+
+def test_beyond_aim_in_either_order():
+    first = records.beyond_aim(changes_of({0: -4.5}, {0: 3.0}), "m1", 2.0)
+    second = records.beyond_aim(changes_of({0: 3.0}, {0: -4.5}), "m1", 2.0)
+    assert first == [(0, -4.5, -40.0, pytest.approx(2.5))]
+    assert second == [(0, -4.5, 120.0, pytest.approx(2.5))]
+
+
+def test_aim_summary_picks_the_largest_excess_in_either_order():
+    rows = [(0, -3.0, -40.0, 1.0), (8, 1.0, 120.0, 0.0), (15, -6.8, 120.0, 4.8)]
+    assert records.aim_summary("m1", rows, 2.0) == (
+        "gm1 lies beyond +-2% at codes 0 and 15, by up to 4.8% of its 27 C value (code 15, -6.8% at 120 C).")
+    swapped = [(0, -6.8, 120.0, 4.8), (8, 1.0, 120.0, 0.0), (15, -3.0, -40.0, 1.0)]
+    assert "by up to 4.8% of its 27 C value (code 0, -6.8% at 120 C)" in records.aim_summary("m1", swapped, 2.0)
+    assert records.aim_summary("m3", [(0, 1.5, 120.0, 0.0)], 2.0) == "gm3 stays within +-2% at every code shown."
+
+
+def test_aim_table_in_the_record(tmp_path):
+    write_swept(tmp_path)
+    output = tmp_path / "operating_points.txt"
+    records.write_oppoint(*records.load_oppoint(["tt"], ["tt"], tmp_path / "corners.toml", tmp_path),
+                          "make oppoint", output)
+    lines = output.read_text().splitlines()
+    start = lines.index(next(line for line in lines if line.startswith("against the aim")))
+    assert [line.split() for line in lines[start + 1:start + 7]] == [
+        ["gm1", "0", "+10.0", "-40", "8.0"], ["gm1", "8", "+10.0", "-40", "8.0"], ["gm1", "15", "+10.0", "-40", "8.0"],
+        ["gm3", "0", "+0.0", "-40", "0.0"], ["gm3", "8", "+0.0", "-40", "0.0"], ["gm3", "15", "+0.0", "-40", "0.0"]]
+    text = " ".join(lines)
+    assert "gm1 lies beyond +-2% at codes 0, 8 and 15, by up to 8.0% of its 27 C value (code 0, +10.0% at -40 C)." in text
+    assert "gm3 stays within +-2% at every code shown." in text
