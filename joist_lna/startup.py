@@ -108,7 +108,8 @@ def write(run, corners, command, output):
             lines.append(title.ljust(width)
                          + "".join(f"{columns[corner][name]:.{digits}f}".rjust(12) for corner in corners))
         lines.append("")
-    lines.append("farthest from DC (%)".ljust(width) + "".join(f"{worst[corner][1]:.2f}".rjust(12) for corner in corners))
+    values = "".join(f"{worst[corner][1]:.2f}".rjust(12) for corner in corners)
+    lines.append("farthest from DC (%)".ljust(width) + values)
     lines.append("")
     lines += [f"At {corner} the farthest is {describe(worst[corner][0])}." for corner in corners]
     Path(output).write_text("\n".join(lines) + "\n")

@@ -540,5 +540,6 @@ def test_aim_table_in_the_record(tmp_path):
         ["gm1", "0", "+10.0", "-40", "8.0"], ["gm1", "8", "+10.0", "-40", "8.0"], ["gm1", "15", "+10.0", "-40", "8.0"],
         ["gm3", "0", "+0.0", "-40", "0.0"], ["gm3", "8", "+0.0", "-40", "0.0"], ["gm3", "15", "+0.0", "-40", "0.0"]]
     text = " ".join(lines)
-    assert "gm1 lies beyond +-2% at codes 0, 8 and 15, by up to 8.0% of its 27 C value (code 0, +10.0% at -40 C)." in text
+    assert ("gm1 lies beyond +-2% at codes 0, 8 and 15, by up to 8.0% of its 27 C value "
+            "(code 0, +10.0% at -40 C).") in text
     assert "gm3 stays within +-2% at every code shown." in text
