@@ -542,8 +542,50 @@ Attempts, each on the extracted core at ss_cold with this design:
    with 9%, 55.32 and 53.76 ohm (``signoff sim signoff/lna.toml trim`` on
    scratch copies). The hot corners rise as fast as ss_cold falls. Not kept.
 
-A cell whose current does not follow the supply is the remaining fix. The row
-stays on the pending list.
+4. The cell under cascodes, below, which meets the row.
+
+Cell under cascodes
+-------------------
+
+Fix for the section above: both halves of the constant-gm cell now sit under
+cascodes. ``xcn1c`` and ``xcn2c`` (L = 1 um) hold the drains of the nMOS pair
+near 0.3 V whatever vdd does, and the pMOS half is a wide-swing cascode mirror
+(``xcp1c``, ``xcp2c``), so ``xcp1`` and ``xcp2`` share one VDS. The cascode
+gates come from an IREF unit (``cell_vcp`` one diode below vdd, ``cell_vcn``
+from a long nMOS diode near its zero-temperature-coefficient point), so they
+carry none of the cell's current and add no loop to it. Cascoding one half at a
+time was not enough in a scratch deck of the cell alone: the nMOS cascodes with
+a plain pMOS mirror left 2.5 to 3.3% over 1.14 to 1.26 V, and a cascode on
+``xcp1`` alone with a generated gate left up to 1.7% hot, because the gate
+generator follows vdd less exactly than the wide-swing mirror needs.
+
+The cell also grew to four times its area (``xcn1`` 4 um, ``xcn2`` 16 um, the
+rppd 4 um wide), because 20 mismatch samples at tt spread the cell current of
+the 1 um pair from 21.2 to 32.9 uA against 25.0 uA nominal (``signoff sim
+signoff/lna.toml cellstates --corner tt --samples 20``). The cell now draws about
+100 uA and ``xpcell`` copies 1:32 of it, the same current as before.
+
+Results (``make cell-states``, ``doc/cell_states.txt``): the cell current
+moves at most 0.89% from 1.14 to 1.26 V at every process and at -40, 27 and
+120 C, and the sweep broken at the mirror finds one state at every point, with
+the start-up device and without it. Without the start-up device the cell still
+has no state at zero current, because the leakage of ``xcp1`` is multiplied by
+K in weak inversion. The start-up device stays, since that leakage would take
+milliseconds to start the cell. The bias bench at ss_cold gives the M1 feed at
+code 8 3.3% lower at 1.14 V than at 1.2 V, against 7.0% with the plain cell;
+the rest is channel-length modulation in ``xptrim`` and ``xpcell``, whose
+drains sit at fixed voltages (2.3% each in a dump of the bias bench's
+operating point).
+
+Re(Zin) after trim on the extracted core (``signoff sim signoff/lna.toml trim
+--corner tt,ss_hot,ff_cold,ss_cold``, cell at its first size): 49.97 ohm at tt,
+50.86 at ss_hot, 49.10 at ff_cold and 50.33 at ss_cold, and 53.30 ohm at the
+ff, 120 C, 1.14 V crossing.
+
+The cascoded cell's current has a smaller temperature slope than the plain
+cell's: on the ss process +15.7% at 120 C and -6.3% at -40 C against 27 C,
+where the plain cell gave +20.3% and -10.1%, because the pair no longer sees the
+DIBL offset between a diode at 0.65 V and a drain near 0.5 V.
 
 Gain at the cold corners
 ------------------------

@@ -442,3 +442,125 @@ Review of the worst-corner plan
      - The work is split in three. The ff, 120 C, 1.14 V crossing is kept as
        the rows zin_trimmed_fast_hot and function_fast_hot.
      - 52.54 ohm and 12.78 dB at the sign-off run of f4f6615.
+
+Review of the slope stage
+-------------------------
+
+A reader ran a clean clone's CI, an independent deck of the macro with the
+extracted core, the node gains from the pad at every corner, a noise breakdown
+of the extracted netlist and a 1.5 us power-up at ss_cold. The gains, the
+power-up and the CI time are taken up by the next pieces of work, so their
+rows are open here and on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - S1
+     - About 10 dB lie between the ideal gain and the output: the CS path
+       trails the CG path at 0.5 GHz, the networks droop 3.7 dB to 8 GHz at
+       tt and the followers lose 2.8 to 5.0 dB.
+     - high
+     - A gain budget by stage and a node-gain record.
+     - Open (pending ``gain-by-stage``).
+   * - S2
+     - d2 sits 25 mV low from 300 to 620 ns at ss_cold, so the function row
+       there is read off its operating point.
+     - high
+     - Every node of the function bench settled against a DC level that the
+       operating point and a long transient agree on.
+     - Open (pending ``power-up-settling``).
+   * - S3
+     - CI takes about 70 minutes, most of it in the function bench.
+     - high
+     - A shorter power-up and 2 ps steps only where the tone is.
+     - Open (pending ``ci-time``).
+   * - S4
+     - The tone gain at the mid-scale code at ss_hot fell from 11.13 to
+       10.00 dB, because the plain cell loses about 7.5% at 1.14 V on the ss
+       process.
+     - high
+     - The cell under cascodes with a wide-swing pMOS mirror (design notes,
+       "Cell under cascodes"). The mid-scale currents at every corner against
+       tt at 27 C are in the operating-point record.
+     - ``make cell-states``: the cell moves at most 0.89% from 1.14 to
+       1.26 V at every process and temperature. The function row at ss_hot
+       is printed by the sign-off run.
+   * - S5
+     - The bleed is the largest noise source after M2 on the extracted core,
+       and the followers and tails are 26% at 6.5 GHz at ss_hot.
+     - high
+     - A bleed quiet in band and a quieter buffer.
+     - Open (pending ``bleed-noise``, ``buffer-bias``).
+   * - S6
+     - xrcas and xrcastop were reported outside the rppd model's vmax.
+     - medium
+     - See the design notes, "vmax warnings".
+     - See the design notes.
+   * - S7
+     - The slope stage's cell loop had 47.0 degrees at ff_cold, code 15.
+     - medium
+     - Every bias loop at 55 degrees or more at every corner and code (the
+       locked limit stays 45).
+     - See the design notes, "Loop margins".
+   * - S8
+     - The extracted core holds 27 fF from the bleed node to d2 across M2C.
+     - low
+     - The redrawn core.
+     - Open (pending ``bleed-d2-capacitance``).
+
+Review of the slope-stage plan
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - R1
+     - A false operating point passes the start-up row: the row had only a
+       lower bound, the ramps ran at mid-scale only, and every RF bench
+       starts from a bare operating point.
+     - high
+     - The cell-state record lists every state of the cell from a sweep
+       broken at its mirror. Every bench that starts from an operating point
+       checks the cell current after each operating point against the right
+       state's band from that record (``joist_lna/cell.py``). The startup row
+       is bounded at 95 and 105% at codes 0, 8 and 15 after both ramps, and
+       its DC reference is checked against the same band. The function
+       bench's part is open.
+     - ``make cell-states``: one state at every process, temperature and
+       supply. startup row at every corner in the sign-off run. The
+       function bench's DC reference is open (pending
+       ``power-up-settling``).
+   * - R2
+     - A bleed gated from rfin would break the canceller.
+     - high
+     - No signal on the bleed's gate. The bleed is to be made quiet in band.
+     - Open (pending ``bleed-noise``).
+   * - R3
+     - The bias bench checks a fixed list of devices and retypes a 48/40 um
+       buffer.
+     - high
+     - Every MOS of lna_bias read from the netlist, with the real buffer and
+       core.
+     - Open (pending ``bias-bench-every-device``).
+   * - R4
+     - A tail driven from the opposite input adds about 120 fF to b1 or b2.
+     - high
+     - Every gate added there is costed in gain first.
+     - Open (pending ``buffer-bias``).
+   * - R5
+     - CI under 35 minutes is looser than the specification's aim of 30.
+     - medium
+     - At most 30 minutes on 8 cores, with a table of CPU time per bench.
+     - Open (pending ``ci-time``).

@@ -12,19 +12,19 @@ import math
 import os
 
 # Right state's cell current (uA) at 1.14 to 1.26 V, typed in from the cell-state record
-# (`make cell-states`, commit of the cascoded cell).
+# (`make cell-states`), which lists no other state at any of these points.
 RIGHT_STATE_UA = {
-    ("tt", -40.0): (23.458, 23.657),
-    ("tt", 27.0): (24.989, 25.174),
-    ("tt", 120.0): (28.737, 28.972),
-    ("ss", -40.0): (20.100, 20.252),
-    ("ss", 27.0): (21.442, 21.595),
-    ("ss", 120.0): (24.753, 24.969),
-    ("ff", -40.0): (27.105, 27.352),
-    ("ff", 27.0): (28.927, 29.141),
-    ("ff", 120.0): (33.387, 33.647),
+    ("tt", -40.0): (92.664, 93.439),
+    ("tt", 27.0): (98.697, 99.418),
+    ("tt", 120.0): (113.430, 114.340),
+    ("ss", -40.0): (79.366, 79.956),
+    ("ss", 27.0): (84.661, 85.262),
+    ("ss", 120.0): (97.725, 98.570),
+    ("ff", -40.0): (107.090, 108.050),
+    ("ff", 27.0): (114.240, 115.080),
+    ("ff", 120.0): (131.620, 132.610),
 }
-MISMATCH = 0.15
+MISMATCH = 0.20  # 20 mismatch samples at tt spread the 27 C current from -12.1% to +8.3%
 
 # the cell's reference device inside the bias block, whose drain current is the cell current
 DEVICE = "xcn1"

@@ -271,8 +271,8 @@ def test_cell_limit_is_below_unity():
 def test_probe_breaks_slope_and_cell_loops():
     probed = loops.probe(BIAS, loops.LOOPS | loops.CELL_LOOPS)
     assert "vprobe_cell probe_cell cell_top dc 0 ac 0" in probed
-    assert "xcp1 cell_gate probe_cell vdd vdd sg13_lv_pmos" in probed
-    assert "xcp2 cell_top cell_top vdd vdd" in probed
+    assert "xcp1 cell_p1 probe_cell vdd vdd sg13_lv_pmos" in probed
+    assert "xcp2 cell_p2 cell_top vdd vdd" in probed
     assert "xrt loop_source probe_slope_tail vss vss" in probed
     assert "vprobe_slope_trim probe_slope_trim trim_drain dc 0 ac 0" in probed
     assert "vprobe_slope_cell probe_slope_cell cell_drain dc 0 ac 0" in probed
