@@ -83,13 +83,15 @@ def test_reading_described():
 
 # post step of the deck
 
-def test_post_prints_the_farthest(capsys):
+def test_post_prints_the_farthest(capsys, monkeypatch):
+    monkeypatch.setitem(cell.RIGHT_STATE_UA, ("tt", 27.0), (20.0, 30.0))
     post.startup(CASES / "startup" / "tt", ENVIRON)
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["startup_worst_pct = 99.5000", "farthest from DC: M2 after the 1 ms ramp at code 15"]
 
 
-def test_post_above_100(tmp_path, capsys):
+def test_post_above_100(tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(cell.RIGHT_STATE_UA, ("tt", 27.0), (20.0, 30.0))
     folder = edited_log(tmp_path, lambda text: text.replace("m1_fast_code0_pct = 100.3", "m1_fast_code0_pct = 106"))
     post.startup(folder, ENVIRON)
     assert capsys.readouterr().out.splitlines()[0] == "startup_worst_pct = 106.0000"
