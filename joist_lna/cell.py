@@ -30,7 +30,7 @@ DEVICE = "xcn1"
 KIND = "nsg13_lv_nmos"
 
 
-class CellStateError(RuntimeError):
+class CellStateError(ValueError):
     pass
 
 
@@ -39,33 +39,46 @@ def vector(path="xdut.xbias"):
     return f"@n.{path}.{DEVICE}.{KIND}[ids]"
 
 
-def band(process, temp, states=RIGHT_STATE_UA, mismatch=MISMATCH):
+def between(cold, hot, share):
+    # Equal ends are returned as they are, so that an open bound (inf) stays open.
+    return cold if cold == hot else cold + share * (hot - cold)
+
+
+def band(process, temp, states=None, mismatch=MISMATCH):
     """(low, high) cell current in amperes that the right state can take at this process and temperature.
 
     Between the recorded temperatures the band is interpolated linearly; outside
     them there is no record, which is an error.
     """
+    states = RIGHT_STATE_UA if states is None else states
+    if not isinstance(temp, (int, float)) or not math.isfinite(temp):
+        raise CellStateError(f"temperature {temp!r} is not a number")
     points = sorted((each_temp, limits) for (each_process, each_temp), limits in states.items()
                     if each_process == process)
     if not points:
         raise CellStateError(f"the cell-state record has no process {process!r}")
+    for each_temp, (low, high) in points:
+        if not (math.isfinite(low) and 0 <= low < high):
+            raise CellStateError(f"the cell-state record of {process} at {each_temp:g} C holds the band "
+                                 f"{low!r} to {high!r} uA")
     if not points[0][0] <= temp <= points[-1][0]:
         raise CellStateError(f"the cell-state record of {process} covers {points[0][0]:g} to {points[-1][0]:g} C, "
                              f"not {temp:g} C")
+
     for (cold, cold_limits), (hot, hot_limits) in zip(points, points[1:] + points[-1:]):
         if cold <= temp <= hot:
             share = 0.0 if hot == cold else (temp - cold) / (hot - cold)
-            low = cold_limits[0] + share * (hot_limits[0] - cold_limits[0])
-            high = cold_limits[1] + share * (hot_limits[1] - cold_limits[1])
+            low = between(cold_limits[0], hot_limits[0], share)
+            high = between(cold_limits[1], hot_limits[1], share)
             return low * (1 - mismatch) * 1e-6, high * (1 + mismatch) * 1e-6
     raise CellStateError(f"no band for {process} at {temp:g} C")
 
 
-def check(current, process, temp, where="the operating point"):
+def check(current, process, temp, where="the operating point", states=None):
     """Raise CellStateError unless the cell current lies in the right state's band."""
-    if not isinstance(current, (int, float)) or not math.isfinite(current):
+    if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current):
         raise CellStateError(f"cell current at {where} is not a number: {current!r}")
-    low, high = band(process, temp)
+    low, high = band(process, temp, states)
     if not low <= current <= high:
         raise CellStateError(f"cell current {current * 1e6:.4g} uA at {where} lies outside the right state's "
                              f"{low * 1e6:.4g} to {high * 1e6:.4g} uA ({process}, {temp:g} C): a false state")
