@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice
+from . import cell, measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = range(16)
@@ -34,8 +34,8 @@ class Setup:
     """What the sign-off command hands a command bench, from the environment."""
 
     def __init__(self, environ=os.environ, schematic=()):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-                   if not environ.get(name)]
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                                     "SIGNOFF_PROCESS") if not environ.get(name)]
         if missing:
             raise SystemExit(f"bench: {', '.join(missing)} not set; run it through the sign-off command")
         self.header = Path(environ["SIGNOFF_HEADER"]).resolve()
@@ -43,11 +43,13 @@ class Setup:
         self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
+        self.process = cell.process(environ)
         self.schematic = [ROOT / "spice" / f"{block}.spice" for block in schematic]
 
 
 MACRO = ROOT / "spice" / "lna.spice"
 DUT = "xdut rfin outp outn iref trim3 trim2 trim1 trim0 vdd 0 lna"
+BIAS_PATH = "xdut.xbias"
 
 
 def circuit(setup, code, drive, macro=MACRO, dut=DUT, pad="rfin"):
@@ -83,11 +85,20 @@ xdown {pad} downbond
 TRIM_DRIVE = "ipad 0 rfin dc 0 ac 1"
 
 
+TRIM_CELL = "cell_at_trim"
+CORNER_CELL = "cell_at_corner"
+
+
+def cell_echo(tag, code, path=BIAS_PATH):
+    """Control lines that echo the cell current of the last solution as 'tag code value'."""
+    return f"let cell_current = {cell.vector(path)}\necho {tag} {code} $&cell_current\n"
+
+
 def at_trim(code):
-    """Control lines that set a code at the trim conditions, 27 C and 1.2 V, and print the supply current."""
+    """Control lines that set a code at the trim conditions, 27 C and 1.2 V, and print the supply and cell currents."""
     # The temperature is set again after each reset, because reset reloads the header's.
     return (f"alterparam code = {code}\nalterparam vdd = {TRIM_VDD}\nreset\noption temp = {TRIM_TEMP}\n"
-            f"op\nlet supply = -i(vsup)\necho supply_at_trim {code} $&supply\n")
+            f"op\nlet supply = -i(vsup)\necho supply_at_trim {code} $&supply\n" + cell_echo(TRIM_CELL, code))
 
 
 def echoed(text, tag):
@@ -109,6 +120,7 @@ def search(setup):
                   "let zre = real(v(rfin))", f"echo trim_reading {code} $&zre"]
     deck = circuit(setup, MID_CODE, TRIM_DRIVE) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     text = ngspice.run(deck, setup.folder, "trim_search")
+    check_cell(text, setup, trim=CODES)
     found, supplies = echoed(text, "trim_reading"), echoed(text, "supply_at_trim")
     if sorted(found) != list(CODES) or sorted(supplies) != list(CODES):
         raise ngspice.SimulationError(f"the trim search read codes {sorted(found)}, not all 16")
@@ -131,10 +143,56 @@ def corner_lines(setup, code):
     return (f"alterparam code = {code}\nalterparam vdd = {setup.vdd}\nreset\noption temp = {setup.temp}\n")
 
 
+def at_corner(setup, code):
+    """Control lines that set a code at the corner, solve its operating point and echo the cell current.
+
+    The ac, noise and tran analyses that follow solve the operating point again
+    from the same start, so they land in the state whose current is echoed here.
+    """
+    return corner_lines(setup, code) + "op\n" + cell_echo(CORNER_CELL, code)
+
+
+def cell_readings(text, tag):
+    """{code: cell current} of the lines 'tag code value' of a log; a garbled or repeated line fails."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != tag:
+            continue
+        try:
+            if len(words) != 3:
+                raise ValueError(line)
+            code, value = int(words[1]), float(words[2])
+        except ValueError as error:
+            raise ngspice.SimulationError(f"not a cell current: {line.strip()!r}") from error
+        if not math.isfinite(value):
+            raise ngspice.SimulationError(f"the cell current of code {code} reads {words[2]}")
+        if code in found:
+            raise ngspice.SimulationError(f"{tag} of code {code} is echoed twice")
+        found[code] = value
+    return found
+
+
+def check_cell(text, setup, trim=(), corner=(), states=None):
+    """Check the cell current after every operating point of a run against the right state's band.
+
+    trim holds the codes that the run solved at the trim conditions and corner
+    those it solved at the corner, and each must be echoed exactly once.
+    """
+    for tag, codes, temp, conditions in ((TRIM_CELL, trim, TRIM_TEMP, f"{TRIM_TEMP:g} C and {TRIM_VDD:g} V"),
+                                         (CORNER_CELL, corner, setup.temp, f"{setup.temp:g} C and {setup.vdd:g} V")):
+        found = cell_readings(text, tag)
+        if sorted(found) != sorted(set(codes)):
+            raise ngspice.SimulationError(f"the run echoed {tag} for codes {sorted(found)}, "
+                                          f"not for {sorted(set(codes))}")
+        for code in sorted(found):
+            cell.check(found[code], setup.process, temp, f"code {code}, {conditions}", states)
+
+
 def trim(setup):
     code, found, supply = search(setup)
     deck = circuit(setup, code, TRIM_DRIVE) + f""".control
-{at_trim(code)}{corner_lines(setup, code)}
+{at_trim(code)}{at_corner(setup, code)}
 ac lin 1 {TRIM_FREQ} {TRIM_FREQ}
 let zre = real(v(rfin))
 let zim = imag(v(rfin))
@@ -144,6 +202,7 @@ echo corner_zin $&zre $&zim
 """
     text = ngspice.run(deck, setup.folder, "trim")
     same_die(text, code, supply)
+    check_cell(text, setup, trim=[code], corner=[code])
     match = re.search(r"(?m)^corner_zin\s+(\S+)\s+(\S+)\s*$", text)
     if not match:
         raise ngspice.SimulationError("the trim bench printed no Re(Zin) at the corner")
@@ -167,14 +226,16 @@ def sparams(setup):
     code, found, supply = search(setup)
     lines = [at_trim(code).rstrip()]
     for each in CODES:
-        lines.append(corner_lines(setup, each).rstrip())
+        lines.append(at_corner(setup, each).rstrip())
         for port in (1, 2, 3):
             lines += [f"alter i{other} ac = {1 if other == port else 0}" for other in (1, 2, 3)]
             lines += [f"ac {SWEEP}",
                       f"wrdata z_code{each}_port{port}.txt v(src) v(outp) v(outn) v(rfin)"]
     deck = circuit(setup, code, SPARAM_DRIVE) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     outputs = [f"z_code{each}_port{port}.txt" for each in CODES for port in (1, 2, 3)]
-    same_die(ngspice.run(deck, setup.folder, "sparams", outputs=outputs), code, supply)
+    text = ngspice.run(deck, setup.folder, "sparams", outputs=outputs)
+    same_die(text, code, supply)
+    check_cell(text, setup, trim=[code], corner=CODES)
 
     matrices = {}
     for each in CODES:
@@ -230,14 +291,16 @@ xfilt src rfin board_filter"""
 def noise(setup):
     code, found, supply = search(setup)
     deck = circuit(setup, code, source(setup, "vs emf 0 dc 0 ac 1")) + f""".control
-{at_trim(code)}{corner_lines(setup, code)}
+{at_trim(code)}{at_corner(setup, code)}
 noise v(outp,outn) vs {NOISE_SWEEP}
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc
 .end
 """
-    same_die(ngspice.run(deck, setup.folder, "noise", outputs=["noise.txt"]), code, supply)
+    text = ngspice.run(deck, setup.folder, "noise", outputs=["noise.txt"])
+    same_die(text, code, supply)
+    check_cell(text, setup, trim=[code], corner=[code])
     freq, values = ngspice.read_table(setup.folder / "noise.txt", 1)
     figure = measure.noise_figure_db(values[:, 0].real)
     worst, worst_at = measure.worst_max(freq, figure)
@@ -254,13 +317,15 @@ def linearity(setup):
     amplitude = measure.source_amplitude(PIN_DBM)
     tones = f"vs1 emf mid dc 0 sin(0 {amplitude:.6g} 3G)\nvs2 mid 0 dc 0 sin(0 {amplitude:.6g} 4G)"
     deck = circuit(setup, code, source(setup, tones)) + f""".control
-{at_trim(code)}{corner_lines(setup, code)}
+{at_trim(code)}{at_corner(setup, code)}
 tran 1p 8n 0 1p
 wrdata tones.txt v(outp) v(outn)
 .endc
 .end
 """
-    same_die(ngspice.run(deck, setup.folder, "linearity", outputs=["tones.txt"]), code, supply)
+    text = ngspice.run(deck, setup.folder, "linearity", outputs=["tones.txt"])
+    same_die(text, code, supply)
+    check_cell(text, setup, trim=[code], corner=[code])
     time, values = ngspice.read_table(setup.folder / "tones.txt", 2)
     output = values[:, 0].real - values[:, 1].real
     print(f"trim_code = {code}")
@@ -283,7 +348,7 @@ def yin(setup):
     """
     code, found, supply = search(setup)
     deck = circuit(setup, code, YIN_DRIVE) + f""".control
-{at_trim(code)}{corner_lines(setup, code)}
+{at_trim(code)}{at_corner(setup, code)}
 ac {SWEEP}
 wrdata pad.txt v(rfin)
 alter ipad ac = 0
@@ -299,6 +364,7 @@ wrdata down.txt v(downref)
 """
     text = ngspice.run(deck, setup.folder, "yin", outputs=["pad.txt", "mim.txt", "down.txt"])
     same_die(text, code, supply)
+    check_cell(text, setup, trim=[code], corner=[code])
     freq, pad = ngspice.read_table(setup.folder / "pad.txt", 1)
     _, mim = ngspice.read_table(setup.folder / "mim.txt", 1)
     _, down = ngspice.read_table(setup.folder / "down.txt", 1)

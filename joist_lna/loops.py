@@ -278,6 +278,7 @@ def control(setup, loops=LOOPS, codes=CODES):
     for code in codes:
         lines.append(bench.corner_lines(setup, code).rstrip())
         lines += level_lines(code)
+        lines.append(bench.cell_echo(bench.CORNER_CELL, code, BIAS_PATH).rstrip())
         for name in loops:
             lines += probe_runs(name, code)
     return ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
@@ -296,7 +297,9 @@ def phase_margins(setup):
     loads = "".join(f'.include "{bench.ROOT}/spice/{cell}.spice"\n' for cell in LOADS if cell not in defined)
     deck = bench.circuit(probed, bench.MID_CODE, loads + bench.source(setup, "vs emf 0 dc 0 ac 0")) + control(setup, every)
     outputs = [f"{name}_code{code}_{run}.txt" for code in CODES for name in every for run in ("voltage", "current")]
-    points = level_points(ngspice.run(deck, setup.folder, "loops", outputs=outputs))
+    text = ngspice.run(deck, setup.folder, "loops", outputs=outputs)
+    bench.check_cell(text, setup, corner=CODES)
+    points = level_points(text)
 
     margins, idle, peaks, failures = {}, {}, {}, []
     for code in CODES:

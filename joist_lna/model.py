@@ -101,13 +101,13 @@ def block_ac(setup, code, supply):
              ("buffer1.txt", "vin1", "v(bin1) v(bin2) v(outp) v(outn)"),
              ("buffer2.txt", "vin2", "v(bin1) v(bin2) v(outp) v(outn)")]
     sources = [source for _, source, _ in steps]
-    lines = [bench.at_trim(code).rstrip(), bench.corner_lines(setup, code).rstrip()]
+    lines = [bench.at_trim(code).rstrip(), bench.at_corner(setup, code).rstrip()]
     for output, driven, vectors in steps:
         lines += [f"alter {source} ac = {1 if source == driven else 0}" for source in sources]
         lines += [f"ac {SWEEP}", f"wrdata {output} {vectors}"]
     deck = split_circuit(setup, code, block_drive(setup)) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     outputs = [output for output, _, _ in steps]
-    bench.same_die(ngspice.run(deck, setup.folder, "blocks_ac", outputs=outputs), code, supply)
+    checked(setup, code, supply)(ngspice.run(deck, setup.folder, "blocks_ac", outputs=outputs))
 
     freq, front = ngspice.read_table(setup.folder / "front.txt", 4)
     pad = front[:, 0]
@@ -138,14 +138,14 @@ def block_noise(setup, code, supply):
     spectra = {}
     for name, output, source in (("front", "v(b1,b2)", "vs"), ("buffer", "v(outp,outn)", "vin1")):
         deck = split_circuit(setup, code, block_drive(setup)) + f""".control
-{bench.at_trim(code)}{bench.corner_lines(setup, code)}
+{bench.at_trim(code)}{bench.at_corner(setup, code)}
 noise {output} {source} {SWEEP}
 setplot noise1
 wrdata {name}_noise.txt onoise_spectrum
 .endc
 .end
 """
-        bench.same_die(ngspice.run(deck, setup.folder, f"{name}_noise", outputs=[f"{name}_noise.txt"]), code, supply)
+        checked(setup, code, supply)(ngspice.run(deck, setup.folder, f"{name}_noise", outputs=[f"{name}_noise.txt"]))
         freq, values = ngspice.read_table(setup.folder / f"{name}_noise.txt", 1)
         spectra[name] = (freq, np.abs(values[:, 0]) ** 2)
     return spectra
@@ -153,7 +153,7 @@ wrdata {name}_noise.txt onoise_spectrum
 
 def block_tone(setup, code, supply):
     """Fundamentals of the stepped tones: pad and b1-b2 for the core, bin1-bin2 and the outputs for the buffer."""
-    lines = [bench.at_trim(code).rstrip(), bench.corner_lines(setup, code).rstrip()]
+    lines = [bench.at_trim(code).rstrip(), bench.at_corner(setup, code).rstrip()]
     for index, (emf, differential) in enumerate(zip(TONE_EMF, BUFFER_TONE)):
         half = differential / 2
         lines += [f"alter @vs[sin] = [ 0 {emf} {TONE_HZ} ]",
@@ -171,7 +171,7 @@ def block_tone(setup, code, supply):
         drive = drive.replace(old, new)
     deck = split_circuit(setup, code, drive) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     outputs = [f"tone{index}.txt" for index in range(len(TONE_EMF))]
-    bench.same_die(ngspice.run(deck, setup.folder, "blocks_tone", outputs=outputs), code, supply)
+    checked(setup, code, supply)(ngspice.run(deck, setup.folder, "blocks_tone", outputs=outputs))
     core, buffer = ([], []), ([], [])
     for output in outputs:
         time, values = ngspice.read_table(setup.folder / output, 7)
@@ -343,9 +343,17 @@ def intercept(setup, deck, check, name, f1=3e9, f2=4e9, start=4e-9, stop=8e-9, s
                             f1=f1, f2=f2, fim=2 * f2 - f1, start=start, stop=stop)
 
 
+def checked(setup, code, supply):
+    """The check of a macro run: the same die as the trim search, and the cell in its right state."""
+    def check(text):
+        bench.same_die(text, code, supply)
+        bench.check_cell(text, setup, trim=[code], corner=[code])
+    return check
+
+
 def macro_deck(setup, code, supply):
-    prefix = bench.at_trim(code) + bench.corner_lines(setup, code)
-    return (prefix, lambda drive: bench.circuit(setup, code, drive)), lambda text: bench.same_die(text, code, supply)
+    prefix = bench.at_trim(code) + bench.at_corner(setup, code)
+    return (prefix, lambda drive: bench.circuit(setup, code, drive)), checked(setup, code, supply)
 
 
 def model_deck(setup, params):
@@ -355,15 +363,14 @@ def model_deck(setup, params):
 def output_level(setup, code, supply):
     """Common-mode level of the outputs and the supply current at the corner."""
     deck = bench.circuit(setup, code, bench.TRIM_DRIVE) + f""".control
-{bench.at_trim(code)}{bench.corner_lines(setup, code)}op
-let level = (v(outp) + v(outn)) / 2
+{bench.at_trim(code)}{bench.at_corner(setup, code)}let level = (v(outp) + v(outn)) / 2
 let current = -i(vsup)
 echo output_level $&level $&current
 .endc
 .end
 """
     text = ngspice.run(deck, setup.folder, "output_level")
-    bench.same_die(text, code, supply)
+    checked(setup, code, supply)(text)
     found = re.search(r"(?m)^output_level\s+(\S+)\s+(\S+)\s*$", text)
     if not found:
         raise ngspice.SimulationError("the operating point printed no output level")

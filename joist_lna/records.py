@@ -323,7 +323,7 @@ def saved_vectors(layout):
 def operating_point(setup, code, layout):
     table = f"op_code{code}.txt"
     lines = (power_up(setup, code) + f"tran 100p {READ_AT:g} {WRITE_FROM:g} 1n\nlet supply = -i(vsup)\n"
-             f"wrdata {table} supply {' '.join(saved_vectors(layout))}\n")
+             f"wrdata {table} supply {' '.join(saved_vectors(layout))}\n" + bench.cell_echo(bench.CORNER_CELL, code))
     return lines, table
 
 
@@ -386,7 +386,9 @@ def oppoint(setup):
         control.append(lines)
     deck = bench.circuit(setup, code, "rs src 0 50\nxfilt src rfin board_filter")
     deck += ".control\n" + "".join(control) + ".endc\n.end\n"
-    bench.same_die(ngspice.run(deck, setup.folder, "oppoint", outputs=list(tables.values())), code, supply)
+    text = ngspice.run(deck, setup.folder, "oppoint", outputs=list(tables.values()))
+    bench.same_die(text, code, supply)
+    bench.check_cell(text, setup, trim=[code], corner=codes)
 
     points = {each: read_operating_point(setup.folder / tables[each], each, layout) for each in codes}
     margins = {(name, each): points[each]["devices"][name]["margin_mv"] for each in codes for name, _ in layout}
@@ -561,7 +563,7 @@ def breakdown(path, freq):
 
 def noisebreak(setup):
     code, found, supply = bench.search(setup)
-    control = [bench.at_trim(code), bench.corner_lines(setup, code), "set filetype=ascii\n"]
+    control = [bench.at_trim(code), bench.at_corner(setup, code), "set filetype=ascii\n"]
     files = []
 
     # The trailing 1 (points per summary) makes ngspice keep every device's
@@ -572,7 +574,9 @@ def noisebreak(setup):
         control.append(f"noise v(outp,outn) vs lin 1 {freq:g} {freq:g} 1\nwrite {files[-1]} all\n")
     deck = bench.circuit(setup, code, bench.source(setup, "vs emf 0 dc 0 ac 1"))
     deck += ".control\n" + "".join(control) + ".endc\n.end\n"
-    bench.same_die(ngspice.run(deck, setup.folder, "noisebreak", outputs=files), code, supply)
+    text = ngspice.run(deck, setup.folder, "noisebreak", outputs=files)
+    bench.same_die(text, code, supply)
+    bench.check_cell(text, setup, trim=[code], corner=[code])
     points = [breakdown(setup.folder / name, freq) for name, freq in zip(files, NOISE_FREQS)]
 
     print(f"trim_code = {code}")

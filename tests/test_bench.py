@@ -1,9 +1,9 @@
 import pytest
 
-from joist_lna import bench, ngspice
+from joist_lna import bench, cell, ngspice
 
 ENVIRON = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "core.spice", "SIGNOFF_DIR": ".",
-           "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+           "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_PROCESS": "tt"}
 
 
 def includes(deck):
@@ -63,8 +63,10 @@ def test_same_die_takes_the_solver_tolerance_and_catches_another_code():
 def test_trim_writes_every_reading_and_marks_the_code(tmp_path, monkeypatch, capsys):
     found = {code: 80.0 - 3.0 * code for code in bench.CODES}
     monkeypatch.setattr(bench, "search", lambda setup: (10, found, 0.0178806))
+    monkeypatch.setattr(cell, "RIGHT_STATE_UA", {("tt", 27.0): (24.0, 28.0)})
     monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs:
-                        "supply_at_trim 10 0.0178807\ncorner_zin 52.5 -4.25\n")
+                        "supply_at_trim 10 0.0178807\ncell_at_trim 10 2.6e-05\ncell_at_corner 10 2.6e-05\n"
+                        "corner_zin 52.5 -4.25\n")
     bench.trim(bench.Setup(ENVIRON | {"SIGNOFF_DIR": str(tmp_path)}))
     assert "trim_code = 10" in capsys.readouterr().out
     lines = (tmp_path / "trim_readings.csv").read_text().splitlines()
@@ -72,3 +74,18 @@ def test_trim_writes_every_reading_and_marks_the_code(tmp_path, monkeypatch, cap
     assert lines[1:3] == ["0,80.0000,0", "1,77.0000,0"]
     assert lines[11] == "10,50.0000,1"
     assert sum(line.endswith(",1") for line in lines[1:]) == 1 and len(lines) == 17
+
+
+def test_trim_fails_without_the_cell_echo_at_the_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "search", lambda setup: (10, {}, 0.0178806))
+    monkeypatch.setattr(cell, "RIGHT_STATE_UA", {("tt", 27.0): (24.0, 28.0)})
+    monkeypatch.setattr(ngspice, "run", lambda *args, **kwargs:
+                        "supply_at_trim 10 0.0178807\ncell_at_trim 10 2.6e-05\ncorner_zin 52.5 -4.25\n")
+    with pytest.raises(ngspice.SimulationError, match="cell_at_corner"):
+        bench.trim(bench.Setup(ENVIRON | {"SIGNOFF_DIR": str(tmp_path)}))
+    assert not (tmp_path / "trim_readings.csv").exists()
+
+
+def test_a_bench_needs_the_process():
+    with pytest.raises(SystemExit, match="SIGNOFF_PROCESS"):
+        bench.Setup({name: value for name, value in ENVIRON.items() if name != "SIGNOFF_PROCESS"})
