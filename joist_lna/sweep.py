@@ -95,9 +95,9 @@ def sweep(setup):
             print(f"model_p1db_{float(freq) / 1e9:g}ghz: no 1 dB compression up to {LEVELS_DBM[-1]} dBm")
         else:
             print(f"model_p1db_{float(freq) / 1e9:g}ghz_dbm = {level:.3f}")
-    records.save_record(KIND, corner, {"bench": KIND, "corner": corner, "vdd": setup.vdd, "temp": setup.temp,
-                                       "trim_code": fitted.code, "netlist": fitted.kind, "points": points,
-                                       "compression_dbm": compressed})
+    records.save_record(records.record_name(KIND, corner), {
+        "bench": KIND, "corner": corner, "vdd": setup.vdd, "temp": setup.temp, "trim_code": fitted.code,
+        "netlist": fitted.kind, "points": points, "compression_dbm": compressed})
 
 
 SWEEP_TEXT = """\
