@@ -96,7 +96,15 @@ signed off; `SIGNOFF OPEN` means that everything missed is on the pending list.
 (through `$PYTHON_EXE`, which has the klayout module) and gdstk, and
 `make layout-png` redraws `doc/lna_core_layout.png`. `make sparams`,
 `make noise`, `make linearity`, `make trim` and `make loops` run one bench at
-tt. `make oppoint` writes the operating points of the core devices to
+tt. Every bench that starts from an operating point (trim, sparams, noise,
+linearity, yin, model, sweep, loops, oppoint and noisebreak) reads the current
+of the constant-gm cell after each operating point, at 27 C and 1.2 V where
+the trim conditions are set and at the corner otherwise, and fails when it
+lies outside the right state's band for that process and temperature, because
+a self-biased cell can also settle in a false state such as zero current. The
+bands in `joist_lna/cell.py` stay open until the cell-state record fills them,
+so for now the check catches only a missing or garbled reading.
+`make oppoint` writes the operating points of the core devices to
 `doc/operating_points.txt`. It reads the extracted core, whose finger devices
 it groups by their nets, at every corner, and at -40, 27 and 120 C on the tt
 and ss processes with gm at each. `make noise-breakdown` (with
