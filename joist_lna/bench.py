@@ -29,6 +29,12 @@ SAME_DIE_TOLERANCE = 1e-4
 SWEEP = "lin 200 0.1G 20G"
 NOISE_SWEEP = "lin 76 3.1G 10.6G"
 
+# ngspice names a plot from one counter that steps on each name clash, so the
+# spectrum of a noise sweep is noise1 or noise2 depending on the operating
+# points before it. A sweep leaves its integrated plot current, with the
+# spectrum just before it.
+NOISE_SPECTRUM = "setplot previous"
+
 
 class Setup:
     """What the sign-off command hands a command bench, from the environment."""
@@ -293,7 +299,7 @@ def noise(setup):
     deck = circuit(setup, code, source(setup, "vs emf 0 dc 0 ac 1")) + f""".control
 {at_trim(code)}{at_corner(setup, code)}
 noise v(outp,outn) vs {NOISE_SWEEP}
-setplot noise1
+{NOISE_SPECTRUM}
 wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -140,7 +140,7 @@ def block_noise(setup, code, supply):
         deck = split_circuit(setup, code, block_drive(setup)) + f""".control
 {bench.at_trim(code)}{bench.at_corner(setup, code)}
 noise {output} {source} {SWEEP}
-setplot noise1
+{bench.NOISE_SPECTRUM}
 wrdata {name}_noise.txt onoise_spectrum
 .endc
 .end
@@ -321,7 +321,7 @@ def response(setup, deck, check, name):
     s11 = measure.s11_db(values[:, 0])
 
     noise = build(bench.source(setup, "vs emf 0 dc 0 ac 1")) + (
-        f".control\n{prefix}noise v(outp,outn) vs {SWEEP}\nsetplot noise1\n"
+        f".control\n{prefix}noise v(outp,outn) vs {SWEEP}\n{bench.NOISE_SPECTRUM}\n"
         f"wrdata {name}_noise.txt inoise_spectrum\n.endc\n.end\n")
     check(ngspice.run(noise, setup.folder, f"{name}_noise", outputs=[f"{name}_noise.txt"]))
     noise_freq, inoise = ngspice.read_table(setup.folder / f"{name}_noise.txt", 1)

@@ -89,3 +89,13 @@ def test_trim_fails_without_the_cell_echo_at_the_corner(tmp_path, monkeypatch):
 def test_a_bench_needs_the_process():
     with pytest.raises(SystemExit, match="SIGNOFF_PROCESS"):
         bench.Setup({name: value for name, value in ENVIRON.items() if name != "SIGNOFF_PROCESS"})
+
+
+@pytest.mark.parametrize("points", [0, 1, 2])
+def test_the_noise_spectrum_is_found_after_any_number_of_operating_points(tmp_path, points):
+    deck = ("* divider\nvs in 0 dc 1 ac 1\nr1 in out 1k\nc1 out 0 1p\nr2 out 0 1k\n.control\n" + "op\n" * points
+            + f"noise v(out) vs lin 3 1G 3G\n{bench.NOISE_SPECTRUM}\nwrdata spectrum.txt onoise_spectrum\n"
+            ".endc\n.end\n")
+    ngspice.run(deck, tmp_path, "divider", outputs=["spectrum.txt"])
+    freq, values = ngspice.read_table(tmp_path / "spectrum.txt", 1)
+    assert list(freq) == [1e9, 2e9, 3e9]
