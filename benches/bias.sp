@@ -70,6 +70,8 @@ let mid_tail = 0
 let open1 = 0
 let open3 = 0
 let open2 = 0
+let cell_currents = vector(3) * 0
+let level_index = 0
 setplot op1
 set worst_device = none
 set worst_code = none
@@ -114,6 +116,15 @@ while code < 16
   end
   let code = code + 1
 end
+
+* constant-gm cell against the supply
+foreach level 1.14 1.2 1.26
+  alter vdd dc = $level
+  op
+  let cell_currents[level_index] = @n.xbias.xcn1.nsg13_lv_nmos[ids]
+  let level_index = level_index + 1
+end
+alter vdd dc = $&supply
 
 * mid-scale operating point
 alter vtrim0 dc = 0
@@ -164,7 +175,7 @@ if vecmax(error2) > trim_error
   let trim_error = vecmax(error2)
 end
 
-if vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mid_supply > 0 and open1 > 0 and open3 > 0 and open2 > 0
+if vecmin(cell_currents) > 0 and vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mid_supply > 0 and open1 > 0 and open3 > 0 and open2 > 0
   let i_m1_code0 = current1[0] * 1e3
   let i_m1_code8 = current1[8] * 1e3
   let i_m1_code15 = current1[15] * 1e3
@@ -195,6 +206,9 @@ if vecmin(current1) > 0 and vecmin(current3) > 0 and vecmin(current2) > 0 and mi
   let i_m3_open = open3 * 1e3
   let i_m2_open = open2 * 1e3
   let open_pins_error_pct = 100 * open_error
+  let cell_ua = cell_currents[1] * 1e6
+  let cell_supply_pct = 100 * (vecmax(cell_currents) - vecmin(cell_currents)) / cell_currents[1]
+  print cell_ua cell_supply_pct
   print i_m1_code0 i_m1_code8 i_m1_code15
   print i_m3_code0 i_m3_code8 i_m3_code15
   print i_m2_code0 i_m2_code8 i_m2_code15

@@ -102,8 +102,11 @@ of the constant-gm cell after each operating point, at 27 C and 1.2 V where
 the trim conditions are set and at the corner otherwise, and fails when it
 lies outside the right state's band for that process and temperature, because
 a self-biased cell can also settle in a false state such as zero current. The
-bands in `joist_lna/cell.py` stay open until the cell-state record fills them,
-so for now the check catches only a missing or garbled reading.
+bands in `joist_lna/cell.py` are typed in from the cell-state record and
+widened by 20% for mismatch. `make cell-states` writes that record to
+`doc/cell_states.txt`: with the loop broken at the gate of the cell's pMOS
+mirror and that gate swept, it lists every DC state of the cell at each
+process, at -40, 27 and 120 C and at 1.14, 1.2 and 1.26 V.
 `make oppoint` writes the operating points of the core devices to
 `doc/operating_points.txt`. It reads the extracted core, whose finger devices
 it groups by their nets, at every corner, and at -40, 27 and 120 C on the tt
