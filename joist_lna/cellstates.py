@@ -138,6 +138,7 @@ def run(setup):
                 answer = values[:, 0].real - values[:, 1].real
                 found = crossings(drive, answer, values[:, 2].real)
                 record["states"].append({"start": start, "temp": temp, "vdd": supply,
+                                         "answer_at_zero": float(answer[0]),
                                          "found": [{"vsg": at, "cell_ua": flowing * 1e6, "loop_gain": gain}
                                                    for at, flowing, gain in found]})
     return record
@@ -180,8 +181,8 @@ def bench_main():
         raise ngspice.SimulationError("the cell keeps more than one state, or none, with its start-up in place")
 
 
-TEXT = """The constant-gm cell of the bias block is a positive-feedback loop, so it
-has more than one DC state. The record breaks the loop at the gate of xcp1,
+TEXT = """A self-biased cell such as the constant-gm cell of the bias block can
+have more than one DC state. The record breaks the loop at the gate of xcp1,
 drives that gate from vdd with a swept source in {step:g} mV steps, and lists
 every point where cell_top answers with the same source-gate voltage: these
 are all the DC states of the closed cell. The sweep runs with the start-up
@@ -189,25 +190,29 @@ device in place and with its gate held at vss, at -40, 27 and 120 C and at
 1.14, 1.2 and 1.26 V for each process. A loop gain below 1 marks a stable
 state. The right state is the stable one with the largest current; its band
 over the supply, widened by {mismatch:g}% for mismatch, is the limit that every
-bench starting from an operating point checks."""
+bench starting from an operating point checks. The last column gives the
+source-gate voltage that cell_top answers with when the drive is zero: where
+it is above zero, the cell has no zero-current state, because the leakage of
+xcp1 comes back multiplied by K."""
 
 
 def write(corners, command, output):
-    records = {}
+    loaded = {}
     for corner in corners:
         path = RECORDS / f"cellstates_{corner}.json"
         if not path.is_file():
             raise ValueError(f"{path} is missing; run the cellstates bench at {corner}")
-        records[corner] = json.loads(path.read_text())
+        loaded[corner] = json.loads(path.read_text())
     lines = [f"Cell states of the bias block, written by `{command}`.", "",
              textwrap.fill(TEXT.format(step=STEP * 1e3, mismatch=cell.MISMATCH * 100).replace("\n", " "), 78), ""]
-    for corner, record in records.items():
+    for corner, record in loaded.items():
         lines += [f"{corner} ({record['process']} process)", ""]
-        lines.append(f"{'start-up':<9}{'temp C':>7}{'vdd V':>7}  states (VSG mV, cell uA, loop gain)")
+        lines.append(f"{'start-up':<9}{'temp C':>7}{'vdd V':>7}  states (VSG mV, cell uA, loop gain); answer at zero drive")
         for entry in record["states"]:
             found = "; ".join(f"{state['vsg'] * 1e3:.1f}, {state['cell_ua']:.4g}, {state['loop_gain']:.2f}"
                               for state in entry["found"]) or "none"
-            lines.append(f"{'on' if entry['start'] else 'off':<9}{entry['temp']:>7g}{entry['vdd']:>7g}  {found}")
+            lines.append(f"{'on' if entry['start'] else 'off':<9}{entry['temp']:>7g}{entry['vdd']:>7g}  {found}; "
+                         f"{entry['answer_at_zero'] * 1e3:.1f} mV")
         figures = summary(record)
         lines += ["", "Right state against the supply, 1.14 to 1.26 V:", ""]
         for temp in TEMPERATURES:
