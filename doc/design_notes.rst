@@ -563,7 +563,9 @@ The cell also grew to four times its area (``xcn1`` 4 um, ``xcn2`` 16 um, the
 rppd 4 um wide), because 20 mismatch samples at tt spread the cell current of
 the 1 um pair from 21.2 to 32.9 uA against 25.0 uA nominal (``signoff sim
 signoff/lna.toml cellstates --corner tt --samples 20``). The cell now draws about
-100 uA and ``xpcell`` copies 1:32 of it, the same current as before.
+100 uA and ``xpcell`` copies 1:32 of it, the same current as before. The same
+20 samples now spread the cell from -12.1% to +8.3% at 27 C, and the right
+state's band that the benches check is widened by 20% for them.
 
 Results (``make cell-states``, ``doc/cell_states.txt``): the cell current
 moves at most 0.89% from 1.14 to 1.26 V at every process and at -40, 27 and
@@ -578,14 +580,16 @@ drains sit at fixed voltages (2.3% each in a dump of the bias bench's
 operating point).
 
 Re(Zin) after trim on the extracted core (``signoff sim signoff/lna.toml trim
---corner tt,ss_hot,ff_cold,ss_cold``, cell at its first size): 49.97 ohm at tt,
-50.86 at ss_hot, 49.10 at ff_cold and 50.33 at ss_cold, and 53.30 ohm at the
-ff, 120 C, 1.14 V crossing.
+--corner tt,ss_hot,ff_cold,ss_cold``, with the cell at four times its area and
+the right-state checks in place): 50.40 ohm at tt, 51.27 at ss_hot, 49.53 at
+ff_cold and 50.75 at ss_cold, and 53.84 ohm at the ff, 120 C, 1.14 V crossing.
+The trim picks the same codes as before (8, 10, 6 and 10).
 
 The cascoded cell's current has a smaller temperature slope than the plain
-cell's: on the ss process +15.7% at 120 C and -6.3% at -40 C against 27 C,
-where the plain cell gave +20.3% and -10.1%, because the pair no longer sees the
-DIBL offset between a diode at 0.65 V and a drain near 0.5 V.
+cell's. On the ss process at 1.2 V it moves +15.5% at 120 C and -6.2% at -40 C
+against 27 C (cell-state record), where the plain cell moved +20.3% and -10.1%
+in a scratch deck of the cell alone, because the pair no longer sees the DIBL
+offset between a diode at 0.65 V and a drain near 0.5 V.
 
 Gain at the cold corners
 ------------------------
