@@ -591,6 +591,65 @@ against 27 C (cell-state record), where the plain cell moved +20.3% and -10.1%
 in a scratch deck of the cell alone, because the pair no longer sees the DIBL
 offset between a diode at 0.65 V and a drain near 0.5 V.
 
+Cell slope too shallow for M1
+-----------------------------
+
+With the cascoded cell the operating-point record (``make oppoint``, pure
+rppd in the cell) gave gm1 at tt, code 8, +3.4% at -40 C and -5.6% at 120 C
+against 27 C, and -8.5% at code 15, 120 C, while code 0 stayed within 0.3%.
+
+Cause: the cascoded cell holds the gm of its own pair at about 0.3 V of VDS and
+25 uA/um, and its current rises 15% from 27 to 120 C. M1 at codes 8 and 15 sits
+at a higher overdrive and VDS, where gm at a fixed current falls faster with
+temperature, so it needs a steeper current slope than the cell gives.
+
+Fix: 15% of the cell resistor is rhigh (``xrtilt``, -2300 ppm/K), which raises
+the cell's slope to +21% at 120 C and -10% at -40 C on the tt process
+(cell-state record). The record of ``signoff sim signoff/lna.toml oppoint
+--corner tt,ss_hot --at temp=-40,27,120`` then gives, as change from 27 C at
+-40 and 120 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt, code 0
+     - tt, code 8
+     - tt, code 15
+     - ss, code 0
+     - ss, code 8
+     - ss, code 15
+   * - gm1 (%)
+     - -2.5, +2.8
+     - +1.0, -2.8
+     - +2.3, -6.2
+     - -3.2, +3.6
+     - -0.5, -0.9
+     - +0.5, -3.8
+   * - gm3 (%)
+     - -3.3, +4.5
+     - -0.4, -0.5
+     - +0.4, -3.1
+     - -4.0, +5.3
+     - -1.9, +1.6
+     - -1.3, -0.7
+   * - gm2 (%)
+     - -1.6, +3.2
+     - -2.1, +0.0
+     - -0.7, -2.8
+     - -3.0, +4.4
+     - -3.8, +2.3
+     - -2.5, -0.5
+
+gm1 and gm3 stay within the 2% aim at the trimmed codes on the ss process, and
+gm1 at tt, code 8, misses it by 0.8%. At codes 0 and 15 the aim is missed by up
+to 4.2% (gm1, tt, code 15, 120 C) and 3.3% (gm3, ss, code 0, 120 C). One cell
+sets one slope for every code, while the density of M1 and M3 moves by a
+factor of six from code 0 to code 15 and their gm follows another slope at
+each density. A steeper tilt would move the misses from code 15 to code 0, and
+the trim picks codes 6 to 10 at the corners, so the tilt is set for code 8.
+gm2 stays within its 5% aim everywhere.
+
 Gain at the cold corners
 ------------------------
 

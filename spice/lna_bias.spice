@@ -106,7 +106,8 @@ xcn1 cell_n1 cell_gate vss vss sg13_lv_nmos w=4u l=0.13u ng=4 $ two M1 fingers, 
 xcn1c cell_gate cell_vcn cell_n1 vss sg13_lv_nmos w=64u l=1u ng=8 $ long, for output resistance against vdd
 xcn2 cell_n2 cell_gate cell_source vss sg13_lv_nmos w=16u l=0.13u ng=16 $ K = 4
 xcn2c cell_top cell_vcn cell_n2 vss sg13_lv_nmos w=64u l=1u ng=8 $ as xcn1c, so both drains of the pair sit alike
-xrcell cell_source vss vss rppd w=4u l=15u b=0 $ sets gm of xcn1, 100 uA at tt
+xrcell cell_tilt vss vss rppd w=4u l=13.65u b=0 $ sets gm of xcn1, 100 uA at tt
+xrtilt cell_source cell_tilt vss rhigh w=12u l=0.8u b=0 $ 9% of the cell resistor, whose -2300 ppm/K steepens the cell's slope for M1 at code 8
 xcp1 cell_p1 cell_top vdd vdd sg13_lv_pmos w=128u l=1u ng=16
 xcp1c cell_gate cell_vcp cell_p1 vdd sg13_lv_pmos w=128u l=1u ng=16
 xcp2 cell_p2 cell_top vdd vdd sg13_lv_pmos w=128u l=1u ng=16
