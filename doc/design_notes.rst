@@ -593,6 +593,64 @@ and the mirror-driven bleed settle more slowly than the old bias.
 Fix: a node still outside 1 mV at the last sample before the tone now reads
 as not settled, which fails the bench, and the tone starts at 450 ns.
 
+Slope cell loop margin at code 15
+--------------------------------
+
+The loops bench read 47.03 degrees at ff_cold in loop ``slope_cell`` at code
+15 (62.40 at code 0), and 55.64 degrees at tt, against our aim of 55 degrees
+(``signoff sim signoff/lna.toml loops --corner ff_cold``).
+
+Cause: the tail loop and the cell loop share loop_source. Above the tail
+loop's crossover, loop_source is held only by the conductance of ``xrb`` and
+the tail, so ``xrc`` is degenerated and the cell loop loses gain, with a
+pole-zero pair near the tail loop's crossover. The tail ``xrt`` sits in
+triode, and its gm grows with its VDS. At code 15 the larger trimmed current
+lifts loop_trim and with it loop_source (23 mV at code 0, 68 mV at code 15 at
+ff_cold), so the tail loop's crossover moves from 3.1 MHz at code 0 to
+11.5 MHz at code 15, right under the cell loop's own 13 MHz. The degeneration
+is larger there too, because the tail's output conductance falls from 299 uS
+to 52 uS, and ``xrc`` keeps 0.56 of its gm instead of 0.75. The cell loop lost
+about 15 degrees at its crossover between code 0 and code 15.
+
+A tail loop capacitor four times larger (4 pF) moved the pair well below the
+cell loop's crossover and gave 61 degrees at ff_cold, but the power bench at
+tt then read 10.67 mA at 250 to 300 ns against 17.69 mA, because loop_ref
+slews from vdd on a few microamperes at power-up.
+
+Fix: a 5.3 kohm rppd (``xzcell``) in series with the cell loop's capacitor
+puts a zero near 30 MHz, which brings back the phase at the crossover. The
+loop gain above the zero stays below unity, since gm of ``xrc`` times 5.3 kohm
+is about 0.8. Nothing moves at DC. The least margin of each corner at codes 0,
+8 and 15, ``signoff sim signoff/lna.toml loops --corner X --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 55.64 (slope_cell, code 15)
+     - 66.47 (vg2, code 8)
+   * - ss_hot
+     - 65.57 (slope_cell, code 15)
+     - 68.92 (vg2, code 8)
+   * - ff_cold
+     - 47.03 (slope_cell, code 15)
+     - 62.43 (slope_trim, code 15)
+   * - ss_cold
+     - 59.97 (level, code 8)
+     - 59.97 (level, code 8)
+
+The cell loop itself now reads 65.80 degrees or more (ff_cold, code 15), and
+the tail loop gained 3 to 6 degrees at codes 8 and 15. The bias bench prints
+the same figures before and after at all four corners, the startup bench at tt
+and ss_cold reads 100% as before, and the power bench at tt reads 21.22 mW
+against 21.23 mW. The supply current in the first 200 ns after the ramp is up
+to 2.2 mA lower, and from 350 ns on it agrees with the old circuit within 0.01%
+(a scratch copy of the power deck run to 600 ns), so the function tone at
+450 ns still starts on settled bias.
+
 Recorded runs of the review findings
 ------------------------------------
 

@@ -141,7 +141,8 @@ xfcell vdd cell_drain loop_cell vss sg13_lv_nmos w=2u l=2u ng=1
 xnfcell loop_cell iref vss vss sg13_lv_nmos w=2u l=2u ng=1
 xcloop loop_ref vdd cap_cmim w=26u l=26u $ 1 pF, dominant pole of the tail loop
 xctrim trim_drain vdd cap_cmim w=18u l=18u $ 0.5 pF, dominant pole of the xra loop
-xccell cell_drain vdd cap_cmim w=26u l=26u $ 1 pF, as the tail loop shares loop_source
+xccell cell_zero vdd cap_cmim w=26u l=26u $ 1 pF, as the tail loop shares loop_source
+xzcell cell_drain cell_zero vss rppd w=1u l=20u b=0 $ 5.3 kohm, zero near 30 MHz against the tail loop's lag at code 15
 
 * slope output, mirrored up to the current of xpdiode
 * The feeds load slope with about 8 pF, which only a current near that of
