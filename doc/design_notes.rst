@@ -651,6 +651,88 @@ to 2.2 mA lower, and from 350 ns on it agrees with the old circuit within 0.01%
 (a scratch copy of the power deck run to 600 ns), so the function tone at
 450 ns still starts on settled bias.
 
+Resistor vmax warnings in the bench logs
+----------------------------------------
+
+Many bench logs hold lines such as ``OSDI(debug) n.xdut.xbias.xrcas.nr1:
+WARNING: V(i1,c) voltage is greater than specified by vmax``, and a few the
+jmax warning of ``xrs1``. The kit's r3_cmc model warns when the voltage of a
+resistor end against its bn terminal exceeds vmax, or its current density
+exceeds jmax. The rppd and rsil cards set neither, so the model's defaults of
+9.9e9 V and 100 A/um apply, and no solved point of this design comes near
+them.
+
+A lone rppd (w = 1 um, l = 16 um) with a source on each end and on bn gives no
+warning at 0.8, 0.6 and 0 V, at 1.2, 0 and 0 V, at 1.2, 1.2 and -1.2 V, at
+0, 0 and 1.2 V, nor with both ends at 9e9 V. With both ends at 1.1e10 V it
+warns on every load. The warnings in the benches therefore come from Newton
+iterates, not from the solved points. With ``set ngdebug`` in the bias deck,
+every warning falls inside a dynamic gmin step that fails ("Further gmin
+increment"), at a diagonal gmin of about 6e-7 S, and the step is then retried
+from the last good point. The count also moves with unrelated changes: the
+bias bench at tt had none before the zero resistor of the slope cell loop was
+added and 27 after it, while every figure agreed to nine digits.
+
+Every operating point in these decks goes through dynamic gmin stepping,
+because the direct Newton iteration from zero does not converge. The PSP
+models carry no voltage limiting, so a failed step can run far. The steps fail
+where the path of the gmin stepping folds. Solving the bias deck at code 0
+with a fixed shunt (``gshunt``) on every node shows where: with 3e-7 S on
+every node, loop_ref sits at 1.16 V, loop_trim at 0.10 V and trim_drain at
+0.57 V; with 1e-7 S they read 0.52, 0.17 and 0.70 V, against 0.44, 0.19 and
+0.73 V without a shunt. The slope stage runs on a few microamperes (0.72 uA in
+``xptrim`` at code 0), which a shunt of a few hundred nanosiemens on each node
+takes away, so the translinear loop switches on only late in the stepping.
+
+Options do not remove the failed steps, they only move the warnings. On the
+bias deck at tt (27 warnings and 99 failed steps in its 19 operating points)
+we tried itl1 = 1000 (27), itl2 = 20, 200 and 1000 (44, 53 and 71),
+gminfactor = 3, 2, 1.5 and 1.2 (4, 27, 32 and 2, with 17 failed steps still at
+1.2), gminsteps = 0, which goes to source stepping (107), gminsteps = 20 (99),
+gshunt = 1e-12 and 1e-9 (66 and 98) and pivrel = 0.1 (7). A transient
+operating point (``optran`` with a 2 us supply ramp over 20 us) gave no
+warning but a wrong point (M1 current 0.06 mA against 0.23 to 1.21 mA).
+Nodesets on every node at the exact solution of code 0 let the direct
+iteration converge at that code, as do seven of them (iref, start_gate,
+trim_drain, vg1, vg2, cell_drain and loop_ref). Rounded to 10 mV they do not,
+and the full set from code 0 still leaves 16 of the 19 operating points to
+gmin stepping. Fixed nodesets are therefore no cure across codes and corners.
+
+The warnings stand at one corner each (``signoff sim signoff/lna.toml BENCH
+--corner tt,ss_cold --samples 0``) as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+   * - bias (plain deck)
+     - 30
+     - 120
+   * - loops
+     - 0
+     - 697 (748 at ff_cold, 34 at ss_hot)
+   * - trim (trim_search.log, trim.log)
+     - 384, 156
+     - 88, 2
+   * - sparams (trim_search.log, sparams.log)
+     - 384, 260
+     - 88, 911
+   * - yin (trim_search.log, yin.log)
+     - 384, 0
+     - 88, 8
+   * - power, startup
+     - 0
+     - 0
+
+This is still open. A cure lies in the slope stage itself, whose branch has to
+survive the stepping, for example with currents well above the shunts of the
+last failing steps, or in a first solution that the decks carry from one code
+to the next. The check that fails a command bench on these warnings waits for
+that, because with the warnings in place it would fail the loops, trim,
+sparams and yin benches.
+
 Recorded runs of the review findings
 ------------------------------------
 
