@@ -722,6 +722,15 @@ The warnings stand at one corner each (``signoff sim signoff/lna.toml BENCH
    * - yin (trim_search.log, yin.log)
      - 384, 0
      - 88, 8
+   * - noise (trim_search.log, noise.log)
+     - 384, 8
+     - 88, 10
+   * - linearity (trim_search.log, linearity.log)
+     - 384, 0
+     - 88, 30
+   * - oppoint (trim_search.log, oppoint.log)
+     - 384, 4
+     - 88, 6
    * - power, startup
      - 0
      - 0
@@ -730,8 +739,8 @@ This is still open. A cure lies in the slope stage itself, whose branch has to
 survive the stepping, for example with currents well above the shunts of the
 last failing steps, or in a first solution that the decks carry from one code
 to the next. The check that fails a command bench on these warnings waits for
-that, because with the warnings in place it would fail the loops, trim,
-sparams and yin benches.
+that, because with the warnings in place it would fail every command bench
+that searches the trim.
 
 Recorded runs of the review findings
 ------------------------------------
