@@ -698,6 +698,155 @@ and the mirror-driven bleed settle more slowly than the old bias.
 Fix: a node still outside 1 mV at the last sample before the tone now reads
 as not settled, which fails the bench, and the tone starts at 450 ns.
 
+Slope cell loop margin at code 15
+--------------------------------
+
+The loops bench read 47.03 degrees at ff_cold in loop ``slope_cell`` at code
+15 (62.40 at code 0), and 55.64 degrees at tt, against our aim of 55 degrees
+(``signoff sim signoff/lna.toml loops --corner ff_cold``).
+
+Cause: the tail loop and the cell loop share loop_source. Above the tail
+loop's crossover, loop_source is held only by the conductance of ``xrb`` and
+the tail, so ``xrc`` is degenerated and the cell loop loses gain, with a
+pole-zero pair near the tail loop's crossover. The tail ``xrt`` sits in
+triode, and its gm grows with its VDS. At code 15 the larger trimmed current
+lifts loop_trim and with it loop_source (23 mV at code 0, 68 mV at code 15 at
+ff_cold), so the tail loop's crossover moves from 3.1 MHz at code 0 to
+11.5 MHz at code 15, right under the cell loop's own 13 MHz. The degeneration
+is larger there too, because the tail's output conductance falls from 299 uS
+to 52 uS, and ``xrc`` keeps 0.56 of its gm instead of 0.75. The cell loop lost
+about 15 degrees at its crossover between code 0 and code 15.
+
+A tail loop capacitor four times larger (4 pF) moved the pair well below the
+cell loop's crossover and gave 61 degrees at ff_cold, but the power bench at
+tt then read 10.67 mA at 250 to 300 ns against 17.69 mA, because loop_ref
+slews from vdd on a few microamperes at power-up.
+
+Fix: a 5.3 kohm rppd (``xzcell``) in series with the cell loop's capacitor
+puts a zero near 30 MHz, which brings back the phase at the crossover. The
+loop gain above the zero stays below unity, since gm of ``xrc`` times 5.3 kohm
+is about 0.8. Nothing moves at DC. The least margin of each corner at codes 0,
+8 and 15, ``signoff sim signoff/lna.toml loops --corner X --samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 55.64 (slope_cell, code 15)
+     - 66.47 (vg2, code 8)
+   * - ss_hot
+     - 65.57 (slope_cell, code 15)
+     - 68.92 (vg2, code 8)
+   * - ff_cold
+     - 47.03 (slope_cell, code 15)
+     - 62.43 (slope_trim, code 15)
+   * - ss_cold
+     - 59.97 (level, code 8)
+     - 59.97 (level, code 8)
+
+The cell loop itself now reads 65.80 degrees or more (ff_cold, code 15), and
+the tail loop gained 3 to 6 degrees at codes 8 and 15. The bias bench prints
+the same figures before and after at all four corners, the startup bench at tt
+and ss_cold reads 100% as before, and the power bench at tt reads 21.22 mW
+against 21.23 mW. The supply current in the first 200 ns after the ramp is up
+to 2.2 mA lower, and from 350 ns on it agrees with the old circuit within 0.01%
+(a scratch copy of the power deck run to 600 ns), so the function tone at
+450 ns still starts on settled bias.
+
+Resistor vmax warnings in the bench logs
+----------------------------------------
+
+Many bench logs hold lines such as ``OSDI(debug) n.xdut.xbias.xrcas.nr1:
+WARNING: V(i1,c) voltage is greater than specified by vmax``, and a few the
+jmax warning of ``xrs1``. The kit's r3_cmc model warns when the voltage of a
+resistor end against its bn terminal exceeds vmax, or its current density
+exceeds jmax. The rppd and rsil cards set neither, so the model's defaults of
+9.9e9 V and 100 A/um apply, and no solved point of this design comes near
+them.
+
+A lone rppd (w = 1 um, l = 16 um) with a source on each end and on bn gives no
+warning at 0.8, 0.6 and 0 V, at 1.2, 0 and 0 V, at 1.2, 1.2 and -1.2 V, at
+0, 0 and 1.2 V, nor with both ends at 9e9 V. With both ends at 1.1e10 V it
+warns on every load. The warnings in the benches therefore come from Newton
+iterates, not from the solved points. With ``set ngdebug`` in the bias deck,
+every warning falls inside a dynamic gmin step that fails ("Further gmin
+increment"), at a diagonal gmin of about 6e-7 S, and the step is then retried
+from the last good point. The count also moves with unrelated changes: the
+bias bench at tt had none before the zero resistor of the slope cell loop was
+added and 27 after it, while every figure agreed to nine digits.
+
+Every operating point in these decks goes through dynamic gmin stepping,
+because the direct Newton iteration from zero does not converge. The PSP
+models carry no voltage limiting, so a failed step can run far. The steps fail
+where the path of the gmin stepping folds. Solving the bias deck at code 0
+with a fixed shunt (``gshunt``) on every node shows where: with 3e-7 S on
+every node, loop_ref sits at 1.16 V, loop_trim at 0.10 V and trim_drain at
+0.57 V; with 1e-7 S they read 0.52, 0.17 and 0.70 V, against 0.44, 0.19 and
+0.73 V without a shunt. The slope stage runs on a few microamperes (0.72 uA in
+``xptrim`` at code 0), which a shunt of a few hundred nanosiemens on each node
+takes away, so the translinear loop switches on only late in the stepping.
+
+Options do not remove the failed steps, they only move the warnings. On the
+bias deck at tt (27 warnings and 99 failed steps in its 19 operating points)
+we tried itl1 = 1000 (27), itl2 = 20, 200 and 1000 (44, 53 and 71),
+gminfactor = 3, 2, 1.5 and 1.2 (4, 27, 32 and 2, with 17 failed steps still at
+1.2), gminsteps = 0, which goes to source stepping (107), gminsteps = 20 (99),
+gshunt = 1e-12 and 1e-9 (66 and 98) and pivrel = 0.1 (7). A transient
+operating point (``optran`` with a 2 us supply ramp over 20 us) gave no
+warning but a wrong point (M1 current 0.06 mA against 0.23 to 1.21 mA).
+Nodesets on every node at the exact solution of code 0 let the direct
+iteration converge at that code, as do seven of them (iref, start_gate,
+trim_drain, vg1, vg2, cell_drain and loop_ref). Rounded to 10 mV they do not,
+and the full set from code 0 still leaves 16 of the 19 operating points to
+gmin stepping. Fixed nodesets are therefore no cure across codes and corners.
+
+The warnings stand at one corner each (``signoff sim signoff/lna.toml BENCH
+--corner tt,ss_cold --samples 0``) as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+   * - bias (plain deck)
+     - 30
+     - 120
+   * - loops
+     - 0
+     - 697 (748 at ff_cold, 34 at ss_hot)
+   * - trim (trim_search.log, trim.log)
+     - 384, 156
+     - 88, 2
+   * - sparams (trim_search.log, sparams.log)
+     - 384, 260
+     - 88, 911
+   * - yin (trim_search.log, yin.log)
+     - 384, 0
+     - 88, 8
+   * - noise (trim_search.log, noise.log)
+     - 384, 8
+     - 88, 10
+   * - linearity (trim_search.log, linearity.log)
+     - 384, 0
+     - 88, 30
+   * - oppoint (trim_search.log, oppoint.log)
+     - 384, 4
+     - 88, 6
+   * - power, startup
+     - 0
+     - 0
+
+This is still open. A cure lies in the slope stage itself, whose branch has to
+survive the stepping, for example with currents well above the shunts of the
+last failing steps, or in a first solution that the decks carry from one code
+to the next. The check that fails a command bench on these warnings waits for
+that, because with the warnings in place it would fail every command bench
+that searches the trim.
+
 Recorded runs of the review findings
 ------------------------------------
 
