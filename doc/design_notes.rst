@@ -562,13 +562,14 @@ generator follows vdd less exactly than the wide-swing mirror needs.
 The cell also grew to four times its area (``xcn1`` 4 um, ``xcn2`` 16 um, the
 rppd 4 um wide), because 20 mismatch samples at tt spread the cell current of
 the 1 um pair from 21.2 to 32.9 uA against 25.0 uA nominal (``signoff sim
-signoff/lna.toml cellstates --corner tt --samples 20``). The cell now draws about
-100 uA and ``xpcell`` copies 1:32 of it, the same current as before. The same
-20 samples now spread the cell from -12.1% to +8.3% at 27 C, and the right
-state's band that the benches check is widened by 20% for them.
+signoff/lna.toml cellstates --corner tt --samples 20``). The cell now draws
+about 100 uA and ``xpcell`` copies 1:32 of it, the same current as before. The
+same 20 samples now spread the cell from -13.6% to +9.2% at 27 C (with the
+rhigh tilt below), and the right state's band that the benches check is
+widened by 20% for them.
 
 Results (``make cell-states``, ``doc/cell_states.txt``): the cell current
-moves at most 0.89% from 1.14 to 1.26 V at every process and at -40, 27 and
+moves at most 0.86% from 1.14 to 1.26 V at every process and at -40, 27 and
 120 C, and the sweep broken at the mirror finds one state at every point, with
 the start-up device and without it. Without the start-up device the cell still
 has no state at zero current, because the leakage of ``xcp1`` is multiplied by
@@ -603,11 +604,34 @@ Cause: the cascoded cell holds the gm of its own pair at about 0.3 V of VDS and
 at a higher overdrive and VDS, where gm at a fixed current falls faster with
 temperature, so it needs a steeper current slope than the cell gives.
 
-Fix: 15% of the cell resistor is rhigh (``xrtilt``, -2300 ppm/K), which raises
-the cell's slope to +21% at 120 C and -10% at -40 C on the tt process
-(cell-state record). The record of ``signoff sim signoff/lna.toml oppoint
---corner tt,ss_hot --at temp=-40,27,120`` then gives, as change from 27 C at
--40 and 120 C:
+Fix: part of the cell resistor is rhigh (``xrtilt``, -2300 ppm/K), which
+steepens the cell's slope. We tried two shares on the extracted core
+(``signoff sim signoff/lna.toml trim --corner tt,ss_hot,ff_cold,ss_cold``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rhigh share
+     - Cell at 120 and -40 C, tt (%)
+     - Re(Zin) tt, ss_hot, ff_cold, ss_cold (ohm)
+     - ff, 120 C, 1.14 V (ohm)
+   * - none
+     - +15.0, -6.1
+     - 50.40, 51.27, 49.53, 50.75
+     - 53.84
+   * - 15%
+     - +21.0, -9.7
+     - 51.20, 51.12, 50.36, 53.96
+     - 51.80
+   * - 9% (kept)
+     - +18.7, -8.4
+     - 51.26, 51.45, 50.49, 53.10
+     - 52.97
+
+A steeper slope helps the hot corners and hurts ss_cold, so the kept share
+balances ss_cold against the hot crossing. The record of ``signoff sim
+signoff/lna.toml oppoint --corner tt,ss_hot --at temp=-40,27,120`` with the
+kept share gives, as change from 27 C at -40 and 120 C:
 
 .. list-table::
    :header-rows: 1
@@ -620,35 +644,35 @@ the cell's slope to +21% at 120 C and -10% at -40 C on the tt process
      - ss, code 8
      - ss, code 15
    * - gm1 (%)
-     - -2.5, +2.8
-     - +1.0, -2.8
-     - +2.3, -6.2
-     - -3.2, +3.6
-     - -0.5, -0.9
-     - +0.5, -3.8
+     - -1.7, +1.8
+     - +1.9, -3.8
+     - +3.0, -7.0
+     - -2.3, +2.5
+     - +0.4, -2.0
+     - +1.3, -4.8
    * - gm3 (%)
-     - -3.3, +4.5
-     - -0.4, -0.5
-     - +0.4, -3.1
-     - -4.0, +5.3
-     - -1.9, +1.6
-     - -1.3, -0.7
+     - -2.5, +3.4
+     - +0.4, -1.5
+     - +1.1, -4.0
+     - -3.1, +4.1
+     - -1.0, +0.4
+     - -0.5, -1.7
    * - gm2 (%)
-     - -1.6, +3.2
-     - -2.1, +0.0
-     - -0.7, -2.8
-     - -3.0, +4.4
-     - -3.8, +2.3
-     - -2.5, -0.5
+     - -0.6, +2.0
+     - -1.3, -1.0
+     - -0.0, -3.6
+     - -2.0, +3.0
+     - -2.9, +1.2
+     - -1.7, -1.4
 
-gm1 and gm3 stay within the 2% aim at the trimmed codes on the ss process, and
-gm1 at tt, code 8, misses it by 0.8%. At codes 0 and 15 the aim is missed by up
-to 4.2% (gm1, tt, code 15, 120 C) and 3.3% (gm3, ss, code 0, 120 C). One cell
-sets one slope for every code, while the density of M1 and M3 moves by a
-factor of six from code 0 to code 15 and their gm follows another slope at
-each density. A steeper tilt would move the misses from code 15 to code 0, and
-the trim picks codes 6 to 10 at the corners, so the tilt is set for code 8.
-gm2 stays within its 5% aim everywhere.
+The 2% aim for gm1 and gm3 is missed by up to 5.0% (gm1, tt, code 15,
+120 C), by 1.8% for gm1 at tt, code 8, and by 2.1% for gm3 at code 0 on the ss
+process. One cell sets one slope for every code, while the density of M1 and
+M3 moves by a factor of six from code 0 to code 15 and their gm follows
+another slope at each density, so the misses at codes 0 and 15 have opposite
+signs and a steeper or shallower cell only moves them from one end to the
+other. gm2 stays within its 5% aim everywhere. Re(Zin), the figure that the
+aim serves, stays within 3.1 ohm of 50 ohm at every corner and the crossing.
 
 Gain at the cold corners
 ------------------------

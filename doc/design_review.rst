@@ -488,7 +488,7 @@ rows are open here and on the pending list.
      - The cell under cascodes with a wide-swing pMOS mirror (design notes,
        "Cell under cascodes"). The mid-scale currents at every corner against
        tt at 27 C are in the operating-point record.
-     - ``make cell-states``: the cell moves at most 0.89% from 1.14 to
+     - ``make cell-states``: the cell moves at most 0.86% from 1.14 to
        1.26 V at every process and temperature. The function row at ss_hot
        is printed by the sign-off run.
    * - S5
@@ -500,14 +500,22 @@ rows are open here and on the pending list.
    * - S6
      - xrcas and xrcastop were reported outside the rppd model's vmax.
      - medium
-     - See the design notes, "vmax warnings".
-     - See the design notes.
+     - No solved point comes near the model's vmax of 9.9e9 V: a lone rppd
+       with every terminal driven warns only with its ends above 1e10 V. The
+       warnings come from the iterates of failed gmin steps (design notes,
+       "Resistor vmax warnings in the bench logs"), and options and nodesets
+       only move them.
+     - Open (pending ``vmax-warnings``): bench logs still hold the warning.
    * - S7
      - The slope stage's cell loop had 47.0 degrees at ff_cold, code 15.
      - medium
-     - Every bias loop at 55 degrees or more at every corner and code (the
-       locked limit stays 45).
-     - See the design notes, "Loop margins".
+     - A zero resistor in series with the cell loop's capacitor (design
+       notes, "Slope cell loop margin at code 15"). Every bias loop has 55
+       degrees or more at every corner and code (the locked limit stays 45).
+     - ``signoff sim signoff/lna.toml loops --corner
+       tt,ss_hot,ff_cold,ss_cold``: least margin 66.4, 68.9, 62.6 and
+       65.7 degrees, and the constant-gm cell's positive loop at most
+       -4.6 dB at every frequency.
    * - S8
      - The extracted core holds 27 fF from the bleed node to d2 across M2C.
      - low

@@ -24,7 +24,7 @@ RIGHT_STATE_UA = {
     ("ff", 27.0): (113.680, 114.500),
     ("ff", 120.0): (134.730, 135.760),
 }
-MISMATCH = 0.20  # 20 mismatch samples at tt spread the 27 C current from -12.1% to +8.3%
+MISMATCH = 0.20  # 20 mismatch samples at tt spread the 27 C current from -13.6% to +9.2%
 
 # the cell's reference device inside the bias block, whose drain current is the cell current
 DEVICE = "xcn1"

@@ -187,7 +187,8 @@ drives that gate from vdd with a swept source in {step:g} mV steps, and lists
 every point where cell_top answers with the same source-gate voltage: these
 are all the DC states of the closed cell. The sweep runs with the start-up
 device in place and with its gate held at vss, at -40, 27 and 120 C and at
-1.14, 1.2 and 1.26 V for each process. A loop gain below 1 marks a stable
+1.14, 1.2 and 1.26 V for each process, so every corner and the ff, 120 C,
+1.14 V crossing is a point of the grid. A loop gain below 1 marks a stable
 state. The right state is the stable one with the largest current; its band
 over the supply, widened by {mismatch:g}% for mismatch, is the limit that every
 bench starting from an operating point checks. The last column gives the

@@ -648,15 +648,19 @@ def table(heading, rows, width=None):
     return [row[0].ljust(first) + "".join(cell.rjust(10) for cell in row[1:]) for row in [heading] + rows]
 
 
-def gm_of(record, code, device):
+def device_value(record, code, device, key, name):
     try:
-        value = float(record["codes"][str(code)]["devices"][device]["gm_ms"])
+        value = float(record["codes"][str(code)]["devices"][device][key])
     except (KeyError, TypeError, ValueError) as error:
-        raise RecordError(f"the record at {record.get('corner')}, {record.get('temp')} C holds no gm of "
+        raise RecordError(f"the record at {record.get('corner')}, {record.get('temp')} C holds no {name} of "
                           f"{device} at code {code}") from error
     if not math.isfinite(value):
-        raise RecordError(f"the gm of {device} at code {code} is {value}")
+        raise RecordError(f"the {name} of {device} at code {code} is {value}")
     return value
+
+
+def gm_of(record, code, device):
+    return device_value(record, code, device, "gm_ms", "gm")
 
 
 def gm_over_temperature(records, codes=OPPOINT_CODES, devices=TEMPERATURE_DEVICES, temperatures=TEMPERATURES):
@@ -709,14 +713,7 @@ def beyond_aim(changes, device, aim):
 
 
 def current_of(record, code, device):
-    try:
-        value = float(record["codes"][str(code)]["devices"][device]["id_ma"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise RecordError(f"the record at {record.get('corner')}, {record.get('temp')} C holds no ID of "
-                          f"{device} at code {code}") from error
-    if not math.isfinite(value):
-        raise RecordError(f"the ID of {device} at code {code} is {value}")
-    return value
+    return device_value(record, code, device, "id_ma", "ID")
 
 
 def reference_record(records, corner=REFERENCE_CORNER, temp=REFERENCE_TEMP):

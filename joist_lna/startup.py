@@ -29,7 +29,9 @@ def code_figures(code):
 
 FIGURES = tuple(row for code in CODES for row in code_figures(code))
 
-TEXT = """The constant-gm cell of the bias block has a second, zero-current state. Its
+TEXT = """A self-biased cell can hold a zero-current state. The cell-state record finds
+none in the cascoded constant-gm cell of the bias block, because the leakage
+of its pMOS mirror starts it, but that would take milliseconds, so its
 start-up device (xstart) pulls the cell's pMOS gate down while a sense copy of
 the cell current (xstartsense) is smaller than a 2 uA pMOS load, and is held off
 once the cell runs. The startup bench ramps the supply, IREF and the trim pins

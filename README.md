@@ -54,12 +54,14 @@ stand in `signoff/pending` with their reason.
 The ff process at 120 C and 1.14 V, a crossing of the specification's ranges,
 is kept as two rows of the project's own: Re(Zin) after trim reads 52.54 ohm
 and the tone gain 12.78 dB there. The startup row is also the project's own.
-The bias block now holds gm over temperature: a constant-gm cell against rppd
-sets the temperature slope of the trimmed currents, so the match holds hot
-(ss_hot 52.59 ohm, against 55.13 ohm with flat currents). The cell current
-follows the supply, which leaves ss_cold at 55.92 ohm, and with gm held the
-gain follows the rsil loads, which lose about 20% at -40 C. Both are on the
-pending list with their analysis in `doc/design_notes.rst`.
+The bias block holds gm over temperature: a constant-gm cell against rppd
+(with 9% of its resistor in rhigh) sets the temperature slope of the trimmed
+currents. In that run the cell's current still followed the supply, which left
+ss_cold at 55.92 ohm. The cell now sits under cascodes with a wide-swing pMOS
+mirror, and its current moves at most 0.86% from 1.14 to 1.26 V (`make
+cell-states`). With gm held the gain follows the rsil loads, which lose about
+20% at -40 C; that row is on the pending list with its analysis in
+`doc/design_notes.rst`.
 
 The worst NF lies at 3.1 GHz at tt, ff_cold and ss_cold and at 10.6 GHz at
 ss_hot. The mismatch row ran all 20 samples, all of which read above 5.5 dB.
