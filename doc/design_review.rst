@@ -489,8 +489,10 @@ rows are open here and on the pending list.
        "Cell under cascodes"). The mid-scale currents at every corner against
        tt at 27 C are in the operating-point record.
      - ``make cell-states``: the cell moves at most 0.86% from 1.14 to
-       1.26 V at every process and temperature. The function row at ss_hot
-       is printed by the sign-off run.
+       1.26 V at every process and temperature. In the clean-clone run of
+       f8aa3e2 the mid-scale tone gain reads 10.20 dB at ss_hot (still
+       missed, on bandwidth) and 12.14 dB at ss_cold, and Re(Zin) after trim
+       51.26 to 53.10 ohm at the corners and 52.97 ohm at the crossing.
    * - S5
      - The bleed is the largest noise source after M2 on the extracted core,
        and the followers and tails are 26% at 6.5 GHz at ss_hot.
@@ -547,7 +549,8 @@ Review of the slope-stage plan
        its DC reference is checked against the same band. The function
        bench's part is open.
      - ``make cell-states``: one state at every process, temperature and
-       supply. startup row at every corner in the sign-off run. The
+       supply. startup row: 99.99 to 100.02% at every corner in the
+       clean-clone run of f8aa3e2. The
        function bench's DC reference is open (pending
        ``power-up-settling``).
    * - R2
