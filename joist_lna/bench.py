@@ -195,6 +195,15 @@ def check_cell(text, setup, trim=(), corner=(), states=None):
             cell.check(found[code], setup.process, temp, f"code {code}, {conditions}", states)
 
 
+def checked_run(text, setup, code, supply, corner=None):
+    """A run at the trimmed code: the same die as the trim search, and the cell in its right state.
+
+    corner holds the codes solved at the corner, the trimmed code alone by default.
+    """
+    same_die(text, code, supply)
+    check_cell(text, setup, trim=[code], corner=[code] if corner is None else corner)
+
+
 def trim(setup):
     code, found, supply = search(setup)
     deck = circuit(setup, code, TRIM_DRIVE) + f""".control
@@ -207,8 +216,7 @@ echo corner_zin $&zre $&zim
 .end
 """
     text = ngspice.run(deck, setup.folder, "trim")
-    same_die(text, code, supply)
-    check_cell(text, setup, trim=[code], corner=[code])
+    checked_run(text, setup, code, supply)
     match = re.search(r"(?m)^corner_zin\s+(\S+)\s+(\S+)\s*$", text)
     if not match:
         raise ngspice.SimulationError("the trim bench printed no Re(Zin) at the corner")
@@ -240,8 +248,7 @@ def sparams(setup):
     deck = circuit(setup, code, SPARAM_DRIVE) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     outputs = [f"z_code{each}_port{port}.txt" for each in CODES for port in (1, 2, 3)]
     text = ngspice.run(deck, setup.folder, "sparams", outputs=outputs)
-    same_die(text, code, supply)
-    check_cell(text, setup, trim=[code], corner=CODES)
+    checked_run(text, setup, code, supply, corner=CODES)
 
     matrices = {}
     for each in CODES:
@@ -305,8 +312,7 @@ wrdata noise.txt inoise_spectrum
 .end
 """
     text = ngspice.run(deck, setup.folder, "noise", outputs=["noise.txt"])
-    same_die(text, code, supply)
-    check_cell(text, setup, trim=[code], corner=[code])
+    checked_run(text, setup, code, supply)
     freq, values = ngspice.read_table(setup.folder / "noise.txt", 1)
     figure = measure.noise_figure_db(values[:, 0].real)
     worst, worst_at = measure.worst_max(freq, figure)
@@ -330,8 +336,7 @@ wrdata tones.txt v(outp) v(outn)
 .end
 """
     text = ngspice.run(deck, setup.folder, "linearity", outputs=["tones.txt"])
-    same_die(text, code, supply)
-    check_cell(text, setup, trim=[code], corner=[code])
+    checked_run(text, setup, code, supply)
     time, values = ngspice.read_table(setup.folder / "tones.txt", 2)
     output = values[:, 0].real - values[:, 1].real
     print(f"trim_code = {code}")
@@ -369,8 +374,7 @@ wrdata down.txt v(downref)
 .end
 """
     text = ngspice.run(deck, setup.folder, "yin", outputs=["pad.txt", "mim.txt", "down.txt"])
-    same_die(text, code, supply)
-    check_cell(text, setup, trim=[code], corner=[code])
+    checked_run(text, setup, code, supply)
     freq, pad = ngspice.read_table(setup.folder / "pad.txt", 1)
     _, mim = ngspice.read_table(setup.folder / "mim.txt", 1)
     _, down = ngspice.read_table(setup.folder / "down.txt", 1)

@@ -8,7 +8,6 @@ place and once with its gate held at vss.
 """
 
 import argparse
-import json
 import re
 import sys
 import textwrap
@@ -26,7 +25,7 @@ START_NET = "start_gate"
 TEMPERATURES = (-40.0, 27.0, 120.0)
 SUPPLIES = (1.14, 1.2, 1.26)
 STEP = 2e-3
-RECORDS = bench.ROOT / "build" / "records"
+KIND = "cellstates"
 
 
 def broken(netlist, start=True):
@@ -125,7 +124,7 @@ vbleed bleed 0 dc 0.35
 
 def run(setup):
     netlist = setup.netlist.read_text()
-    record = {"process": cell.process(), "states": []}
+    record = {"bench": KIND, "corner": records.corner_name(), "process": cell.process(), "states": []}
     for start in (True, False):
         name = "with_start" if start else "without_start"
         folder = setup.folder / name
@@ -172,8 +171,7 @@ def bench_main():
     setup = bench.Setup()
     record = run(setup)
     # a mismatch sample runs in a folder of its own name, which keeps its record apart from the corner's
-    RECORDS.mkdir(parents=True, exist_ok=True)
-    (RECORDS / f"cellstates_{setup.folder.name}.json").write_text(json.dumps(record, indent=1) + "\n")
+    records.save_record(f"{KIND}_{setup.folder.name}", record)
     figures = summary(record)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
@@ -198,12 +196,7 @@ xcp1 comes back multiplied by K."""
 
 
 def write(corners, command, output):
-    loaded = {}
-    for corner in corners:
-        path = RECORDS / f"cellstates_{corner}.json"
-        if not path.is_file():
-            raise ValueError(f"{path} is missing; run the cellstates bench at {corner}")
-        loaded[corner] = json.loads(path.read_text())
+    loaded = {corner: records.load_record(KIND, corner) for corner in corners}
     lines = [f"Cell states of the bias block, written by `{command}`.", "",
              textwrap.fill(TEXT.format(step=STEP * 1e3, mismatch=cell.MISMATCH * 100).replace("\n", " "), 78), ""]
     for corner, record in loaded.items():
@@ -239,7 +232,7 @@ def main(argv=None):
             print(f"written: {args.output}")
         else:
             bench_main()
-    except (ngspice.SimulationError, ValueError, cell.CellStateError) as error:
+    except (ngspice.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

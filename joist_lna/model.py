@@ -344,11 +344,8 @@ def intercept(setup, deck, check, name, f1=3e9, f2=4e9, start=4e-9, stop=8e-9, s
 
 
 def checked(setup, code, supply):
-    """The check of a macro run: the same die as the trim search, and the cell in its right state."""
-    def check(text):
-        bench.same_die(text, code, supply)
-        bench.check_cell(text, setup, trim=[code], corner=[code])
-    return check
+    """The check of a macro run, as a function of its log."""
+    return lambda text: bench.checked_run(text, setup, code, supply)
 
 
 def macro_deck(setup, code, supply):

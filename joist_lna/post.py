@@ -89,7 +89,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         POSTS[args.bench](folder)
-    except (ngspice.SimulationError, cell.CellStateError, ValueError) as error:
+    except (ngspice.SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -392,8 +392,7 @@ def oppoint(setup):
     deck = bench.circuit(setup, code, "rs src 0 50\nxfilt src rfin board_filter")
     deck += ".control\n" + "".join(control) + ".endc\n.end\n"
     text = ngspice.run(deck, setup.folder, "oppoint", outputs=list(tables.values()))
-    bench.same_die(text, code, supply)
-    bench.check_cell(text, setup, trim=[code], corner=codes)
+    bench.checked_run(text, setup, code, supply, corner=codes)
 
     points = {each: read_operating_point(setup.folder / tables[each], each, layout) for each in codes}
     margins = {(name, each): points[each]["devices"][name]["margin_mv"] for each in codes for name, _ in layout}
@@ -580,8 +579,7 @@ def noisebreak(setup):
     deck = bench.circuit(setup, code, bench.source(setup, "vs emf 0 dc 0 ac 1"))
     deck += ".control\n" + "".join(control) + ".endc\n.end\n"
     text = ngspice.run(deck, setup.folder, "noisebreak", outputs=files)
-    bench.same_die(text, code, supply)
-    bench.check_cell(text, setup, trim=[code], corner=[code])
+    bench.checked_run(text, setup, code, supply)
     points = [breakdown(setup.folder / name, freq) for name, freq in zip(files, NOISE_FREQS)]
 
     print(f"trim_code = {code}")
