@@ -864,12 +864,64 @@ The warnings stand at one corner each (``signoff sim signoff/lna.toml BENCH
      - 0
      - 0
 
-This is still open. A cure lies in the slope stage itself, whose branch has to
-survive the stepping, for example with currents well above the shunts of the
-last failing steps, or in a first solution that the decks carry from one code
-to the next. The check that fails a command bench on these warnings waits for
-that, because with the warnings in place it would fail every command bench
-that searches the trim.
+Three further attempts, run on the bias deck and the trim search at tt,
+ff_cold and ss_cold, and the fix:
+
+* The slope stage at eight times its currents (every device of the
+  translinear loop and its capacitors at m = 8, so that its branches carry
+  5 to 31 uA): the bias deck at tt went from 261 to 164 warnings, and every
+  operating point still went through gmin stepping. The slope stage is one of
+  several places where the stepping folds, so the currents stay as they are.
+* Each operating point as the last point of a DC sweep of the supply from
+  0 V, with IREF and the trim pins made to follow the supply node: the bias
+  deck at tt gave no warning, but the trim search at ff_cold gave 80 (code 4,
+  where the step from 0 to 12 mV fails) and the bias deck 5 in other sweeps,
+  and 300 steps instead of 100 still left 3 at ff_cold. Near 0 V every device
+  is far below threshold, and a step of a few millivolts is a large one.
+* A transient power-up (the supply ramped in 10 ns, IREF and the trim pins
+  following it, 1 us at steps of at most 10 ns) never went through gmin
+  stepping and gave no warning at any of the four corners, and nodesets on
+  every node at its last point let the operating point that follows converge
+  directly: ff_cold code 9 and ss_cold codes 0 and 8 read Re(Zin) of 42.2472,
+  112.81 and 56.8865 ohm, as the plain trim search did. The capacitors of
+  each node keep a transient step small where the DC Newton step is not.
+
+The fix is the last of these, with the power-up run for 3 us: after 1 us the
+bias bench at ss_cold left code 7 unsettled, so that its operating point fell
+back to gmin stepping and printed 6 warnings, while seeds of 2 and 3 us let it
+converge directly. The longer seed costs little, because the steps after the
+ramp are long (the whole bias bench at ss_cold took 42, 43 and 51 s with seeds
+of 1, 2 and 3 us).
+
+Every deck that solves an operating point now
+marks it with a line ``*seed code=C vdd=V temp=T``. The project's ngspice runner
+(``joist_lna/ngspice.py``) first runs a seed deck that powers the circuit up at
+each mark and writes its node voltages, then runs the deck with a nodeset on
+every node whose value each mark sets before its reset. A transient that starts
+unpowered (the operating-point record's power-up, the startup bench's ramps)
+takes a mark with every nodeset at 0 V. In the benches, IREF is a source
+controlled by the supply node (100 uA at vdd) and the trim pins are sources of
+the supply node times their bit, so the ramp of the supply ramps them too; at
+any solved point they are the same ideal sources as before. The bias and
+startup benches became command benches for this, because a plain deck cannot
+take nodesets from its own run. A log line with a vmax or jmax warning now
+fails the run, the seed run's included.
+
+With 1 us seeds, ``signoff sim signoff/lna.toml BENCH --corner tt --samples 0``
+gave no warning and no gmin stepping in any log of the benches trim, sparams,
+noise, linearity, yin, loops, bias, startup, model, oppoint, noisebreak and
+cellstates (the cell-state record's sweeps without the start-up device still
+step at a few points, without a warning), and sparams, noise, loops and
+startup did the same at ss_hot, ff_cold and ss_cold. With 3 us seeds, trim,
+startup, loops, linearity, model and bias at tt, ss_hot, ff_cold and ss_cold,
+trim at each corner's 120 C and 1.14 V crossing, and noise at tt with its 20
+mismatch samples left none in any of their logs either. Every figure came out
+as in the clean-clone run of f8aa3e2: zin_trimmed 51.26, 51.45, 50.49 and
+53.10 ohm and 52.97 ohm at the ff crossing, IIP3 0.93, -0.91, 2.02 and -0.51
+dBm, the least loop margin 62.6 degrees (ff_cold), startup 99.994 to 100.02%,
+and the bias bench to seven digits of the plain deck at tt (cell_supply_pct
+0.71646). The seeds cost 1 to 3 s a mark, which the direct convergence pays
+back: the loops bench at tt took 23 s against 45 s before.
 
 Recorded runs of the review findings
 ------------------------------------

@@ -504,10 +504,15 @@ rows are open here and on the pending list.
      - medium
      - No solved point comes near the model's vmax of 9.9e9 V: a lone rppd
        with every terminal driven warns only with its ends above 1e10 V. The
-       warnings come from the iterates of failed gmin steps (design notes,
-       "Resistor vmax warnings in the bench logs"), and options and nodesets
-       only move them.
-     - Open (pending ``vmax-warnings``): bench logs still hold the warning.
+       warnings came from the iterates of failed gmin steps, which options
+       and fixed nodesets only moved. Every operating point is now solved
+       from nodesets at the last point of a transient power-up, and a vmax
+       or jmax line fails the run (design notes, "Resistor vmax warnings in
+       the bench logs").
+     - Closed: ``signoff sim signoff/lna.toml BENCH --corner tt --samples 0``
+       of every command bench, and trim at ss_cold and its crossing, left no
+       warning and no gmin step in any log; the clean-clone run is in the
+       README.
    * - S7
      - The slope stage's cell loop had 47.0 degrees at ff_cold, code 15.
      - medium

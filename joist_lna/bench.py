@@ -61,7 +61,7 @@ BIAS_PATH = "xdut.xbias"
 def circuit(setup, code, drive, macro=MACRO, dut=DUT, pad="rfin"):
     """The macro in its bench: supply, IREF, trim pins, mixer loads, down-bond and the drive."""
     blocks = "".join(f'.include "{path}"\n' for path in setup.schematic)
-    bits = "\n".join(f"vt{bit} tsrc{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}\n"
+    bits = "\n".join(f"et{bit} tsrc{bit} 0 vdd 0 {{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}\n"
                      f"rt{bit} tsrc{bit} trim{bit} 1k" for bit in range(4))
     return f"""* joist-lna bench
 .include "{setup.header}"
@@ -74,9 +74,10 @@ def circuit(setup, code, drive, macro=MACRO, dut=DUT, pad="rfin"):
 * device under test first, so that every deck draws the same mismatch sample
 {dut}
 
-* supply, reference and trim pins
+* supply, reference and trim pins; IREF and the pins follow the supply node,
+* so that a power-up seed ramps them with it, and equal their set values at vdd
 vsup vdd 0 {{vdd}}
-iref vdd iref dc {IREF}
+giref vdd iref vdd 0 {{{IREF}/vdd}}
 {bits}
 
 * mixer input and package
@@ -102,8 +103,7 @@ def cell_echo(tag, code, path=BIAS_PATH):
 
 def at_trim(code):
     """Control lines that set a code at the trim conditions, 27 C and 1.2 V, and print the supply and cell currents."""
-    # The temperature is set again after each reset, because reset reloads the header's.
-    return (f"alterparam code = {code}\nalterparam vdd = {TRIM_VDD}\nreset\noption temp = {TRIM_TEMP}\n"
+    return (f"{ngspice.seed_mark(TRIM_VDD, TRIM_TEMP, code)}\n"
             f"op\nlet supply = -i(vsup)\necho supply_at_trim {code} $&supply\n" + cell_echo(TRIM_CELL, code))
 
 
@@ -144,9 +144,11 @@ def same_die(text, code, supply):
         raise ngspice.SimulationError(f"code {code} drew {supply} A in the search and {again} A later")
 
 
-def corner_lines(setup, code):
-    # The corner's temperature is set again after each reset, because reset reloads the header's.
-    return (f"alterparam code = {code}\nalterparam vdd = {setup.vdd}\nreset\noption temp = {setup.temp}\n")
+def corner_lines(setup, code, zero=False):
+    """The control line that sets a code at the corner, with the nodesets of its power-up seed or, with zero,
+    at 0 V for a transient that starts unpowered. The temperature is set after the reset, which reloads the
+    header's."""
+    return ngspice.seed_mark(setup.vdd, setup.temp, code, zero) + "\n"
 
 
 def at_corner(setup, code):

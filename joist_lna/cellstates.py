@@ -103,7 +103,8 @@ def deck(setup, netlist):
     for temp in TEMPERATURES:
         for supply in SUPPLIES:
             tag = f"{records.temperature_tag(temp)}_{int(round(supply * 100))}"
-            sweeps += [f"option temp = {temp}", f"alter vsup dc = {supply}",
+            # The first point of each sweep solves from the nodesets of a power-up seed.
+            sweeps += [ngspice.seed_mark(supply, temp),
                        f"save v(vdd) v(xbias.cell_top) {cell.vector('xbias')}",
                        f"dc v.xbias.vbreak 0 {supply} {STEP}",
                        f"wrdata sweep_{tag}.txt v(vdd) v(xbias.cell_top) {cell.vector('xbias')}"]
@@ -111,8 +112,8 @@ def deck(setup, netlist):
 .include "{setup.header}"
 {netlist}
 xbias iref 0 0 0 vdd vg1 vg3 vg2 vcas sense bleed vgb vbt vdd 0 {BIAS}
-vsup vdd 0 dc 1.2
-iref vdd iref dc {bench.IREF}
+vsup vdd 0 {{vdd}}
+giref vdd iref vdd 0 {{{bench.IREF}/vdd}}
 vsense sense 0 dc 0.7
 vbleed bleed 0 dc 0.35
 .control

@@ -1,5 +1,6 @@
 """Batch ngspice runs and the tables they write."""
 
+import math
 import os
 import re
 import subprocess
@@ -20,7 +21,9 @@ FATAL = re.compile(
     r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|"
     r"no such vector|unable to open|iteration limit reached|failed!|cannot open|"
     r"is not a valid .* line|undefined parameter|too (few|many) parameters|"
-    r"could not find a valid modelname|unknown subckt",
+    r"could not find a valid modelname|unknown subckt|"
+    # a resistor model's warning of a voltage or current density outside its range
+    r"is greater than specified by (vmax|jmax)",
     re.I | re.M,
 )
 
@@ -29,8 +32,15 @@ def run(deck_text, folder, name="run", timeout=1800, outputs=()):
     """Run one deck in batch mode in folder and return its log text.
 
     Files named in outputs are removed first and must exist afterwards, so a
-    table left by an earlier run is never read as this run's result.
+    table left by an earlier run is never read as this run's result. A deck
+    with seed marks first runs its power-up seed (see seeded).
     """
+    if SEED_MARK in deck_text:
+        deck_text = seeded(deck_text, folder, name, timeout)
+    return _run(deck_text, folder, name, timeout, outputs)
+
+
+def _run(deck_text, folder, name, timeout, outputs):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for output in outputs:
@@ -55,6 +65,166 @@ def run(deck_text, folder, name="run", timeout=1800, outputs=()):
     if missing:
         raise SimulationError(f"ngspice wrote no {', '.join(missing)} from {deck}")
     return text
+
+
+# Operating points seeded from a power-up
+#
+# ngspice solves every operating point from zero. The direct Newton iteration
+# fails on these circuits, and in the gmin stepping that follows the iterates
+# of a failed step run off to 1e10 V, because the PSP devices carry no voltage
+# limiting; each r3_cmc resistor then prints a vmax warning, though no solved
+# point comes near its range. A transient power-up never takes such steps, so a
+# deck marks each operating point that it solves, a seed deck powers the
+# circuit up at each mark and writes its node voltages, and these go back into
+# the deck as nodesets, from which the operating point converges directly.
+#
+# A mark is a control line '*seed vdd=V temp=T' with further parameters of the
+# deck as name=value, such as code=8. It stands for the lines that set these
+# conditions: an alterparam of each parameter, reset and option temp. '*seed
+# zero ...' sets the same conditions with every nodeset at 0 V, for a transient
+# that starts unpowered. The supply source is SEED_SUPPLY with the value {vdd};
+# every other source must follow the supply node or be fixed, so that the
+# power-up ramps the whole circuit.
+SEED_MARK = "*seed"
+SEED_SUPPLY = "vsup"
+SEED_RAMP = 10e-9
+SEED_TIME = 3e-6
+SEED_STEP = 10e-9
+_WAVEFORM = re.compile(r"\s(sin|pulse|pwl|exp|sffm|am)\s*\([^()]*\)", re.I)
+_SEED_NAME = re.compile(r"^[a-z_][a-z0-9_]*$", re.I)
+
+
+def seed_mark(vdd, temp, code=None, zero=False, params=None):
+    """The control line that sets these conditions and solves them from a seed, or from 0 V with zero."""
+    words = [SEED_MARK] + (["zero"] if zero else []) + ([f"code={code}"] if code is not None else [])
+    words += [f"{name}={value:g}" for name, value in (params or {}).items()]
+    return " ".join(words + [f"vdd={vdd:g}", f"temp={temp:g}"])
+
+
+def seed_points(control):
+    """The marks of a control section in order, each a dict of its conditions and whether it is zero."""
+    points = []
+    for line in control.splitlines():
+        words = line.split()
+        if not words or words[0] != SEED_MARK:
+            if line.strip().startswith(SEED_MARK):
+                raise SimulationError(f"not a seed mark: {line.strip()!r}")
+            continue
+        zero = len(words) > 1 and words[1] == "zero"
+        try:
+            conditions = dict(word.split("=", 1) for word in words[1 + zero:])
+        except ValueError as error:
+            raise SimulationError(f"not a seed mark: {line.strip()!r}") from error
+        if not all(_SEED_NAME.match(name) for name in conditions) or not {"vdd", "temp"} <= set(conditions):
+            raise SimulationError(f"a seed mark needs vdd and temp, and parameter names: {line.strip()!r}")
+        for key, value in conditions.items():
+            try:
+                float(value)
+            except ValueError as error:
+                raise SimulationError(f"seed mark {key} is not a number: {value!r}") from error
+        points.append(dict(conditions, zero=zero))
+    return points
+
+
+def _setting(point, nodesets=()):
+    names = [name for name in point if name not in ("temp", "zero")]
+    return ([f"alterparam {name} = {point[name]}" for name in names]
+            + [*nodesets, "reset", f"option temp = {point['temp']}"])
+
+
+def seed_deck(netlist, points, name):
+    """The netlist with its supply ramped from zero, and a control section that powers it up at each point."""
+    supply = re.compile(rf"(?im)^({SEED_SUPPLY}\s+\S+\s+\S+)\s+(dc\s+)?\{{vdd\}}\s*$")
+    if len(supply.findall(netlist)) != 1:
+        raise SimulationError(f"a seeded deck needs one line '{SEED_SUPPLY} node node {{vdd}}'")
+    ramped = supply.sub(rf"\1 dc 0 pwl(0 0 {SEED_RAMP:g} {{vdd}})", netlist)
+    # Tones and other waveforms would hold the seed's steps to picoseconds; the
+    # seed wants the DC state, so every other source keeps its dc value alone.
+    lines = []
+    for line in ramped.splitlines():
+        if line[:1].lower() in ("v", "i") and not line.lower().startswith(SEED_SUPPLY + " "):
+            line = _WAVEFORM.sub("", line)
+        lines.append(line)
+    ramped = "\n".join(lines) + "\n"
+    lines = ["set filetype=ascii"]
+    for index, point in enumerate(points):
+        if point["zero"]:
+            continue
+        # Only the last steps are kept, which holds the raw file to a few points.
+        lines += _setting(point) + [f"tran {SEED_STEP:g} {SEED_TIME:g} {SEED_TIME - 2 * SEED_STEP:g} {SEED_STEP:g}",
+                                    f"write {name}_seed{index}.raw"]
+    return ramped + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def final_voltages(path):
+    """{node: voltage} at the last point of an ascii raw file, without the scale and device-internal nodes."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path} is not an ascii raw file") from error
+    variables = [line.split() for line in lines[first:first + count]]
+    numbers = []
+    for line in lines[start:]:
+        words = line.split()
+        if words:
+            numbers.append(words[-1])
+    if count < 2 or len(numbers) < count or len(numbers) % count or any(len(words) != 3 for words in variables):
+        raise SimulationError(f"{path} holds no whole point of {count} variables")
+    try:
+        last = [float(number) for number in numbers[-count:]]
+    except ValueError as error:
+        raise SimulationError(f"{path}: not a number in its last point") from error
+    voltages = {}
+    for (_, label, kind), value in zip(variables[1:], last[1:]):
+        if kind != "voltage" or "#" in label:
+            continue
+        node = re.sub(r"^v\((.*)\)$", r"\1", label)
+        if not math.isfinite(value):
+            raise SimulationError(f"{path}: {node} is {value} after the power-up")
+        voltages[node] = value
+    if not voltages:
+        raise SimulationError(f"{path} holds no node voltage")
+    return voltages
+
+
+def seeded(deck_text, folder, name, timeout=1800):
+    """The deck with a nodeset on every node, set at each mark to the node voltages of its power-up seed."""
+    parts = re.split(r"(?im)^\.control\s*$", deck_text, maxsplit=1)
+    if len(parts) != 2:
+        raise SimulationError("a seeded deck needs a .control section")
+    netlist, control = parts
+    points = seed_points(control)
+    powered = [index for index, point in enumerate(points) if not point["zero"]]
+    if not powered:
+        raise SimulationError("a seeded deck needs a mark that is not zero")
+    raws = [f"{name}_seed{index}.raw" for index in powered]
+    _run(seed_deck(netlist, points, name), folder, f"{name}_seed", timeout, raws)
+    seeds = {index: final_voltages(Path(folder) / raw) for index, raw in zip(powered, raws)}
+    for index in powered:
+        if sorted(seeds[index]) != sorted(seeds[powered[0]]):
+            raise SimulationError(f"the seed of mark {index} holds other nodes than the first")
+    # ngspice turns the word 'probe' in a dot line into 'save', so a node named
+    # with it takes no nodeset; the loop probes' nodes hang on a 0 V source from
+    # a gate that has one.
+    nodes = [node for node in sorted(seeds[powered[0]]) if "probe" not in node.lower()]
+    declared = "".join(f".param ns{number} = 0\n.nodeset v({node})={{ns{number}}}\n"
+                       for number, node in enumerate(nodes))
+    lines, index = [], 0
+    for line in control.splitlines():
+        if line.split()[:1] == [SEED_MARK]:
+            values = seeds.get(index)
+            lines += _setting(points[index], [f"alterparam ns{number} = {values[node] if values else 0.0:.15g}"
+                                              for number, node in enumerate(nodes)])
+            index += 1
+        else:
+            lines.append(line)
+    return netlist + declared + ".control\n" + "\n".join(lines) + "\n"
 
 
 def read_table(path, columns):

@@ -280,14 +280,12 @@ def device_vector(path, kind, quantity):
 
 def power_up(setup, code):
     """Control lines that set a code at the corner and ramp the supply, IREF and trim pins from zero."""
-    lines = [bench.corner_lines(setup, code).rstrip()]
+    lines = [bench.corner_lines(setup, code, zero=True).rstrip()]
 
-    # The DC values go to zero first, because ngspice takes them for the
-    # transient's initial point and would start from a powered circuit.
-    ramps = [("vsup", setup.vdd), ("iref", bench.IREF)]
-    ramps += [(f"vt{bit}", setup.vdd * ((code >> bit) & 1)) for bit in range(4)]
-    for source, level in ramps:
-        lines += [f"alter {source} dc = 0", f"alter @{source}[pwl] = [ 0 0 {RAMP:g} {level:g} ]"]
+    # The DC value goes to zero first, because ngspice takes it for the
+    # transient's initial point and would start from a powered circuit. IREF
+    # and the trim pins follow the supply node.
+    lines += ["alter vsup dc = 0", f"alter @vsup[pwl] = [ 0 0 {RAMP:g} {setup.vdd:g} ]"]
     return "\n".join(lines) + "\n"
 
 

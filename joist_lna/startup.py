@@ -1,4 +1,5 @@
-"""Start-up record: the startup bench's figures at each corner, written as a table for doc/."""
+"""Startup bench and record: bias currents after a fast and a slow supply ramp against their DC values at
+codes 0, 8 and 15, and the bench's figures at each corner written as a table for doc/."""
 
 import argparse
 import math
@@ -6,6 +7,8 @@ import re
 import sys
 import textwrap
 from pathlib import Path
+
+from . import ngspice
 
 CODES = (0, 8, 15)
 DEVICES = (("cell", "cell"), ("m1", "M1"), ("m3", "M3 replica"), ("m2", "M2"))
@@ -117,7 +120,101 @@ def write(run, corners, command, output):
     Path(output).write_text("\n".join(lines) + "\n")
 
 
+# bench
+
+CIRCUIT = """* joist-lna start-up: bias currents after a fast and a slow supply ramp against their DC values
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/lna.spice"
+.include "{root}/spice/input_mim.spice"
+.include "{root}/spice/board.spice"
+.param code=8
+
+xdut rfin outp outn iref trim3 trim2 trim1 trim0 vdd 0 lna
+
+* IREF and the trim pins follow the supply node, so they ramp with it
+vsup vdd 0 {{vdd}}
+giref vdd iref vdd 0 {{{iref}/vdd}}
+{trims}
+
+* quiet 50 ohm source through the board filter
+rs src 0 50
+xfilt src rfin board_filter
+xdown rfin downbond
+
+cmixp outp 0 150f
+cmixn outn 0 150f
+"""
+
+# M1 and M2 are read at the spirals above them, because the extracted core is
+# renumbered, and M3 at its replica in the bias block.
+M1 = "i(l.xdut.xsh1.xl.l1)"
+M2 = "i(l.xdut.xsh2.xl.l1)"
+BLEED = "@n.xdut.xbias.xpbleed.nsg13_lv_pmos[ids]"
+CELL = "@n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]"
+START = "@n.xdut.xbias.xstart.nsg13_lv_nmos[ids]"
+M3 = "@n.xdut.xbias.xm3rep.nsg13_lv_nmos[ids]"
+
+# Each reading is taken 2 us after the end of its ramp. The steps of 5 ns and
+# 5 us only cap the step size, and the start-up itself is resolved by the
+# truncation error control (1 ns and 1 us read the same to 0.003% at tt and
+# ss_cold).
+RAMP_RUNS = (("fast", 1e-8, "tran 5n 2.02u", 2.01e-6), ("slow", 1e-3, "tran 5u 1.003m", 1.002e-3))
+
+
+def code_lines(setup, code):
+    """Control lines of one code: its DC values from a seeded operating point, then both ramps from zero."""
+    # A reset forgets the saved vectors, so they follow each mark.
+    saved = f"save vdd {M1} {M2} {BLEED} {CELL} {START} {M3}"
+    lines = [ngspice.seed_mark(setup.vdd, setup.temp, code), saved, "op",
+             f"let cell_now = {CELL}", f"let m1_now = abs({M1})", f"let m3_now = {M3}",
+             f"let m2_now = abs({M2}) + {BLEED}", f"let start_now = {START}",
+             # the DC values go to the const plot, so they outlast the transients
+             "set dcplot = $curplot", "setplot const"]
+    lines += [f"let {name}_dc = {{$dcplot}}.{name}_now" for name in ("cell", "m1", "m3", "m2")]
+    lines += ["let value = cell_dc * 1e6", f'echo "{cell_name(code)} = $&value"',
+             "let value = 100 * abs({$dcplot}.start_now) / cell_dc", f'echo "start_leak_code{code}_pct = $&value"',
+             # The transients start unpowered, from nodesets at 0 V.
+             ngspice.seed_mark(setup.vdd, setup.temp, code, zero=True), saved, "alter vsup dc = 0"]
+    for speed, ramp, analysis, read in RAMP_RUNS:
+        lines += [f"alter @vsup[pwl] = [ 0 0 {ramp:g} {setup.vdd:g} ]", analysis,
+                  f"meas tran cell_read find {CELL} at={read:g}", f"meas tran start_read find {START} at={read:g}",
+                  f"meas tran m1_read find {M1} at={read:g}", f"meas tran m3_read find {M3} at={read:g}",
+                  f"meas tran m2_read find {M2} at={read:g}", f"meas tran bleed_read find {BLEED} at={read:g}",
+                  "let cell_pct = 100 * cell_read / cell_dc", "let m1_pct = 100 * abs(m1_read) / m1_dc",
+                  "let m3_pct = 100 * m3_read / m3_dc",
+                  "let m2_pct = 100 * (abs(m2_read) + bleed_read) / m2_dc", "let start_na = start_read * 1e9"]
+        lines += [f'echo "{device}_{speed}_code{code}_pct = $&{device}_pct"' for device, _ in DEVICES]
+        lines += [f'echo "start_{speed}_code{code}_na = $&start_na"', "setplot const"]
+    return lines
+
+
+def deck(setup):
+    from . import bench
+    trims = "\n".join(f"et{bit} tsrc{bit} 0 vdd 0 {{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}\n"
+                       f"rt{bit} tsrc{bit} trim{bit} 1k" for bit in range(4))
+    control = [line for code in CODES for line in code_lines(setup, code)]
+    return (CIRCUIT.format(header=setup.header, netlist=setup.netlist, root=bench.ROOT, iref=bench.IREF, trims=trims)
+            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def run_bench():
+    from . import bench, post
+    setup = bench.Setup()
+    ngspice.run(deck(setup), setup.folder, "run")
+    post.startup(setup.folder)
+
+
 def main(argv=None):
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["bench"]:
+        try:
+            run_bench()
+        except (ngspice.SimulationError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
     parser = argparse.ArgumentParser(description="joist-lna start-up record")
     parser.add_argument("--run", required=True, help="the folder given to signoff sim --out")
     parser.add_argument("--corners", required=True)

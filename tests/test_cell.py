@@ -175,8 +175,8 @@ def test_each_operating_point_is_followed_by_its_cell_echo():
     assert trim[trim.index("op") + 3:] == ["let cell_current = @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]",
                                            "echo cell_at_trim 8 $&cell_current"]
     corner = bench.at_corner(setup(120.0), 15).splitlines()
-    assert corner[:4] == bench.corner_lines(setup(120.0), 15).splitlines()
-    assert corner[4:] == ["op", "let cell_current = @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]",
+    assert corner[:1] == bench.corner_lines(setup(120.0), 15).splitlines() == ["*seed code=15 vdd=1.2 temp=120"]
+    assert corner[1:] == ["op", "let cell_current = @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]",
                           "echo cell_at_corner 15 $&cell_current"]
 
 

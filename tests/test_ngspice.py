@@ -108,3 +108,106 @@ def test_missing_vector(tmp_path):
 def test_value_not_printed():
     with pytest.raises(SimulationError, match="no value of gain"):
         ngspice.printed("v(out) = 2.5e-01\n", "gain")
+
+
+# operating points seeded from a power-up
+
+def test_a_resistor_range_warning_fails_the_run(tmp_path):
+    deck = DIVIDER.replace("op\n", "op\necho OSDI(debug) n.xr1.nr1: WARNING: V(i1,c) voltage is greater than "
+                                   "specified by vmax\n")
+    with pytest.raises(SimulationError, match="vmax"):
+        ngspice.run(deck, tmp_path, "divider", outputs=["divider.txt"])
+    deck = DIVIDER.replace("op\n", "op\necho WARNING: Irb current density is greater than specified by jmax\n")
+    with pytest.raises(SimulationError, match="jmax"):
+        ngspice.run(deck, tmp_path, "divider", outputs=["divider.txt"])
+
+
+def test_seed_marks_are_read_in_order():
+    control = "\n".join([ngspice.seed_mark(1.2, 27, 8), "op",
+                         ngspice.seed_mark(1.14, -40, 3, zero=True, params={"open": 1}), "tran 1n 10n"])
+    assert ngspice.seed_points(control) == [
+        {"code": "8", "vdd": "1.2", "temp": "27", "zero": False},
+        {"code": "3", "open": "1", "vdd": "1.14", "temp": "-40", "zero": True}]
+
+
+@pytest.mark.parametrize("line", ["*seed", "*seed code=8", "*seed vdd=1.2", "*seed vdd=x temp=27",
+                                  "*seed vdd=1.2 temp=27 code", "*seed vdd=1.2 temp=27 a.b=1", "*seedy vdd=1 temp=2"])
+def test_a_bad_seed_mark_fails(line):
+    with pytest.raises(SimulationError):
+        ngspice.seed_points(line + "\nop\n")
+
+
+DIODE = """* diode fed from a supply that the seed ramps
+.param vdd=1 code=1
+vsup vdd 0 {vdd}
+r1 vdd a {1k*code}
+d1 a 0 dmod
+.model dmod d is=1e-14
+.control
+*seed code=1 vdd=1 temp=27
+op
+print v(a)
+*seed code=2 vdd=2 temp=27
+op
+print v(a)
+.endc
+.end
+"""
+
+
+def test_seeded_deck_holds_the_power_up_as_nodesets(tmp_path):
+    text = ngspice.seeded(DIODE, tmp_path, "diode")
+    assert (tmp_path / "diode_seed.log").is_file()
+    assert ".nodeset v(a)={ns0}" in text and ".nodeset v(vdd)={ns1}" in text
+    control = text.split(".control\n", 1)[1].splitlines()
+    first = control.index("alterparam code = 2")
+    assert control[first:first + 6][:2] == ["alterparam code = 2", "alterparam vdd = 2"]
+    name, value = control[first + 2].rsplit(" = ", 1)
+    assert name == "alterparam ns0" and 0.6 < float(value) < 0.7 and control[first + 3] == "alterparam ns1 = 2"
+    assert control[first + 4:first + 6] == ["reset", "option temp = 27"]
+    assert "*seed" not in text.split(".control\n", 1)[1]
+
+
+def test_seeded_run_solves_each_mark(tmp_path):
+    log = ngspice.run(DIODE, tmp_path, "diode")
+    values = [float(value) for value in __import__("re").findall(r"(?m)^v\(a\) = (\S+)", log)]
+    assert len(values) == 2 and 0.5 < values[0] < values[1] < 0.7
+    assert "gmin" not in log.lower()
+
+
+def test_zero_mark_sets_every_nodeset_to_zero(tmp_path):
+    deck = DIODE.replace("*seed code=2 vdd=2 temp=27", "*seed zero code=2 vdd=2 temp=27")
+    control = ngspice.seeded(deck, tmp_path, "diode").split(".control\n", 1)[1].splitlines()
+    assert "alterparam ns0 = 0" in control and "alterparam ns1 = 0" in control
+    assert not (tmp_path / "diode_seed1.raw").exists()
+
+
+def test_seeded_deck_needs_its_supply_line(tmp_path):
+    with pytest.raises(SimulationError, match="vsup"):
+        ngspice.seeded(DIODE.replace("vsup vdd 0 {vdd}", "vsup vdd 0 1"), tmp_path, "diode")
+    with pytest.raises(SimulationError, match="not zero"):
+        ngspice.seeded(DIODE.replace("*seed code", "*seed zero code"), tmp_path, "diode")
+
+
+def test_final_voltages_of_a_raw_file(tmp_path):
+    raw = tmp_path / "seed.raw"
+    raw.write_text("Title: t\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+                   "\t2\tx.n#int\tvoltage\n\t3\ti(vsup)\tcurrent\nValues:\n 0\t0\n\t0.1\n\t0\n\t0\n"
+                   " 1\t1e-6\n\t0.65\n\t0.3\n\t-1e-3\n")
+    assert ngspice.final_voltages(raw) == {"a": 0.65}
+    raw.write_text(raw.read_text().replace("0.65", "nan"))
+    with pytest.raises(SimulationError, match="nan"):
+        ngspice.final_voltages(raw)
+    raw.write_text("garbage\n")
+    with pytest.raises(SimulationError, match="not an ascii raw"):
+        ngspice.final_voltages(raw)
+    with pytest.raises(SimulationError, match="not written"):
+        ngspice.final_voltages(tmp_path / "absent.raw")
+
+
+def test_seed_holds_every_other_source_at_its_dc_value():
+    netlist = ("* tones\nvsup vdd 0 {vdd}\nvs1 emf mid dc 0 sin(0 0.01 3G)\n"
+               "vin2 sin2 0 dc 0 ac 0 sin(0 0.1 1G 0 0 180)\nr1 emf 0 1k\n")
+    deck = ngspice.seed_deck(netlist, [{"vdd": "1.2", "temp": "27", "zero": False}], "tones")
+    assert "vsup vdd 0 dc 0 pwl(0 0 1e-08 {vdd})" in deck
+    assert "vs1 emf mid dc 0\n" in deck and "vin2 sin2 0 dc 0 ac 0\n" in deck and "r1 emf 0 1k\n" in deck

@@ -138,3 +138,20 @@ def test_record_of_a_missing_corner_fails(tmp_path):
     run = spec_folder(tmp_path, ["tt"])
     with pytest.raises(ValueError, match="missing"):
         startup.write(run, ["tt", "ss_hot"], "make startup", tmp_path / "startup.txt")
+
+
+class Corner:
+    header, netlist, vdd, temp = "header.spice", "cells.spice", 1.14, 120.0
+
+
+def test_each_code_solves_its_dc_values_seeded_and_ramps_from_zero():
+    control = startup.deck(Corner()).split(".control\n", 1)[1].splitlines()
+    marks = [index for index, line in enumerate(control) if line.startswith("*seed")]
+    assert [control[index] for index in marks] == [
+        f"*seed {'zero ' if zero else ''}code={code} vdd=1.14 temp=120" for code in startup.CODES for zero in (False, True)]
+    for index in marks:
+        assert control[index + 1].startswith("save ")
+    for dc, ramps in zip(marks[::2], marks[1::2]):
+        assert control[dc + 2] == "op"
+        assert control[ramps + 2] == "alter vsup dc = 0"
+        assert [line for line in control[ramps:] if line.startswith("tran ")][:2] == ["tran 5n 2.02u", "tran 5u 1.003m"]

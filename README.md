@@ -148,9 +148,9 @@ for `doc/datasheet.rst`. It does not start a run itself.
 |---|---|
 | spice/ | one block a file (`lna_cg`, `lna_cs`, `lna_core`, `lna_buf`, `lna_bias`), the macro `lna.spice` with the estimates of the wiring outside the core, the lumped passives and spirals, and the generated filter |
 | layout/ | the gdstk script of the core and the picture script |
-| benches/ | plain ngspice decks (function, power, bias) |
+| benches/ | plain ngspice decks (function, power) |
 | model/ | the Verilog-A model |
-| joist_lna/ | measurement code, the trim procedure and command benches, the bias loop probe, the design records, the filter fit, the model's fit and bench, the linearity sweep, the datasheet generator, gm/ID tables |
+| joist_lna/ | measurement code, the trim procedure and command benches (the bias and startup benches among them), the ngspice runner that solves each operating point from a power-up seed, the bias loop probe, the design records, the filter fit, the model's fit and bench, the linearity sweep, the datasheet generator, gm/ID tables |
 | tests/ | pytest, with the inputs the tests write in tests/cases/ and the planted layout and circuit faults in tests/faults/ |
 | signoff/ | `lna.toml` and `lna_core.toml`, the copies of the locked limits, the pending list |
 | doc/ | datasheet with its generated tables and plots, design review, design notes, the design records, the linearity sweep, the filter fit report and the layout picture |
