@@ -194,12 +194,7 @@ def run(setup):
 
 
 def main(argv=None):
-    try:
-        run(bench.Setup())
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return ngspice.exit_code(lambda: run(bench.Setup()))
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,16 @@ import numpy as np
 
 class SimulationError(RuntimeError):
     pass
+
+
+def exit_code(call):
+    """0 when call() ran, or 1 after printing the error of a failed run or a value out of its bounds."""
+    try:
+        call()
+    except (SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 # Lines that make a run worthless; a failed measure is among them, because

@@ -209,12 +209,7 @@ def main(argv=None):
     if argv is None:
         argv = sys.argv[1:]
     if argv[:1] == ["bench"]:
-        try:
-            run_bench()
-        except (ngspice.SimulationError, ValueError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        return 0
+        return ngspice.exit_code(run_bench)
     parser = argparse.ArgumentParser(description="joist-lna start-up record")
     parser.add_argument("--run", required=True, help="the folder given to signoff sim --out")
     parser.add_argument("--corners", required=True)
