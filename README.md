@@ -27,7 +27,7 @@ range.
 ## Results
 
 Figures from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of commit
-f8aa3e2, on the drawn core: the core is
+a09680a, on the drawn core: the core is
 extracted by Magic (capacitance only) and the buffer and bias block are
 simulated from their schematics. The sign-off prints these rows as "on the
 schematic" because the buffer and bias stay schematic. RF figures are taken at
@@ -73,7 +73,12 @@ model, fitted in the same run, with the assembled macro; the gap is 0.12 to
 0.34 dB. Both planted circuit faults (the buffer's coupling MIMs drawn a tenth
 of their area, and the M2 replica loop's compensation MIM a hundredth) are
 caught, by function_typical and bias_loop_stability. That `.ci/run` took
-64 minutes on 8 cores, against the specification's aim of 30. The datasheet
+64 minutes on 8 cores, against the specification's aim of 30. Every operating
+point in it was solved from nodesets at the end of a transient power-up, and
+none of the 367 logs of its sign-off runs holds a resistor vmax or jmax
+warning, which would fail the run (design notes, "Resistor vmax warnings in
+the bench logs"). Every figure reads as in the run of f8aa3e2 before that
+change. The datasheet
 (`doc/datasheet.rst`) still gives the figures of the earlier run that it names.
 
 `signoff run signoff/lna_core.toml` signs off the drawn core alone: DRC clean
