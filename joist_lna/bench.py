@@ -58,11 +58,20 @@ DUT = "xdut rfin outp outn iref trim3 trim2 trim1 trim0 vdd 0 lna"
 BIAS_PATH = "xdut.xbias"
 
 
+def supply_lines():
+    """The supply, and IREF from a source that follows the supply node, so that a power-up seed ramps it."""
+    return f"vsup vdd 0 {{vdd}}\ngiref vdd iref vdd 0 {{{IREF}/vdd}}"
+
+
+def trim_pins(resistance="1k"):
+    """Each trim pin through a resistor from a source of the supply node times its bit of the parameter code."""
+    return "\n".join(f"et{bit} tsrc{bit} 0 vdd 0 {{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}\n"
+                     f"rt{bit} tsrc{bit} trim{bit} {resistance}" for bit in range(4))
+
+
 def circuit(setup, code, drive, macro=MACRO, dut=DUT, pad="rfin"):
     """The macro in its bench: supply, IREF, trim pins, mixer loads, down-bond and the drive."""
     blocks = "".join(f'.include "{path}"\n' for path in setup.schematic)
-    bits = "\n".join(f"et{bit} tsrc{bit} 0 vdd 0 {{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}\n"
-                     f"rt{bit} tsrc{bit} trim{bit} 1k" for bit in range(4))
     return f"""* joist-lna bench
 .include "{setup.header}"
 .include "{setup.netlist}"
@@ -76,9 +85,8 @@ def circuit(setup, code, drive, macro=MACRO, dut=DUT, pad="rfin"):
 
 * supply, reference and trim pins; IREF and the pins follow the supply node,
 * so that a power-up seed ramps them with it, and equal their set values at vdd
-vsup vdd 0 {{vdd}}
-giref vdd iref vdd 0 {{{IREF}/vdd}}
-{bits}
+{supply_lines()}
+{trim_pins()}
 
 * mixer input and package
 cmixp outp 0 {MIXER_LOAD}

@@ -10,7 +10,6 @@ import sys
 
 from . import bench, cell, ngspice
 
-IREF = 100e-6
 SUPPLIES = (1.14, 1.2, 1.26)
 OPEN_DRIVE = 7
 
@@ -29,9 +28,8 @@ CIRCUIT = """* joist-lna bias bench: trim sweep with stand-in core devices
 
 * IREF and the trim pins follow the supply node, so that the power-up seed
 * ramps them with it; at vdd they hold their set values
-vsup vdd 0 {{vdd}}
+{supply}
 vsense vdd vdd_bias 0
-giref vdd iref vdd 0 {{{iref}/vdd}}
 
 * trim pins through 1 kohm as in the macro's benches; open lifts them off their drivers
 {trims}
@@ -75,24 +73,22 @@ READINGS = {
 }
 
 
+MARGINS = {f"margin:{device}": f"@n.{device}.nsg13_lv_{kind}[vds]-@n.{device}.nsg13_lv_{kind}[vdss]"
+           for kind, devices in (("nmos", NMOS), ("pmos", PMOS)) for device in devices}
+
+
 def circuit(setup):
-    trims = "\n".join(f"et{bit} drive{bit} 0 vdd 0 {{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}\n"
-                      f"rtrim{bit} drive{bit} trim{bit} {{1k+open*1e15}}" for bit in range(4))
-    return CIRCUIT.format(header=setup.header, netlist=setup.netlist, iref=IREF, trims=trims)
+    return CIRCUIT.format(header=setup.header, netlist=setup.netlist, supply=bench.supply_lines(),
+                          trims=bench.trim_pins("{1k+open*1e15}"))
 
 
 def point(tag, vdd, temp, code, opened=0):
     """Control lines that solve one operating point and give each reading as a line 'reading tag name'
     followed by 'reading = value'."""
     lines = [ngspice.seed_mark(vdd, temp, code, params={"open": opened}), "op"]
-    names = dict(READINGS)
-    names.update({f"margin:{device}": f"@n.{device}.nsg13_lv_nmos[vds]-@n.{device}.nsg13_lv_nmos[vdss]"
-                  for device in NMOS})
-    names.update({f"margin:{device}": f"@n.{device}.nsg13_lv_pmos[vds]-@n.{device}.nsg13_lv_pmos[vdss]"
-                  for device in PMOS})
     # echo gives six digits, so each value follows its name in a print
     lines.append("set numdgt = 12")
-    for name, vector in names.items():
+    for name, vector in {**READINGS, **MARGINS}.items():
         lines += [f"let reading = {vector}", f"echo reading {tag} {name}", "print reading"]
     return lines
 
@@ -172,7 +168,7 @@ def figures(found):
     out["vcas_v"], out["vgb_v"], out["vbt_v"] = mid["vcas"], mid["vgb"], mid["vbt"]
     out["follower_out_v"] = mid["out"]
     out["i_tail_ma"] = mid["tail"] * 1e3
-    out["bias_supply_ma"] = (mid["supply"] + IREF - mid["bleed"]) * 1e3
+    out["bias_supply_ma"] = (mid["supply"] + bench.IREF - mid["bleed"]) * 1e3
     out["sat_margin_min_mv"] = worst * 1e3
     out["i_m1_open"] = found["open"]["current1"] * 1e3
     out["i_m3_open"] = found["open"]["current3"] * 1e3

@@ -8,7 +8,7 @@ import sys
 import textwrap
 from pathlib import Path
 
-from . import ngspice
+from . import bench, ngspice
 
 CODES = (0, 8, 15)
 DEVICES = (("cell", "cell"), ("m1", "M1"), ("m3", "M3 replica"), ("m2", "M2"))
@@ -133,8 +133,7 @@ CIRCUIT = """* joist-lna start-up: bias currents after a fast and a slow supply 
 xdut rfin outp outn iref trim3 trim2 trim1 trim0 vdd 0 lna
 
 * IREF and the trim pins follow the supply node, so they ramp with it
-vsup vdd 0 {{vdd}}
-giref vdd iref vdd 0 {{{iref}/vdd}}
+{supply}
 {trims}
 
 * quiet 50 ohm source through the board filter
@@ -190,16 +189,15 @@ def code_lines(setup, code):
 
 
 def deck(setup):
-    from . import bench
-    trims = "\n".join(f"et{bit} tsrc{bit} 0 vdd 0 {{floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})}}\n"
-                       f"rt{bit} tsrc{bit} trim{bit} 1k" for bit in range(4))
     control = [line for code in CODES for line in code_lines(setup, code)]
-    return (CIRCUIT.format(header=setup.header, netlist=setup.netlist, root=bench.ROOT, iref=bench.IREF, trims=trims)
+    return (CIRCUIT.format(header=setup.header, netlist=setup.netlist, root=bench.ROOT, supply=bench.supply_lines(),
+                           trims=bench.trim_pins())
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
 def run_bench():
-    from . import bench, post
+    # post imports this module, so it is imported here rather than at the top
+    from . import post
     setup = bench.Setup()
     ngspice.run(deck(setup), setup.folder, "run")
     post.startup(setup.folder)
