@@ -911,7 +911,7 @@ With 1 us seeds, ``signoff sim signoff/lna.toml BENCH --corner tt --samples 0``
 gave no warning and no gmin stepping in any log of the benches trim, sparams,
 noise, linearity, yin, loops, bias, startup, model, oppoint, noisebreak and
 cellstates (the cell-state record's sweeps without the start-up device still
-step at a few points, without a warning), and sparams, noise, loops and
+stepped at a few points, without a warning), and sparams, noise, loops and
 startup did the same at ss_hot, ff_cold and ss_cold. With 3 us seeds, trim,
 startup, loops, linearity, model and bias at tt, ss_hot, ff_cold and ss_cold,
 trim at each corner's 120 C and 1.14 V crossing, and noise at tt with its 20
@@ -920,7 +920,21 @@ as in the clean-clone run of f8aa3e2: zin_trimmed 51.26, 51.45, 50.49 and
 53.10 ohm and 52.97 ohm at the ff crossing, IIP3 0.93, -0.91, 2.02 and -0.51
 dBm, the least loop margin 62.6 degrees (ff_cold), startup 99.994 to 100.02%,
 and the bias bench to seven digits of the plain deck at tt (cell_supply_pct
-0.71646). The seeds cost 1 to 3 s a mark, which the direct convergence pays
+0.71646).
+
+The cell-state record then failed at tt on jmax warnings of xrs1. Its sweeps
+started with the mirror's gate at vdd, where the broken cell is off and its
+nodes hang on leakage, so the 3 us seed was far from that state at the first
+point of the sweeps without the start-up device, and those points fell back to
+gmin stepping. Each sweep now starts with the gate at 0 V, where the cell runs
+hard and the seed settles, and walks down to vdd; the break source is set to
+{vdd}, which the seed ramps with the supply (a fixed {vdd} source held the
+gate below 0 V while the supply ramped, and the seed's first point stepped at
+ss_hot and ss_cold). ``signoff sim signoff/lna.toml cellstates --corner
+tt,ss_hot,ff_cold,ss_cold --samples 0`` then left no warning and no gmin step
+in any of its 20 logs, and ``make cell-states`` wrote the record again: every
+state reads as before to 0.01 uA, the least current of the 120 C right state
+at tt 114.257 against 114.251 uA. The seeds cost 1 to 3 s a mark, which the direct convergence pays
 back: the loops bench at tt took 23 s against 45 s before.
 
 Recorded runs of the review findings

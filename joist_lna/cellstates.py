@@ -42,7 +42,10 @@ def broken(netlist, start=True):
             inside = True
             continue
         if inside and words[0].lower() == ".ends":
-            lines.insert(index, "vbreak vdd cell_break dc 0")
+            # At vdd the mirror's gate sits at 0 V and the cell runs hard, a state
+            # that the power-up seed reaches in microseconds; with the gate at vdd
+            # the nodes hang on leakage and settle in milliseconds.
+            lines.insert(index, "vbreak vdd cell_break dc {vdd}")
             inside = False
             done.add(".ends")
             break
@@ -103,17 +106,17 @@ def deck(setup, netlist):
     for temp in TEMPERATURES:
         for supply in SUPPLIES:
             tag = f"{records.temperature_tag(temp)}_{int(round(supply * 100))}"
-            # The first point of each sweep solves from the nodesets of a power-up seed.
+            # The first point of each sweep, with the mirror's gate at 0 V, solves
+            # from the nodesets of a power-up seed, and the sweep walks down from it.
             sweeps += [ngspice.seed_mark(supply, temp),
                        f"save v(vdd) v(xbias.cell_top) {cell.vector('xbias')}",
-                       f"dc v.xbias.vbreak 0 {supply} {STEP}",
+                       f"dc v.xbias.vbreak {supply} 0 {-STEP}",
                        f"wrdata sweep_{tag}.txt v(vdd) v(xbias.cell_top) {cell.vector('xbias')}"]
     return f"""* joist-lna cell states
 .include "{setup.header}"
 {netlist}
 xbias iref 0 0 0 vdd vg1 vg3 vg2 vcas sense bleed vgb vbt vdd 0 {BIAS}
-vsup vdd 0 {{vdd}}
-giref vdd iref vdd 0 {{{bench.IREF}/vdd}}
+{bench.supply_lines()}
 vsense sense 0 dc 0.7
 vbleed bleed 0 dc 0.35
 .control
@@ -135,6 +138,8 @@ def run(setup):
         for temp in TEMPERATURES:
             for supply in SUPPLIES:
                 drive, values = ngspice.read_table(folder / f"sweep_{records.temperature_tag(temp)}_{int(round(supply * 100))}.txt", 3)
+                # the sweep walks down from the mirror's gate at 0 V; the states are read upwards
+                drive, values = drive[::-1], values[::-1]
                 answer = values[:, 0].real - values[:, 1].real
                 found = crossings(drive, answer, values[:, 2].real)
                 record["states"].append({"start": start, "temp": temp, "vdd": supply,

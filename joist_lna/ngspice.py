@@ -94,7 +94,8 @@ def _run(deck_text, folder, name, timeout, outputs):
 # conditions: an alterparam of each parameter, reset and option temp. '*seed
 # zero ...' sets the same conditions with every nodeset at 0 V, for a transient
 # that starts unpowered. The supply source is SEED_SUPPLY with the value {vdd};
-# every other source must follow the supply node or be fixed, so that the
+# every other source must follow the supply node, be a voltage source set to
+# {vdd} (which the seed ramps with the supply) or be fixed, so that the
 # power-up ramps the whole circuit.
 SEED_MARK = "*seed"
 SEED_SUPPLY = "vsup"
@@ -148,15 +149,13 @@ def seed_deck(netlist, points, name):
     supply = re.compile(rf"(?im)^({SEED_SUPPLY}\s+\S+\s+\S+)\s+(dc\s+)?\{{vdd\}}\s*$")
     if len(supply.findall(netlist)) != 1:
         raise SimulationError(f"a seeded deck needs one line '{SEED_SUPPLY} node node {{vdd}}'")
-    ramped = supply.sub(rf"\1 dc 0 pwl(0 0 {SEED_RAMP:g} {{vdd}})", netlist)
     # Tones and other waveforms would hold the seed's steps to picoseconds; the
-    # seed wants the DC state, so every other source keeps its dc value alone.
-    lines = []
-    for line in ramped.splitlines():
-        if line[:1].lower() in ("v", "i") and not line.lower().startswith(SEED_SUPPLY + " "):
-            line = _WAVEFORM.sub("", line)
-        lines.append(line)
-    ramped = "\n".join(lines) + "\n"
+    # seed wants the DC state, so every source keeps its dc value alone. Then
+    # the supply, and every other voltage source set to {vdd}, ramp together.
+    held = "\n".join(_WAVEFORM.sub("", line) if line[:1].lower() in ("v", "i") else line
+                     for line in netlist.splitlines()) + "\n"
+    ramped = re.sub(r"(?im)^(v\S*\s+\S+\s+\S+)\s+(dc\s+)?\{vdd\}\s*$",
+                    rf"\1 dc 0 pwl(0 0 {SEED_RAMP:g} {{vdd}})", held)
     lines = ["set filetype=ascii"]
     for index, point in enumerate(points):
         if point["zero"]:

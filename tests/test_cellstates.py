@@ -66,7 +66,7 @@ def test_break_moves_only_the_mirror_gate():
     text = cellstates.broken(NETLIST)
     assert "xcp1 cell_p1 cell_break vdd vdd" in text
     assert "xstart cell_top start_gate vss vss" in text
-    assert "vbreak vdd cell_break dc 0" in text
+    assert "vbreak vdd cell_break dc {vdd}" in text
     assert text.index("vbreak") < text.index(".ends")
     off = cellstates.broken(NETLIST, start=False)
     assert "xstart cell_top vss vss vss" in off

@@ -211,3 +211,10 @@ def test_seed_holds_every_other_source_at_its_dc_value():
     deck = ngspice.seed_deck(netlist, [{"vdd": "1.2", "temp": "27", "zero": False}], "tones")
     assert "vsup vdd 0 dc 0 pwl(0 0 1e-08 {vdd})" in deck
     assert "vs1 emf mid dc 0\n" in deck and "vin2 sin2 0 dc 0 ac 0\n" in deck and "r1 emf 0 1k\n" in deck
+
+
+def test_seed_ramps_every_voltage_source_set_to_the_supply():
+    netlist = "* held gate\nvsup vdd 0 {vdd}\nvbreak vdd gate dc {vdd}\nvfixed fixed 0 dc 0.7\n"
+    deck = ngspice.seed_deck(netlist, [{"vdd": "1.2", "temp": "27", "zero": False}], "held")
+    assert "vsup vdd 0 dc 0 pwl(0 0 1e-08 {vdd})" in deck
+    assert "vbreak vdd gate dc 0 pwl(0 0 1e-08 {vdd})" in deck and "vfixed fixed 0 dc 0.7\n" in deck
