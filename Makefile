@@ -9,7 +9,7 @@ TYPICAL := function power trim sparams noise linearity
 EVERY_CORNER := tt,ss_hot,ff_cold,ss_cold
 CORNERS := tt,ss_hot
 
-.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown startup cell-states layout layout-png model linearity-sweep clean
+.PHONY: all venv test pytest signoff sparams noise linearity trim loops yin filter gmid oppoint noise-breakdown startup cell-states node-gain layout layout-png model linearity-sweep clean
 
 all: venv layout
 	$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --samples 0
@@ -80,6 +80,13 @@ cell-states: venv
 	$(SIGNOFF) sim $(CONFIG) cellstates --corner $(PROCESSES) --samples 0 -j 3 --out build/scratch/cellstates
 	$(PYTHON) -m joist_lna.cellstates write --corners $(PROCESSES) --command "make cell-states" \
 		--output doc/cell_states.txt
+
+# gain from the pad to each stage at the trimmed code, on the extracted core
+node-gain: venv layout
+	rm -rf build/scratch/nodegain
+	$(SIGNOFF) sim $(CONFIG) nodegain --corner $(EVERY_CORNER) --samples 0 -j 2 --out build/scratch/nodegain
+	$(PYTHON) -m joist_lna.nodegain write --run build/scratch/nodegain --corners $(EVERY_CORNER) \
+		--command "make node-gain" --output doc/node_gain.txt
 
 # The kit's PCells need the klayout module of PYTHON_EXE, so gdstk is installed for that Python.
 $(LAYOUT_LIB)/done:

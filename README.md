@@ -104,7 +104,7 @@ signed off; `SIGNOFF OPEN` means that everything missed is on the pending list.
 `make layout-png` redraws `doc/lna_core_layout.png`. `make sparams`,
 `make noise`, `make linearity`, `make trim` and `make loops` run one bench at
 tt. Every bench that starts from an operating point (trim, sparams, noise,
-linearity, yin, model, sweep, loops, oppoint and noisebreak) reads the current
+linearity, yin, model, sweep, loops, oppoint, noisebreak and nodegain) reads the current
 of the constant-gm cell after each operating point, at 27 C and 1.2 V where
 the trim conditions are set and at the corner otherwise, and fails when it
 lies outside the right state's band for that process and temperature, because
@@ -121,7 +121,9 @@ and ss processes with gm at each. `make noise-breakdown` (with
 `CORNERS=tt,ss_hot` by default) writes the share of each device in the output
 noise to `doc/noise_breakdown.txt`, and still runs on the schematics.
 `make startup` writes the start-up record of the bias block to
-`doc/startup.txt`. `make yin` records the core admittance at the pad at every corner, and
+`doc/startup.txt`. `make node-gain` writes the gain from the pad to d1, d2,
+b1 - b2 and the output at seven frequencies, with the followers' own gain, at
+every corner and its trimmed code to `doc/node_gain.txt`. `make yin` records the core admittance at the pad at every corner, and
 `make filter` fits the board filter to it and writes `spice/board.spice` and
 `spice/input_mim.spice`. `make gmid` writes the gm/ID tables to `build/gmid/`.
 
