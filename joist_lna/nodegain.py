@@ -202,16 +202,18 @@ def corner_table(corner, found):
 
 
 def follower_summary(columns):
-    lines = []
+    """One row a corner: the followers' in-band gains nearest and farthest from unity, and how many miss."""
+    title = (f"Followers from 3.1 to 10.6 GHz in dB, and how many of the {len(IN_BAND)} frequencies lie more than "
+             f"{FOLLOWER_LIMIT_DB:g} dB from unity")
+    heading = "Corner".ljust(10) + "nearest 0 dB".rjust(18) + "farthest from 0 dB".rjust(22) + "outside".rjust(10)
+    lines = wrap(title) + ["", heading]
     for corner, found in columns.items():
-        outside = followers_outside(found)
-        if outside:
-            shown = ", ".join(f"{gain:.2f} dB at {freq / 1e9:g} GHz" for freq, gain in outside)
-            lines.append(f"At {corner} the followers are more than {FOLLOWER_LIMIT_DB:g} dB from unity at "
-                         f"{len(outside)} of the {len(IN_BAND)} frequencies from 3.1 to 10.6 GHz ({shown}).")
-        else:
-            lines.append(f"At {corner} the followers stay within {FOLLOWER_LIMIT_DB:g} dB of unity at every "
-                         "frequency from 3.1 to 10.6 GHz.")
+        gains = {freq: found[figure_name("followers", freq)] for freq in IN_BAND}
+        nearest = min(gains, key=lambda freq: abs(gains[freq]))
+        farthest = max(gains, key=lambda freq: abs(gains[freq]))
+        lines.append(corner.ljust(10) + f"{gains[nearest]:.2f} at {nearest / 1e9:g} GHz".rjust(18)
+                     + f"{gains[farthest]:.2f} at {farthest / 1e9:g} GHz".rjust(22)
+                     + f"{len(followers_outside(found))} of {len(IN_BAND)}".rjust(10))
     return lines
 
 
@@ -234,8 +236,7 @@ def write(run, corners, command, output, made_from=None):
         lines += wrap(paragraph) + [""]
     for corner in corners:
         lines += corner_table(corner, columns[corner])
-    for sentence in follower_summary(columns):
-        lines += wrap(sentence)
+    lines += follower_summary(columns)
     Path(output).write_text("\n".join(lines) + "\n")
 
 

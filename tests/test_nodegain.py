@@ -150,9 +150,17 @@ def test_record_of_two_corners(tmp_path):
     assert "Corner ss_hot (1.14 V, 120 C), trimmed code 10, gains in dB" in lines
     assert "    8.0     -27.31       0.54      16.11      12.47      -3.64" in lines
     assert "   10.6      12.25      12.25      12.25      12.25      -1.25" in lines
-    assert "At ss_hot the followers stay within 2.5 dB of unity at every frequency from" in text
-    assert "At tt the followers are more than 2.5 dB from unity at 6 of the 6" in text
+    assert "tt          -2.88 at 3.1 GHz     -4.21 at 10.6 GHz    6 of 6" in lines
+    assert "ss_hot      -1.25 at 3.1 GHz      -1.25 at 3.1 GHz    0 of 6" in lines
     assert max(len(line) for line in lines if not line.startswith("    ")) <= 78
+
+
+def test_followers_outside_the_window():
+    found = {nodegain.figure_name("followers", freq): -1.0 for freq in nodegain.FREQUENCIES}
+    found["followers_0g5_db"] = -9.0
+    found["followers_6g5_db"] = -2.51
+    found["followers_10g6_db"] = 2.6
+    assert nodegain.followers_outside(found) == [(6.5e9, -2.51), (10.6e9, 2.6)]
 
 
 def test_record_with_a_corner_missing_fails(tmp_path):
