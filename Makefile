@@ -123,3 +123,8 @@ RUN := build/signoff/lna
 .PHONY: datasheet
 datasheet: venv
 	$(PYTHON) -m joist_lna.datasheet $(RUN) --config $(CONFIG) --tables doc/datasheet_tables.rst --plots doc/plots
+
+# CPU time of every bench of the last whole sign-off run, which this target does not start
+.PHONY: cpu-time
+cpu-time: venv
+	$(PYTHON) -m joist_lna.cputime --build build/signoff --command "make cpu-time" --output doc/cpu_time.txt

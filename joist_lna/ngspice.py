@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -39,6 +40,10 @@ FATAL = re.compile(
 )
 
 
+# the last line of every log that run() writes, for the CPU-time record
+CPU_LINE = "ngspice cpu seconds:"
+
+
 def run(deck_text, folder, name="run", timeout=1800, outputs=()):
     """Run one deck in batch mode in folder and return its log text.
 
@@ -60,6 +65,7 @@ def _run(deck_text, folder, name, timeout, outputs):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
                               capture_output=True, text=True, timeout=timeout)
@@ -67,8 +73,10 @@ def _run(deck_text, folder, name, timeout, outputs):
         raise SimulationError("ngspice is not on PATH") from error
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"ngspice ran past {timeout} s on {deck}") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     text = done.stdout + done.stderr
-    log.write_text(text)
+    log.write_text(text + f"\n{CPU_LINE} {cpu:.2f}\n")
     bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
     if done.returncode != 0 or bad:
         raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}): " + "; ".join(bad[:3]))
@@ -144,8 +152,9 @@ def _setting(point, nodesets=()):
             + [*nodesets, "reset", f"option temp = {point['temp']}"])
 
 
-def seed_deck(netlist, points, name):
-    """The netlist with its supply ramped from zero, and a control section that powers it up at each point."""
+def seed_deck(netlist, points, name, only=None):
+    """The netlist with its supply ramped from zero, and a control section that powers it up at each point
+    that is not zero, or at those whose index is in only."""
     supply = re.compile(rf"(?im)^({SEED_SUPPLY}\s+\S+\s+\S+)\s+(dc\s+)?\{{vdd\}}\s*$")
     if len(supply.findall(netlist)) != 1:
         raise SimulationError(f"a seeded deck needs one line '{SEED_SUPPLY} node node {{vdd}}'")
@@ -158,7 +167,7 @@ def seed_deck(netlist, points, name):
                     rf"\1 dc 0 pwl(0 0 {SEED_RAMP:g} {{vdd}})", held)
     lines = ["set filetype=ascii"]
     for index, point in enumerate(points):
-        if point["zero"]:
+        if point["zero"] or (only is not None and index not in only):
             continue
         # Only the last steps are kept, which holds the raw file to a few points.
         lines += _setting(point) + [f"tran {SEED_STEP:g} {SEED_TIME:g} {SEED_TIME - 2 * SEED_STEP:g} {SEED_STEP:g}",
@@ -166,45 +175,115 @@ def seed_deck(netlist, points, name):
     return ramped + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def final_voltages(path):
-    """{node: voltage} at the last point of an ascii raw file, without the scale and device-internal nodes."""
+def read_raw(path):
+    """(variables, values) of a real ngspice raw file, ascii or binary: [(name, kind)] and an array of
+    shape (points, variables). An operating point's plot has no scale, so its first variable is a node."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
-    lines = path.read_text().splitlines()
+    data = path.read_bytes()
+    binary = data.find(b"\nBinary:\n")
+    values_at = data.find(b"\nValues:\n")
+    if binary < 0 and values_at < 0:
+        raise SimulationError(f"{path} is not an ngspice raw file")
+    cut = binary if binary >= 0 and (values_at < 0 or binary < values_at) else values_at
+    header = data[:cut].decode(errors="replace").splitlines()
+    fields = {}
+    for line in header:
+        name, _, value = line.partition(":")
+        fields.setdefault(name.strip(), value.strip())
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        first = lines.index("Variables:") + 1
-        start = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as error:
-        raise SimulationError(f"{path} is not an ascii raw file") from error
-    variables = [line.split() for line in lines[first:first + count]]
-    numbers = []
-    for line in lines[start:]:
-        words = line.split()
-        if words:
-            numbers.append(words[-1])
-    if count < 2 or len(numbers) < count or len(numbers) % count or any(len(words) != 3 for words in variables):
+        count = int(fields["No. Variables"])
+        first = header.index("Variables:") + 1
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path} is not an ngspice raw file") from error
+    if "complex" in fields.get("Flags", ""):
+        raise SimulationError(f"{path} holds complex data")
+    variables = [line.split() for line in header[first:first + count]]
+    if count < 1 or len(variables) != count or any(len(words) < 3 for words in variables):
+        raise SimulationError(f"{path}: its list of {count} variables is cut short")
+    if cut == binary:
+        body = data[cut + len(b"\nBinary:\n"):]
+        numbers = np.frombuffer(body[:len(body) // 8 * 8], dtype="<f8")
+    else:
+        words = [line.split()[-1] for line in data[cut + len(b"\nValues:\n"):].decode().splitlines()
+                 if line.split()]
+        try:
+            numbers = np.array([float(word) for word in words])
+        except ValueError as error:
+            raise SimulationError(f"{path}: not a number among its values") from error
+    if len(numbers) < count or len(numbers) % count:
         raise SimulationError(f"{path} holds no whole point of {count} variables")
-    try:
-        last = [float(number) for number in numbers[-count:]]
-    except ValueError as error:
-        raise SimulationError(f"{path}: not a number in its last point") from error
+    return [(words[1], words[2]) for words in variables], numbers.reshape(-1, count)
+
+
+def node_voltages(path):
+    """{node: array over the points} of a raw file, without the scale and device-internal nodes."""
+    variables, values = read_raw(path)
     voltages = {}
-    for (_, label, kind), value in zip(variables[1:], last[1:]):
+    for index, (label, kind) in enumerate(variables):
         if kind != "voltage" or "#" in label:
             continue
         node = re.sub(r"^v\((.*)\)$", r"\1", label)
-        if not math.isfinite(value):
-            raise SimulationError(f"{path}: {node} is {value} after the power-up")
-        voltages[node] = value
+        if not np.all(np.isfinite(values[:, index])):
+            raise SimulationError(f"{path}: {node} is not finite")
+        voltages[node] = values[:, index]
     if not voltages:
         raise SimulationError(f"{path} holds no node voltage")
     return voltages
 
 
+def final_voltages(path):
+    """{node: voltage} at the last point of a raw file, without the scale and device-internal nodes."""
+    return {node: float(wave[-1]) for node, wave in node_voltages(path).items()}
+
+
+def seed_chain(points):
+    """{mark: the mark before it} for each mark that differs from the one before only by one step of code.
+
+    Such a mark takes the operating point of the mark before it as its seed,
+    in place of a power-up of its own. One code step moves every current by a
+    few percent, and the operating point then converges directly.
+    """
+    chain = {}
+    for index in range(1, len(points)):
+        point, before = points[index], points[index - 1]
+        if point["zero"] or before["zero"] or "code" not in point or "code" not in before:
+            continue
+        rest = {key: value for key, value in point.items() if key != "code"}
+        if rest == {key: value for key, value in before.items() if key != "code"} \
+                and abs(float(point["code"]) - float(before["code"])) == 1:
+            chain[index] = index - 1
+    return chain
+
+
+def nodeset_lines(nodes):
+    """The nodeset on every node, each set through its own parameter."""
+    return "".join(f".param ns{number} = 0\n.nodeset v({node})={{ns{number}}}\n" for number, node in enumerate(nodes))
+
+
+def chain_deck(netlist, points, chain, nodes, seeds, name):
+    """A deck that solves each chained mark from the operating point of the mark before it."""
+    lines = ["set filetype=ascii"]
+    for index, point in enumerate(points):
+        if index in chain:
+            # the values are taken while the plot of the operating point before is current
+            lines += [f"let keep{number} = v({node})" for number, node in enumerate(nodes)]
+            lines += _setting(point, [f"alterparam ns{number} = $&keep{number}" for number in range(len(nodes))])
+            lines += ["op", f"write {name}_seed{index}.raw"]
+        elif index + 1 in chain:
+            lines += _setting(point, [f"alterparam ns{number} = {seeds[index][node]:.15g}"
+                                      for number, node in enumerate(nodes)]) + ["op"]
+    return netlist + nodeset_lines(nodes) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+# the log of a chain that fell back to gmin or source stepping, whose run is then repeated with power-ups
+STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
+
+
 def seeded(deck_text, folder, name, timeout=1800):
-    """The deck with a nodeset on every node, set at each mark to the node voltages of its power-up seed."""
+    """The deck with a nodeset on every node, set at each mark to the node voltages of its power-up seed,
+    or of the operating point of the mark before it where only the code moved by one step."""
     parts = re.split(r"(?im)^\.control\s*$", deck_text, maxsplit=1)
     if len(parts) != 2:
         raise SimulationError("a seeded deck needs a .control section")
@@ -213,18 +292,33 @@ def seeded(deck_text, folder, name, timeout=1800):
     powered = [index for index, point in enumerate(points) if not point["zero"]]
     if not powered:
         raise SimulationError("a seeded deck needs a mark that is not zero")
-    raws = [f"{name}_seed{index}.raw" for index in powered]
-    _run(seed_deck(netlist, points, name), folder, f"{name}_seed", timeout, raws)
-    seeds = {index: final_voltages(Path(folder) / raw) for index, raw in zip(powered, raws)}
-    for index in powered:
-        if sorted(seeds[index]) != sorted(seeds[powered[0]]):
+    chain = seed_chain(points)
+    heads = [index for index in powered if index not in chain]
+    raws = [f"{name}_seed{index}.raw" for index in heads]
+    _run(seed_deck(netlist, points, name, only=set(heads)), folder, f"{name}_seed", timeout, raws)
+    seeds = {index: final_voltages(Path(folder) / raw) for index, raw in zip(heads, raws)}
+    for index in heads:
+        if sorted(seeds[index]) != sorted(seeds[heads[0]]):
             raise SimulationError(f"the seed of mark {index} holds other nodes than the first")
     # ngspice turns the word 'probe' in a dot line into 'save', so a node named
     # with it takes no nodeset; the loop probes' nodes hang on a 0 V source from
     # a gate that has one.
-    nodes = [node for node in sorted(seeds[powered[0]]) if "probe" not in node.lower()]
-    declared = "".join(f".param ns{number} = 0\n.nodeset v({node})={{ns{number}}}\n"
-                       for number, node in enumerate(nodes))
+    nodes = [node for node in sorted(seeds[heads[0]]) if "probe" not in node.lower()]
+
+    if chain:
+        raws = [f"{name}_seed{index}.raw" for index in sorted(chain)]
+        try:
+            log = _run(chain_deck(netlist, points, chain, nodes, seeds, name), folder, f"{name}_chain", timeout, raws)
+            if STEPPING.search(log):
+                raise SimulationError("a chained operating point fell back to stepping")
+        except SimulationError:
+            # each such mark is then powered up as the others are
+            _run(seed_deck(netlist, points, name, only=set(chain)), folder, f"{name}_seed_again", timeout, raws)
+        for index, raw in zip(sorted(chain), raws):
+            seeds[index] = final_voltages(Path(folder) / raw)
+            if sorted(seeds[index]) != sorted(seeds[heads[0]]):
+                raise SimulationError(f"the seed of mark {index} holds other nodes than the first")
+
     lines, index = [], 0
     for line in control.splitlines():
         if line.split()[:1] == [SEED_MARK]:
@@ -234,7 +328,7 @@ def seeded(deck_text, folder, name, timeout=1800):
             index += 1
         else:
             lines.append(line)
-    return netlist + declared + ".control\n" + "\n".join(lines) + "\n"
+    return netlist + nodeset_lines(nodes) + ".control\n" + "\n".join(lines) + "\n"
 
 
 def read_table(path, columns):

@@ -3,12 +3,13 @@ codes 0, 8 and 15, and the bench's figures at each corner written as a table for
 
 import argparse
 import math
+import os
 import re
 import sys
 import textwrap
 from pathlib import Path
 
-from . import bench, ngspice
+from . import bench, cell, ngspice
 
 CODES = (0, 8, 15)
 DEVICES = (("cell", "cell"), ("m1", "M1"), ("m3", "M3 replica"), ("m2", "M2"))
@@ -95,6 +96,24 @@ def describe(name):
         raise ValueError(f"{name} is not a reading")
     device, speed, code = match.groups()
     return f"{dict(DEVICES)[device]} after the {dict(RAMPS)[speed]} ramp at code {code}"
+
+
+def check(folder, environ=os.environ):
+    """Print the row's figure from a run's log, after checking each code's DC cell current against its state."""
+    found = figures(Path(folder) / "run.log")
+
+    # A false operating point would make a good ramp read far from 100%, or a stuck ramp read 100%.
+    process = cell.process(environ)
+    try:
+        temp = float(environ.get("SIGNOFF_TEMP", ""))
+    except ValueError as error:
+        raise ValueError(f"SIGNOFF_TEMP is not a temperature: {environ.get('SIGNOFF_TEMP')!r}") from error
+    for code in CODES:
+        cell.check(found[cell_name(code)] * 1e-6, process, temp, f"DC at code {code}")
+
+    name, value = farthest({each: found[each] for each in READINGS})
+    print(f"startup_worst_pct = {value:.4f}")
+    print(f"farthest from DC: {describe(name)}")
 
 
 def write(run, corners, command, output):
@@ -196,11 +215,9 @@ def deck(setup):
 
 
 def run_bench():
-    # post imports this module, so it is imported here rather than at the top
-    from . import post
     setup = bench.Setup()
     ngspice.run(deck(setup), setup.folder, "run")
-    post.startup(setup.folder)
+    check(setup.folder)
 
 
 def main(argv=None):

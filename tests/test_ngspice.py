@@ -196,10 +196,10 @@ def test_final_voltages_of_a_raw_file(tmp_path):
                    " 1\t1e-6\n\t0.65\n\t0.3\n\t-1e-3\n")
     assert ngspice.final_voltages(raw) == {"a": 0.65}
     raw.write_text(raw.read_text().replace("0.65", "nan"))
-    with pytest.raises(SimulationError, match="nan"):
+    with pytest.raises(SimulationError, match="not finite"):
         ngspice.final_voltages(raw)
     raw.write_text("garbage\n")
-    with pytest.raises(SimulationError, match="not an ascii raw"):
+    with pytest.raises(SimulationError, match="not an ngspice raw"):
         ngspice.final_voltages(raw)
     with pytest.raises(SimulationError, match="not written"):
         ngspice.final_voltages(tmp_path / "absent.raw")
@@ -218,3 +218,40 @@ def test_seed_ramps_every_voltage_source_set_to_the_supply():
     deck = ngspice.seed_deck(netlist, [{"vdd": "1.2", "temp": "27", "zero": False}], "held")
     assert "vsup vdd 0 dc 0 pwl(0 0 1e-08 {vdd})" in deck
     assert "vbreak vdd gate dc 0 pwl(0 0 1e-08 {vdd})" in deck and "vfixed fixed 0 dc 0.7\n" in deck
+
+
+CHAINED = DIODE.replace("*seed code=2 vdd=2 temp=27\nop\nprint v(a)\n",
+                        "*seed code=2 vdd=1 temp=27\nop\nprint v(a)\n*seed code=3 vdd=1 temp=27\nop\nprint v(a)\n"
+                        "*seed code=5 vdd=1 temp=27\nop\nprint v(a)\n")
+
+
+def test_marks_one_code_step_apart_are_chained():
+    points = ngspice.seed_points(CHAINED.split(".control\n", 1)[1])
+    assert ngspice.seed_chain(points) == {1: 0, 2: 1}
+    zero = [dict(point, zero=(index == 1)) for index, point in enumerate(points)]
+    assert ngspice.seed_chain(zero) == {}
+    other = [dict(point, vdd="2") if index == 2 else point for index, point in enumerate(points)]
+    assert ngspice.seed_chain(other) == {1: 0}
+
+
+def test_chained_marks_take_the_operating_point_before_them(tmp_path):
+    log = ngspice.run(CHAINED, tmp_path, "diode")
+    assert (tmp_path / "diode_chain.log").is_file() and not (tmp_path / "diode_seed_again.log").exists()
+    assert [path.name for path in sorted(tmp_path.glob("diode_seed*.raw"))] == [
+        "diode_seed0.raw", "diode_seed1.raw", "diode_seed2.raw", "diode_seed3.raw"]
+    chain = (tmp_path / "diode_chain.sp").read_text()
+    assert "let keep0 = v(a)" in chain and "alterparam ns0 = $&keep0" in chain
+    seed = (tmp_path / "diode_seed.sp").read_text()
+    assert seed.count("\ntran ") == 2
+    values = [float(value) for value in __import__("re").findall(r"(?m)^v\(a\) = (\S+)", log)]
+    assert len(values) == 4 and values[0] > values[1] > values[2] > values[3] > 0.5
+    assert "gmin" not in log.lower()
+    # the chained seed is the operating point itself
+    assert ngspice.final_voltages(tmp_path / "diode_seed2.raw")["a"] == pytest.approx(values[2], rel=1e-3)
+
+
+def test_a_chain_that_fails_is_powered_up_again(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "chain_deck", lambda *args: "* broken\nxnothing a b nosuch\n.end\n")
+    ngspice.run(CHAINED, tmp_path, "diode")
+    assert (tmp_path / "diode_seed_again.log").is_file()
+    assert (tmp_path / "diode_seed_again.sp").read_text().count("\ntran ") == 2

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from joist_lna import cell, post, startup
+from joist_lna import cell, startup
 
 CASES = Path(__file__).resolve().parent / "cases"
 ENVIRON = {"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27"}
@@ -81,42 +81,41 @@ def test_reading_described():
         startup.describe("cell_code8_ua")
 
 
-# post step of the deck
+# check of the bench's log
 
-def test_post_prints_the_farthest(capsys, monkeypatch):
+def test_check_prints_the_farthest(capsys, monkeypatch):
     monkeypatch.setitem(cell.RIGHT_STATE_UA, ("tt", 27.0), (20.0, 30.0))
-    post.startup(CASES / "startup" / "tt", ENVIRON)
+    startup.check(CASES / "startup" / "tt", ENVIRON)
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["startup_worst_pct = 99.5000", "farthest from DC: M2 after the 1 ms ramp at code 15"]
 
 
-def test_post_above_100(tmp_path, capsys, monkeypatch):
+def test_check_above_100(tmp_path, capsys, monkeypatch):
     monkeypatch.setitem(cell.RIGHT_STATE_UA, ("tt", 27.0), (20.0, 30.0))
     folder = edited_log(tmp_path, lambda text: text.replace("m1_fast_code0_pct = 100.3", "m1_fast_code0_pct = 106"))
-    post.startup(folder, ENVIRON)
+    startup.check(folder, ENVIRON)
     assert capsys.readouterr().out.splitlines()[0] == "startup_worst_pct = 106.0000"
 
 
-def test_post_missing_figure_fails(tmp_path):
+def test_check_missing_figure_fails(tmp_path):
     folder = edited_log(tmp_path, lambda text: text.replace("cell_code15_ua = 26.15\n", ""))
     with pytest.raises(ValueError, match="lacks cell_code15_ua"):
-        post.startup(folder, ENVIRON)
-    assert post.main(["startup"]) == 1
+        startup.check(folder, ENVIRON)
 
 
-def test_post_false_operating_point_fails(tmp_path, monkeypatch):
+def test_check_false_operating_point_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(cell.RIGHT_STATE_UA, ("tt", 27.0), (20.0, 30.0))
-    post.startup(CASES / "startup" / "tt", ENVIRON)
+    startup.check(CASES / "startup" / "tt", ENVIRON)
     folder = edited_log(tmp_path, lambda text: text.replace("cell_code8_ua = 26.15", "cell_code8_ua = 0.0031"))
     with pytest.raises(cell.CellStateError, match="DC at code 8"):
-        post.startup(folder, ENVIRON)
+        startup.check(folder, ENVIRON)
 
 
-def test_post_without_the_corner_fails():
+def test_check_without_the_corner_fails():
     with pytest.raises(cell.CellStateError, match="SIGNOFF_PROCESS"):
-        post.startup(CASES / "startup" / "tt", {"SIGNOFF_TEMP": "27"})
+        startup.check(CASES / "startup" / "tt", {"SIGNOFF_TEMP": "27"})
     with pytest.raises(ValueError, match="SIGNOFF_TEMP"):
-        post.startup(CASES / "startup" / "tt", {"SIGNOFF_PROCESS": "tt"})
+        startup.check(CASES / "startup" / "tt", {"SIGNOFF_PROCESS": "tt"})
 
 
 # written record
