@@ -9,6 +9,7 @@ import argparse
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -51,6 +52,18 @@ class Setup:
         self.temp = float(environ["SIGNOFF_TEMP"])
         self.process = cell.process(environ)
         self.schematic = [ROOT / "spice" / f"{block}.spice" for block in schematic]
+
+
+def commit(root=ROOT):
+    """The short commit of the worktree, with a note when tracked files differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    if head.returncode != 0 or not head.stdout.strip():
+        raise ValueError(f"git rev-parse failed in {root}: {head.stderr.strip()}")
+    status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
+    if status.returncode != 0:
+        raise ValueError(f"git status failed in {root}: {status.stderr.strip()}")
+    changed = [line for line in status.stdout.splitlines() if line and not line.startswith("??")]
+    return head.stdout.strip() + (" plus uncommitted changes" if changed else "")
 
 
 MACRO = ROOT / "spice" / "lna.spice"

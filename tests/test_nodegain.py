@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from joist_lna import nodegain
+from joist_lna import bench, nodegain
 
 LOG = Path(__file__).resolve().parent / "cases" / "nodegain" / "tt_command.log"
 
@@ -189,11 +189,11 @@ def test_commit_names_uncommitted_changes(tmp_path):
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, capture_output=True,
                           text=True).stdout.strip()
     (tmp_path / "scratch.txt").write_text("untracked\n")
-    assert nodegain.commit(tmp_path) == head
+    assert bench.commit(tmp_path) == head
     (tmp_path / "deck.sp").write_text("* deck, changed\n")
-    assert nodegain.commit(tmp_path) == f"{head} plus uncommitted changes"
+    assert bench.commit(tmp_path) == f"{head} plus uncommitted changes"
 
 
 def test_commit_outside_a_repository_fails(tmp_path):
     with pytest.raises(ValueError, match="rev-parse"):
-        nodegain.commit(tmp_path)
+        bench.commit(tmp_path)
