@@ -69,8 +69,8 @@ def trim_pins(resistance="1k"):
                      f"rt{bit} tsrc{bit} trim{bit} {resistance}" for bit in range(4))
 
 
-def circuit(setup, code, drive, macro=MACRO, dut=DUT, pad="rfin"):
-    """The macro in its bench: supply, IREF, trim pins, mixer loads, down-bond and the drive."""
+def circuit(setup, code, drive, macro=MACRO, dut=DUT, pad="rfin", pins="1k"):
+    """The macro in its bench: supply, IREF, trim pins through pins ohms, mixer loads, down-bond and the drive."""
     blocks = "".join(f'.include "{path}"\n' for path in setup.schematic)
     return f"""* joist-lna bench
 .include "{setup.header}"
@@ -86,7 +86,7 @@ def circuit(setup, code, drive, macro=MACRO, dut=DUT, pad="rfin"):
 * supply, reference and trim pins; IREF and the pins follow the supply node,
 * so that a power-up seed ramps them with it, and equal their set values at vdd
 {supply_lines()}
-{trim_pins()}
+{trim_pins(pins)}
 
 * mixer input and package
 cmixp outp 0 {MIXER_LOAD}

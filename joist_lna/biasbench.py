@@ -1,111 +1,203 @@
-"""Bias bench: the trim sweep of lna_bias with stand-in core devices, from operating points seeded by a power-up.
-
-Each operating point of the deck carries a seed mark, so ngspice solves it from
-the node voltages of a power-up (ngspice.seeded) rather than by gmin stepping.
-The deck echoes its readings, and the figures are worked out here.
-"""
+"""Bias bench: the trim sweep of the macro, with the saturation margin of every MOS of lna_bias."""
 
 import math
+import re
 import sys
+from collections import namedtuple
 
-from . import bench, cell, ngspice
+from . import bench, cell, ngspice, records
 
 SUPPLIES = (1.14, 1.2, 1.26)
 OPEN_DRIVE = 7
+JUDGED_CODES = (0, 8, 15)
+BIAS = "lna_bias"
+FINGERS_A_LINE = 10
 
-# devices that must stay saturated at every code; xbias.xpfollower is left out
-# because it leaves saturation where vgb rests just below vdd
-NMOS = ("xm1", "xm3", "xm2", "xm2c", "xfollower", "xtail", "xbias.xm1rep", "xbias.xm3rep", "xbias.xm2rep",
-        "xbias.xm2crep", "xbias.xnfix1", "xbias.xnfixed1", "xbias.xnshift1", "xbias.xnsink1", "xbias.xtailrep",
-        "xbias.xcasrep", "xbias.xfolrep")
-PMOS = ("xbias.xpfeed1", "xbias.xpfeed3", "xbias.xpfeed2", "xbias.xshift1", "xbias.xshift3", "xbias.xshift2",
-        "xbias.xpbleed", "xbias.xptail", "xbias.xpcas")
+# M1, M3 and M2 are the sums of their extracted fingers, grouped by gate and
+# diffusion nets as the operating-point record groups them. We read these rather
+# than the spirals above M1 and M2, because they read the devices themselves,
+# give M3 (which has no spiral) and M2 without adding the bleed back, and fail
+# on a finger that falls in no group.
+CORE_CURRENTS = {"current1": "m1", "current3": "m3", "current2": "m2"}
 
-CIRCUIT = """* joist-lna bias bench: trim sweep with stand-in core devices
-.include "{header}"
-.include "{netlist}"
-.param code=8 open=0
-
-* IREF and the trim pins follow the supply node, so that the power-up seed
-* ramps them with it; at vdd they hold their set values
-{supply}
-vsense vdd vdd_bias 0
-
-* trim pins through 1 kohm as in the macro's benches; open lifts them off their drivers
-{trims}
-
-xbias iref trim3 trim2 trim1 trim0 vg1 vg3 vg2 vcas output2 bleed vgb vbt vdd_bias 0 lna_bias
-
-* common gate
-rgate1 vg1 gate1 10k
-xm1 drain1 gate1 source1 0 sg13_lv_nmos w=40u l=0.13u ng=20
-rsource1 source1 0 0.55
-vdrain1 drain1 0 1.0
-
-* boost
-rgate3 vg3 gate3 10k
-xm3 drain3 gate3 0 0 sg13_lv_nmos w=80u l=0.13u ng=40
-vdrain3 drain3 0 1.0
-
-* canceller, its cascode and the RL2 units, with the bleed into the cascode source
-rgate2 vg2 gate2 10k
-xm2 drain2 gate2 source2 0 sg13_lv_nmos w=200u l=0.13u ng=100
-vsource2 source2 0 0
-xm2c output2 vcas drain2 0 sg13_lv_nmos w=200u l=0.13u ng=100
-vload2 vdd load2 0
-xrl2a load2 output2 0 rsil w=1.5u l=78u b=0
-xrl2b load2 output2 0 rsil w=1.5u l=78u b=0
-xrl2c load2 output2 0 rsil w=1.5u l=78u b=0
-vbleed bleed drain2 0
-
-* one follower with its tail
-rgatef vgb gatef 10k
-vfollower vdd drainf 0
-xfollower drainf gatef out 0 sg13_lv_nmos w=48u l=0.13u ng=24
-rgatet vbt gatet 10k
-xtail out gatet 0 0 sg13_lv_nmos w=40u l=0.26u ng=20
-"""
-
-READINGS = {
-    "current1": "-i(vdrain1)", "current3": "-i(vdrain3)", "current2": "i(vsource2)", "bleed": "i(vbleed)",
-    "drain2": "v(drain2)", "output2": "v(output2)", "supply": "i(vsense)", "vcas": "v(vcas)", "vgb": "v(vgb)",
-    "vbt": "v(vbt)", "out": "v(out)", "tail": "i(vfollower)", "cell": cell.vector("xbias"),
+# readings of every point
+NODES = {
+    "bleed": records.device_vector("xdut.xbias.xpbleed", "pmos", "ids"),
+    "drain2": "v(xdut.bleed)",
+    "output2": "v(xdut.d2)",
+    "vcas": "v(xdut.vcas)",
+    "vgb": "v(xdut.vgb)",
+    "vbt": "v(xdut.vbt)",
+    "outp": "v(outp)",
+    "outn": "v(outn)",
+    "tailp": records.device_vector("xdut.xbuf.xtp", "nmos", "ids"),
+    "tailn": records.device_vector("xdut.xbuf.xtn", "nmos", "ids"),
+    "followerp": records.device_vector("xdut.xbuf.xmp", "nmos", "ids"),
+    "followern": records.device_vector("xdut.xbuf.xmn", "nmos", "ids"),
+    "supply": "-i(vsup)",
+    "cell": cell.vector(bench.BIAS_PATH),
 }
+READINGS = tuple(CORE_CURRENTS) + tuple(NODES)
+
+DRIVE = """.param open=0
+
+* quiet 50 ohm source through the board filter
+rs src 0 50
+xfilt src rfin board_filter"""
 
 
-MARGINS = {f"margin:{device}": f"@n.{device}.nsg13_lv_{kind}[vds]-@n.{device}.nsg13_lv_{kind}[vdss]"
-           for kind, devices in (("nmos", NMOS), ("pmos", PMOS)) for device in devices}
+# exceptions to saturation
+
+Exemption = namedtuple("Exemption", "devices when reason")
+
+OFF_FLOOR = 10e-9
+HOT = 120.0
+BLEED_DRIVE = "xpdrive2"
+
+# Where each rule excuses a device:
+#   switch  every point, and its gate must sit on vdd or a trim pin
+#   triode  every point
+#   hot     at HOT and above
+#   off     where its own drain current is below OFF_FLOOR
+#   idle    where the bleed drive's current is below OFF_FLOOR
+#   rail    where the code drives its pin to the pull's own rail
+# The start-up sense is excused everywhere, because every point must also show
+# the cell in its right state.
+EXEMPTIONS = (
+    Exemption(tuple("""xsref1 xsref2 xsref3 xsref4 xsref5 xsref6 xsref7 xsref8 xsref9 xsref10 xsref11
+                       xsfix1 xsfix2 xsfix3 xsbit0_1 xsbit1_1 xsbit1_2 xsbit2_1 xsbit2_2 xsbit2_3 xsbit2_4
+                       xsbit3_1 xsbit3_2 xsbit3_3 xsbit3_4 xsbit3_5 xsbit3_6 xsbit3_7 xsbit3_8
+                       xsfixed1 xsfixed2 xsfixed3 xsfixed4 xsshift1 xsshift2 xsshift3 xsshift4
+                       xsrefcopy xscascode xslevel1 xslevel2""".split()), "switch",
+              "series switch of an IREF or trim unit, in triode whenever it is on"),
+    Exemption(tuple("""xnbit0_1 xnbit1_1 xnbit1_2 xnbit2_1 xnbit2_2 xnbit2_3 xnbit2_4
+                       xnbit3_1 xnbit3_2 xnbit3_3 xnbit3_4 xnbit3_5 xnbit3_6 xnbit3_7 xnbit3_8""".split()), "off",
+              "trim unit whose switch the code turns off"),
+    Exemption(("xrt",), "triode", "tail of the translinear loop, in triode to hold loop_ref below 0.9 V when hot"),
+    Exemption(("xnftrim",), "hot", "sink of the xra gate follower, two trim units in triode when hot"),
+    Exemption(("xnfcell",), "hot", "sink of the xrc and xrd gate follower, drawn as xnftrim"),
+    Exemption(("xstartsense",), "triode", "start-up sense, ten times its load once the cell runs, so in triode"),
+    Exemption(("xstart",), "off", "start-up device, off near 0 V of VGS once the cell runs"),
+    Exemption(("xsense", "xptarget"), "idle",
+              "level amplifier, railed with its output at vdd while d2 sits above its target and the bleed idles"),
+    Exemption(("xnfold",), "off", "diode of the bleed mirror, off with the bleed drive while the bleed idles"),
+    Exemption(("xpull3", "xpull2", "xpull1", "xpull0"), "rail",
+              "trim pin pull, in triode while a driver holds its pin at the pull's own rail"),
+)
+RULES = ("switch", "triode", "hot", "off", "idle", "rail")
+PIN = re.compile(r"trim(\d)$")
 
 
-def circuit(setup):
-    return CIRCUIT.format(header=setup.header, netlist=setup.netlist, supply=bench.supply_lines(),
-                          trims=bench.trim_pins("{1k+open*1e15}"))
+def exemption_table(devices, exemptions=EXEMPTIONS):
+    """{device: Exemption} of the table, checked against the bias block's devices in the netlist."""
+    known = {each.path: each for each in devices}
+    if any(row.when == "idle" for row in exemptions) and BLEED_DRIVE not in known:
+        raise records.RecordError(f"{BIAS} holds no bleed drive {BLEED_DRIVE}")
+    table = {}
+    for row in exemptions:
+        if row.when not in RULES:
+            raise records.RecordError(f"exception {row.reason!r}: no rule {row.when!r}")
+        for name in row.devices:
+            if name not in known:
+                raise records.RecordError(f"the exception table names {name}, which {BIAS} does not hold")
+            if name in table:
+                raise records.RecordError(f"the exception table names {name} twice")
+            device = known[name]
+            if row.when == "switch" and not (device.gate == "vdd" or PIN.match(device.gate)):
+                raise records.RecordError(f"{name} is listed as a switch, but its gate is on {device.gate}")
+            if row.when == "rail" and not PIN.match(device.drain):
+                raise records.RecordError(f"{name} is listed as a trim pin pull, but its drain is on {device.drain}")
+            table[name] = row
+    return table
 
 
-def point(tag, vdd, temp, code, opened=0):
+def excused(device, row, code, temp, values):
+    """Whether an exception row holds for a device at a judged code, from that point's readings."""
+    if row is None:
+        return False
+    if row.when in ("switch", "triode"):
+        return True
+    if row.when == "hot":
+        return temp >= HOT
+    if row.when == "off":
+        return abs(values[f"current:{device.path}"]) < OFF_FLOOR
+    if row.when == "idle":
+        return abs(values[f"current:{BLEED_DRIVE}"]) < OFF_FLOOR
+    bit = (code >> int(PIN.match(device.drain).group(1))) & 1
+    return bit == (1 if device.kind == "pmos" else 0)
+
+
+# netlist
+
+def read_netlist(text):
+    """(core finger groups, bias block transistors) of the netlist that the sign-off command wrote."""
+    cells = records.read_cells(text)
+    grouped = records.group_fingers(records.transistors(cells, records.CORE))
+    core = {name: [(f"{records.CORE_PATH}.{each.path}", each.kind)
+                   for each in sorted(grouped[group], key=lambda each: each.path)]
+            for name, group in CORE_CURRENTS.items()}
+    devices = records.transistors(cells, BIAS)
+    if not devices:
+        raise records.RecordError(f"{BIAS} holds no transistor")
+    return core, devices
+
+
+def margin_vector(device):
+    path = f"{bench.BIAS_PATH}.{device.path}"
+    return (f"{records.device_vector(path, device.kind, 'vds')}-{records.device_vector(path, device.kind, 'vdss')}",
+            records.device_vector(path, device.kind, "ids"))
+
+
+# deck
+
+def tags():
+    return [f"code{code}" for code in bench.CODES] + [f"supply{supply:g}" for supply in SUPPLIES] + ["open"]
+
+
+def expected(devices):
+    """{tag: names} of the readings that every point must echo; margins at the judged codes alone."""
+    device_names = [f"{quantity}:{each.path}" for each in devices for quantity in ("margin", "current")]
+    return {tag: list(READINGS) + (device_names if tag in {f"code{code}" for code in JUDGED_CODES} else [])
+            for tag in tags()}
+
+
+def point(tag, mark, core, devices=()):
     """Control lines that solve one operating point and give each reading as a line 'reading tag name'
     followed by 'reading = value'."""
-    lines = [ngspice.seed_mark(vdd, temp, code, params={"open": opened}), "op"]
-    # echo gives six digits, so each value follows its name in a print
-    lines.append("set numdgt = 12")
-    for name, vector in {**READINGS, **MARGINS}.items():
+    lines = [mark, "op"]
+    for name, fingers in core.items():
+        lines.append(f"let {name} = 0")
+        for start in range(0, len(fingers), FINGERS_A_LINE):
+            terms = " + ".join(records.device_vector(path, kind, "ids")
+                               for path, kind in fingers[start:start + FINGERS_A_LINE])
+            lines.append(f"let {name} = {name} + {terms}")
+    vectors = {name: name for name in CORE_CURRENTS} | NODES
+    for each in devices:
+        vectors[f"margin:{each.path}"], vectors[f"current:{each.path}"] = margin_vector(each)
+    for name, vector in vectors.items():
         lines += [f"let reading = {vector}", f"echo reading {tag} {name}", "print reading"]
     return lines
 
 
-def deck(setup):
-    lines = []
+def deck(setup, core, devices):
+    # echo gives six digits, so each value follows its name in a print
+    lines = ["set numdgt = 12"]
     for code in bench.CODES:
-        lines += point(f"code{code}", setup.vdd, setup.temp, code)
+        lines += point(f"code{code}", ngspice.seed_mark(setup.vdd, setup.temp, code, params={"open": 0}), core,
+                       devices if code in JUDGED_CODES else ())
     for supply in SUPPLIES:
-        lines += point(f"supply{supply:g}", supply, setup.temp, bench.MID_CODE)
-    # every trim pin open, which the pulls must read as code 8; the drivers sit
-    # at code 7 behind the open pins, so only the pulls can give code 8
-    lines += point("open", setup.vdd, setup.temp, OPEN_DRIVE, opened=1)
-    return circuit(setup) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+        lines += point(f"supply{supply:g}", ngspice.seed_mark(supply, setup.temp, bench.MID_CODE, params={"open": 0}),
+                       core)
+    # Every trim pin is opened, which the pulls must read as code 8. The drivers
+    # sit at code 7 behind the open pins, so only the pulls can give code 8.
+    lines += point("open", ngspice.seed_mark(setup.vdd, setup.temp, OPEN_DRIVE, params={"open": 1}), core)
+    circuit = bench.circuit(setup, bench.MID_CODE, DRIVE, pins="{1k+open*1e15}")
+    return circuit + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def readings(text):
+# readings
+
+def readings(text, wanted):
     """{tag: {name: value}} of the echoed readings; a garbled, repeated or missing value fails."""
     found = {}
     lines = text.splitlines()
@@ -116,38 +208,62 @@ def readings(text):
         after = lines[index + 1].split() if index + 1 < len(lines) else []
         if len(words) != 3 or len(after) != 3 or after[:2] != ["reading", "="]:
             raise ngspice.SimulationError(f"not a reading: {line.strip()!r}")
-        words.append(after[2])
         try:
-            value = float(words[3])
+            value = float(after[2])
         except ValueError as error:
             raise ngspice.SimulationError(f"not a reading: {line.strip()!r}") from error
         if not math.isfinite(value):
-            raise ngspice.SimulationError(f"{words[2]} at {words[1]} reads {words[3]}")
+            raise ngspice.SimulationError(f"{words[2]} at {words[1]} reads {after[2]}")
         values = found.setdefault(words[1], {})
         if words[2] in values:
             raise ngspice.SimulationError(f"{words[2]} at {words[1]} is echoed twice")
         values[words[2]] = value
-    expected = [f"code{code}" for code in bench.CODES] + [f"supply{supply:g}" for supply in SUPPLIES] + ["open"]
-    for tag in expected:
-        missing = set(READINGS) - set(found.get(tag, {}))
+    for tag, names in wanted.items():
+        missing = [name for name in names if name not in found.get(tag, {})]
         if missing:
-            raise ngspice.SimulationError(f"the run echoed no {', '.join(sorted(missing))} at {tag}")
+            shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+            raise ngspice.SimulationError(f"the run echoed no {shown} at {tag}")
     return found
 
 
+# figures
+
+def margins(found, devices, temp, exemptions=EXEMPTIONS):
+    """[(device, code, margin, current, exception or None)] at the judged codes, in the netlist's order."""
+    table = exemption_table(devices, exemptions)
+    rows = []
+    for each in devices:
+        for code in JUDGED_CODES:
+            values = found[f"code{code}"]
+            margin, current = values[f"margin:{each.path}"], values[f"current:{each.path}"]
+            row = table.get(each.path)
+            rows.append((each.path, code, margin, current, row if excused(each, row, code, temp, values) else None))
+    return rows
+
+
+def least(rows):
+    """{code: (margin, device)} of the least margin outside the exceptions at each judged code, and the
+    misses (margin, device, code) below zero."""
+    judged = [(margin, device, code) for device, code, margin, _, row in rows if row is None]
+    worst = {}
+    for code in JUDGED_CODES:
+        at_code = [(margin, device) for margin, device, each in judged if each == code]
+        if not at_code:
+            raise records.RecordError(f"every device is excused at code {code}")
+        worst[code] = min(at_code, key=lambda each: each[0])
+    return worst, [each for each in judged if each[0] < 0]
+
+
 def figures(found):
-    """The printed figures, in the order of the bias deck that came before this bench."""
+    """The printed figures, in the order of the bench that came before this one."""
     codes = [found[f"code{code}"] for code in bench.CODES]
-    for name in ("current1", "current3", "current2"):
+    for name in CORE_CURRENTS:
         if min(each[name] for each in codes) <= 0 or found["open"][name] <= 0:
             raise ngspice.SimulationError(f"{name} is zero or negative at a code")
     ideal = [(3 + code) / 11 for code in bench.CODES]
     trim_error = max(abs(each[name] / (codes[8][name] * share) - 1)
-                     for name in ("current1", "current3", "current2") for each, share in zip(codes, ideal))
-    open_error = max(abs(found["open"][name] / codes[8][name] - 1) for name in ("current1", "current3", "current2"))
-    margins = [(value, name.split(":", 1)[1], code) for code, each in enumerate(codes)
-               for name, value in each.items() if name.startswith("margin:")]
-    worst, worst_device, worst_code = min(margins)
+                     for name in CORE_CURRENTS for each, share in zip(codes, ideal))
+    open_error = max(abs(found["open"][name] / codes[8][name] - 1) for name in CORE_CURRENTS)
     cells = [found[f"supply{supply:g}"]["cell"] for supply in SUPPLIES]
     mid = codes[8]
     out = {
@@ -155,38 +271,80 @@ def figures(found):
         "cell_supply_pct": 100 * (max(cells) - min(cells)) / cells[1],
     }
     for name, label in (("current1", "m1"), ("current3", "m3"), ("current2", "m2")):
-        for code in (0, 8, 15):
+        for code in JUDGED_CODES:
             out[f"i_{label}_code{code}"] = codes[code][name] * 1e3
     out["trim_error_pct"] = 100 * trim_error
     out["i_bleed_code8"] = codes[8]["bleed"] * 1e3
     out["i_bleed_code15"] = codes[15]["bleed"] * 1e3
     out["bleed_share_pct"] = 100 * codes[8]["bleed"] / codes[8]["current2"]
-    for code in (0, 8, 15):
+    for code in JUDGED_CODES:
         out[f"d2_code{code}"] = codes[code]["output2"]
-    for code in (0, 8, 15):
+    for code in JUDGED_CODES:
         out[f"m2_vds_code{code}"] = codes[code]["drain2"]
     out["vcas_v"], out["vgb_v"], out["vbt_v"] = mid["vcas"], mid["vgb"], mid["vbt"]
-    out["follower_out_v"] = mid["out"]
-    out["i_tail_ma"] = mid["tail"] * 1e3
-    out["bias_supply_ma"] = (mid["supply"] + bench.IREF - mid["bleed"]) * 1e3
-    out["sat_margin_min_mv"] = worst * 1e3
+    out["follower_out_v"] = mid["outp"]
+    out["follower_out_n_v"] = mid["outn"]
+    out["i_tail_ma"] = mid["tailp"] * 1e3
+    out["i_tail_n_ma"] = mid["tailn"] * 1e3
+
+    # The bias block's supply current, with IREF and without the bleed, is what
+    # the supply gives beyond M1, M3, M2 and the followers. The bleed ends in M2,
+    # so M2's current covers it.
+    others = sum(mid[name] for name in ("current1", "current3", "current2", "followerp", "followern"))
+    out["bias_supply_ma"] = (mid["supply"] - others) * 1e3
     out["i_m1_open"] = found["open"]["current1"] * 1e3
     out["i_m3_open"] = found["open"]["current3"] * 1e3
     out["i_m2_open"] = found["open"]["current2"] * 1e3
     out["open_pins_error_pct"] = 100 * open_error
-    return out, (worst_device, worst_code)
+    return out
+
+
+def margin_table(rows):
+    """Lines of a table of every device's margin (mV) and drain current (uA) at the judged codes."""
+    by_device = {}
+    for device, code, margin, current, row in rows:
+        by_device.setdefault(device, {})[code] = (margin, current, row)
+    width = max(len(device) for device in by_device) + 2
+    heading = "".join(f"{f'code {code} mV':>12}{'uA':>10}" for code in JUDGED_CODES)
+    lines = ["device".ljust(width) + heading + "  exception"]
+    for device, values in by_device.items():
+        cells, reasons = "", []
+        for code in JUDGED_CODES:
+            margin, current, row = values[code]
+            mark = "*" if row else ("!" if margin < 0 else " ")
+            cells += f"{margin * 1e3:11.1f}{mark}{abs(current) * 1e6:10.3f}"
+            if row and row.reason not in reasons:
+                reasons.append(row.reason)
+        lines.append(device.ljust(width) + cells + "  " + "; ".join(reasons))
+    return lines
 
 
 def run(setup):
-    text = ngspice.run(deck(setup), setup.folder, "bias")
-    found = readings(text)
-    for code in bench.CODES:
-        cell.check(found[f"code{code}"]["cell"], setup.process, setup.temp,
-                   f"code {code}, {setup.temp:g} C and {setup.vdd:g} V")
-    out, (device, code) = figures(found)
+    core, devices = read_netlist(setup.netlist.read_text())
+    exemption_table(devices)
+    text = ngspice.run(deck(setup, core, devices), setup.folder, "bias")
+    found = readings(text, expected(devices))
+    for tag in tags():
+        cell.check(found[tag]["cell"], setup.process, setup.temp, f"{tag}, {setup.temp:g} C")
+    out = figures(found)
+    rows = margins(found, devices, setup.temp)
+    worst, misses = least(rows)
+    code = min(worst, key=lambda each: worst[each][0])
+    out["sat_margin_min_mv"] = worst[code][0] * 1e3
+    for each in JUDGED_CODES:
+        out[f"sat_margin_code{each}_mv"] = worst[each][0] * 1e3
+    out["sat_misses"] = len(misses)
     for name, value in out.items():
         print(f"{name} = {value:.10g}")
-    print(f"lowest saturation margin in {device} at code {code}")
+    print(f"lowest saturation margin in {worst[code][1]} at code {code}")
+    for each in JUDGED_CODES:
+        print(f"lowest at code {each}: {worst[each][1]}")
+    for margin, device, code in misses:
+        print(f"miss: {device} at code {code}, {margin * 1e3:.1f} mV")
+    print(f"saturation margin of every MOS of {BIAS}, {len(devices)} devices (* excused, ! out of saturation, "
+          f"off below {OFF_FLOOR * 1e9:g} nA)")
+    for line in margin_table(rows):
+        print(line)
 
 
 def main(argv=None):
