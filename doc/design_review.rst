@@ -569,7 +569,10 @@ Review of the slope-stage plan
      - high
      - Every MOS of lna_bias read from the netlist, with the real buffer and
        core.
-     - Open (pending ``bias-bench-every-device``).
+     - Closed: ``signoff sim signoff/lna.toml bias --corner
+       tt,ss_hot,ff_cold,ss_cold --samples 0`` at fe5b51a reads all 173
+       devices. The misses that it prints stay open (pending
+       ``bias-saturation``, ``bias-m2-headroom``, ``buffer-bias``).
    * - R4
      - A tail driven from the opposite input adds about 120 fF to b1 or b2.
      - high
