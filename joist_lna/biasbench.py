@@ -51,13 +51,11 @@ xfilt src rfin board_filter"""
 Exemption = namedtuple("Exemption", "devices when reason")
 
 OFF_FLOOR = 10e-9
-HOT = 120.0
 BLEED_DRIVE = "xpdrive2"
 
 # Where each rule excuses a device:
 #   switch  every point, and its gate must sit on vdd or a trim pin
 #   triode  every point
-#   hot     at HOT and above
 #   off     where its own drain current is below OFF_FLOOR
 #   idle    where the bleed drive's current is below OFF_FLOOR
 #   rail    where the code drives its pin to the pull's own rail
@@ -74,8 +72,9 @@ EXEMPTIONS = (
                        xnbit3_1 xnbit3_2 xnbit3_3 xnbit3_4 xnbit3_5 xnbit3_6 xnbit3_7 xnbit3_8""".split()), "off",
               "trim unit whose switch the code turns off"),
     Exemption(("xrt",), "triode", "tail of the translinear loop, in triode to hold loop_ref below 0.9 V when hot"),
-    Exemption(("xnftrim",), "hot", "sink of the xra gate follower, two trim units in triode when hot"),
-    Exemption(("xnfcell",), "hot", "sink of the xrc and xrd gate follower, drawn as xnftrim"),
+    Exemption(("xnftrim", "xnfcell"), "triode",
+              "sink of a gate follower inside a translinear loop, which sets the follower's output whatever the "
+              "sink carries, so triode only moves the follower's VGS"),
     Exemption(("xstartsense",), "triode", "start-up sense, ten times its load once the cell runs, so in triode"),
     Exemption(("xstart",), "off", "start-up device, off near 0 V of VGS once the cell runs"),
     Exemption(("xsense", "xptarget"), "idle",
@@ -84,7 +83,7 @@ EXEMPTIONS = (
     Exemption(("xpull3", "xpull2", "xpull1", "xpull0"), "rail",
               "trim pin pull, in triode while a driver holds its pin at the pull's own rail"),
 )
-RULES = ("switch", "triode", "hot", "off", "idle", "rail")
+RULES = ("switch", "triode", "off", "idle", "rail")
 PIN = re.compile(r"trim(\d)$")
 
 
@@ -111,14 +110,12 @@ def exemption_table(devices, exemptions=EXEMPTIONS):
     return table
 
 
-def excused(device, row, code, temp, values):
+def excused(device, row, code, values):
     """Whether an exception row holds for a device at a judged code, from that point's readings."""
     if row is None:
         return False
     if row.when in ("switch", "triode"):
         return True
-    if row.when == "hot":
-        return temp >= HOT
     if row.when == "off":
         return abs(values[f"current:{device.path}"]) < OFF_FLOOR
     if row.when == "idle":
@@ -228,7 +225,7 @@ def readings(text, wanted):
 
 # figures
 
-def margins(found, devices, temp, exemptions=EXEMPTIONS):
+def margins(found, devices, exemptions=EXEMPTIONS):
     """[(device, code, margin, current, exception or None)] at the judged codes, in the netlist's order."""
     table = exemption_table(devices, exemptions)
     rows = []
@@ -237,7 +234,7 @@ def margins(found, devices, temp, exemptions=EXEMPTIONS):
             values = found[f"code{code}"]
             margin, current = values[f"margin:{each.path}"], values[f"current:{each.path}"]
             row = table.get(each.path)
-            rows.append((each.path, code, margin, current, row if excused(each, row, code, temp, values) else None))
+            rows.append((each.path, code, margin, current, row if excused(each, row, code, values) else None))
     return rows
 
 
@@ -327,7 +324,7 @@ def run(setup):
     for tag in tags():
         cell.check(found[tag]["cell"], setup.process, setup.temp, f"{tag}, {setup.temp:g} C")
     out = figures(found)
-    rows = margins(found, devices, setup.temp)
+    rows = margins(found, devices)
     worst, misses = least(rows)
     code = min(worst, key=lambda each: worst[each][0])
     out["sat_margin_min_mv"] = worst[code][0] * 1e3

@@ -154,9 +154,9 @@ xrcc cell_drain iref cell_low vss sg13_lv_nmos w=2u l=1u ng=2 $ as xrbc
 xrdc slope_small iref slope_low vss sg13_lv_nmos w=16u l=1u ng=16 $ 8 times xrac
 xrt loop_source loop_ref vss vss sg13_lv_nmos w=4u l=1u ng=1 $ tail, in triode, wide enough that loop_ref stays below 0.9 V when hot
 xftrim vdd trim_drain loop_trim vss sg13_lv_nmos w=2u l=2u ng=1 $ long, so trim_drain clears the cascode when hot
-xnftrim loop_trim iref vss vss sg13_lv_nmos w=2u l=2u ng=1 $ two trim units, in triode when hot
+xnftrim loop_trim iref vss vss sg13_lv_nmos w=2u l=2u ng=1 $ two trim units; in triode at most corners, which the xra loop absorbs
 xfcell vdd cell_drain loop_cell vss sg13_lv_nmos w=2u l=2u ng=1
-xnfcell loop_cell iref vss vss sg13_lv_nmos w=2u l=2u ng=1
+xnfcell loop_cell iref vss vss sg13_lv_nmos w=2u l=2u ng=1 $ as xnftrim
 xcloop loop_ref vdd cap_cmim w=26u l=26u $ 1 pF, dominant pole of the tail loop
 xctrim trim_drain vdd cap_cmim w=18u l=18u $ 0.5 pF, dominant pole of the xra loop
 xccell cell_zero vdd cap_cmim w=26u l=26u $ 1 pF, as the tail loop shares loop_source

@@ -73,7 +73,7 @@ def test_exception_table_matches_the_schematic():
     _, devices = biasbench.read_netlist(netlist())
     table = biasbench.exemption_table(devices)
     assert "xpfollower" not in table and "xpcas" not in table and "xrb" not in table
-    assert table["xrt"].when == "triode" and table["xnftrim"].when == "hot"
+    assert table["xrt"].when == "triode" and table["xnftrim"].when == "triode"
     switches = [name for name, row in table.items() if row.when == "switch"]
     assert len(switches) == 11 + 3 + 15 + 4 + 4 + 2 + 2
 
@@ -97,14 +97,13 @@ def test_rules_of_the_exceptions():
     unit = Transistor("xnbit0_1", "nmos", "bit0_1_tap", "iref", "vss")
     sense = Transistor("xsense", "nmos", "sense_mirror", "sense", "tail_level")
     row = {rule: biasbench.Exemption((), rule, "reason") for rule in biasbench.RULES}
-    assert [biasbench.excused(pull_up, row["rail"], code, 27, {}) for code in (0, 8, 15)] == [False, True, True]
-    assert [biasbench.excused(pull_down, row["rail"], code, 27, {}) for code in (0, 8, 15)] == [True, True, False]
-    assert biasbench.excused(unit, row["off"], 0, 27, {"current:xnbit0_1": 9e-9})
-    assert not biasbench.excused(unit, row["off"], 0, 27, {"current:xnbit0_1": 11e-9})
-    assert biasbench.excused(sense, row["idle"], 0, 27, {"current:xpdrive2": -1e-12})
-    assert not biasbench.excused(sense, row["idle"], 8, 27, {"current:xpdrive2": 2e-6})
-    assert biasbench.excused(unit, row["hot"], 8, 120, {}) and not biasbench.excused(unit, row["hot"], 8, 27, {})
-    assert biasbench.excused(unit, row["triode"], 8, -40, {}) and not biasbench.excused(unit, None, 8, -40, {})
+    assert [biasbench.excused(pull_up, row["rail"], code, {}) for code in (0, 8, 15)] == [False, True, True]
+    assert [biasbench.excused(pull_down, row["rail"], code, {}) for code in (0, 8, 15)] == [True, True, False]
+    assert biasbench.excused(unit, row["off"], 0, {"current:xnbit0_1": 9e-9})
+    assert not biasbench.excused(unit, row["off"], 0, {"current:xnbit0_1": 11e-9})
+    assert biasbench.excused(sense, row["idle"], 0, {"current:xpdrive2": -1e-12})
+    assert not biasbench.excused(sense, row["idle"], 8, {"current:xpdrive2": 2e-6})
+    assert biasbench.excused(unit, row["triode"], 8, {}) and not biasbench.excused(unit, None, 8, {})
 
 
 # deck
@@ -180,7 +179,7 @@ def test_least_margin_outside_the_exceptions():
     values["code15"].update({"margin:xpcas": -0.035, "margin:xrt": -0.2})
     values["code0"]["margin:xrt"] = -0.3
     found = biasbench.readings(fake_log(DEVICES, values=values), biasbench.expected(DEVICES))
-    rows = biasbench.margins(found, DEVICES, 120.0, SHORT_TABLE)
+    rows = biasbench.margins(found, DEVICES, SHORT_TABLE)
     worst, misses = biasbench.least(rows)
     assert worst[15] == (pytest.approx(-0.035), "xpcas")
     assert worst[0] == (pytest.approx(0.05), "xpcas")
@@ -195,4 +194,4 @@ def test_every_device_excused_fails():
     found = biasbench.readings(fake_log(DEVICES), biasbench.expected(DEVICES))
     every = (biasbench.Exemption(("xpcas", "xrt", "xpdrive2"), "triode", "in triode"),)
     with pytest.raises(RecordError, match="excused at code 0"):
-        biasbench.least(biasbench.margins(found, DEVICES, 27.0, every))
+        biasbench.least(biasbench.margins(found, DEVICES, every))
