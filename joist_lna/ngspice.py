@@ -67,15 +67,19 @@ def _run(deck_text, folder, name, timeout, outputs):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
+        # ngspice prints its notes on stderr, so both streams go to one line-buffered pipe, which keeps
+        # each note beside the command that caused it
+        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name], cwd=folder, env=env,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)
     except FileNotFoundError as error:
-        raise SimulationError("ngspice is not on PATH") from error
+        raise SimulationError("stdbuf or ngspice is not on PATH") from error
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"ngspice ran past {timeout} s on {deck}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    text = done.stdout + done.stderr
+    text = done.stdout
+    if done.returncode == 127:
+        raise SimulationError(f"ngspice is not on PATH: {text.strip()[:200]}")
     log.write_text(text + f"\n{CPU_LINE} {cpu:.2f}\n")
     bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
     if done.returncode != 0 or bad:
@@ -263,22 +267,92 @@ def nodeset_lines(nodes):
 
 
 def chain_deck(netlist, points, chain, nodes, seeds, name):
-    """A deck that solves each chained mark from the operating point of the mark before it."""
+    """A deck that solves each chained mark from the operating point of the mark before it.
+
+    Each operating point follows an echo 'chain_mark N', so a note of gmin or
+    source stepping in the log can be traced to its mark.
+    """
     lines = ["set filetype=ascii"]
     for index, point in enumerate(points):
         if index in chain:
             # the values are taken while the plot of the operating point before is current
             lines += [f"let keep{number} = v({node})" for number, node in enumerate(nodes)]
             lines += _setting(point, [f"alterparam ns{number} = $&keep{number}" for number in range(len(nodes))])
-            lines += ["op", f"write {name}_seed{index}.raw"]
+            lines += [f"echo {CHAIN_MARK} {index}", "op", f"write {name}_seed{index}.raw"]
         elif index + 1 in chain:
             lines += _setting(point, [f"alterparam ns{number} = {seeds[index][node]:.15g}"
-                                      for number, node in enumerate(nodes)]) + ["op"]
+                                      for number, node in enumerate(nodes)]) + [f"echo {CHAIN_MARK} {index}", "op"]
     return netlist + nodeset_lines(nodes) + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
-# the log of a chain that fell back to gmin or source stepping, whose run is then repeated with power-ups
+CHAIN_MARK = "chain_mark"
 STEPPING = re.compile(r"gmin stepping|source stepping", re.I)
+
+
+def stepped(log):
+    """The first mark of a chain deck's log whose operating point fell back to gmin or source stepping, or None."""
+    mark = None
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == [CHAIN_MARK] and len(words) == 2:
+            mark = int(words[1])
+        elif STEPPING.search(line):
+            if mark is None:
+                raise SimulationError("a chain deck stepped before its first operating point")
+            return mark
+    return None
+
+
+def after(chain, mark):
+    """The marks chained, one after the other, behind mark."""
+    found, index = [], mark + 1
+    while index in chain:
+        found.append(index)
+        index += 1
+    return found
+
+
+def solve_chain(netlist, points, chain, nodes, seeds, folder, name, timeout):
+    """Seeds of the chained marks, from operating points one code step apart.
+
+    A mark whose operating point still falls back to stepping, where the
+    state changes between codes (the bleed starting, say), is powered up
+    instead, and the chain starts again from it; a head that steps fails.
+    """
+    remaining, attempt = dict(chain), 0
+    while remaining:
+        raws = {index: f"{name}_seed{index}.raw" for index in remaining}
+        suffix = f"_{attempt}" if attempt else ""
+        try:
+            log = _run(chain_deck(netlist, points, remaining, nodes, seeds, name), folder,
+                       f"{name}_chain{suffix}", timeout, list(raws.values()))
+            failed = stepped(log)
+        except SimulationError:
+            # A failed chain, such as a vmax warning met while stepping, is
+            # traced to the mark that stepped; failing that, every mark left
+            # is powered up.
+            written = Path(folder) / f"{name}_chain{suffix}.log"
+            if not written.is_file():
+                raise
+            failed = stepped(written.read_text())
+            if failed is None:
+                _run(seed_deck(netlist, points, name, only=set(remaining)), folder, f"{name}_seed_again{suffix}",
+                     timeout, list(raws.values()))
+                seeds.update((index, final_voltages(Path(folder) / raw)) for index, raw in raws.items())
+                return
+        if failed is not None and failed not in remaining:
+            raise SimulationError(f"the operating point of mark {failed} stepped from its power-up seed")
+        redo = [] if failed is None else [failed] + after(remaining, failed)
+        for index, raw in raws.items():
+            if index not in redo:
+                seeds[index] = final_voltages(Path(folder) / raw)
+        if failed is None:
+            break
+        _run(seed_deck(netlist, points, name, only={failed}), folder, f"{name}_seed_again{suffix}", timeout,
+             [raws[failed]])
+        seeds[failed] = final_voltages(Path(folder) / raws[failed])
+        remaining = {index: remaining[index] for index in redo[1:]}
+        attempt += 1
 
 
 def seeded(deck_text, folder, name, timeout=1800):
@@ -306,16 +380,8 @@ def seeded(deck_text, folder, name, timeout=1800):
     nodes = [node for node in sorted(seeds[heads[0]]) if "probe" not in node.lower()]
 
     if chain:
-        raws = [f"{name}_seed{index}.raw" for index in sorted(chain)]
-        try:
-            log = _run(chain_deck(netlist, points, chain, nodes, seeds, name), folder, f"{name}_chain", timeout, raws)
-            if STEPPING.search(log):
-                raise SimulationError("a chained operating point fell back to stepping")
-        except SimulationError:
-            # each such mark is then powered up as the others are
-            _run(seed_deck(netlist, points, name, only=set(chain)), folder, f"{name}_seed_again", timeout, raws)
-        for index, raw in zip(sorted(chain), raws):
-            seeds[index] = final_voltages(Path(folder) / raw)
+        solve_chain(netlist, points, chain, nodes, seeds, folder, name, timeout)
+        for index in chain:
             if sorted(seeds[index]) != sorted(seeds[heads[0]]):
                 raise SimulationError(f"the seed of mark {index} holds other nodes than the first")
 

@@ -255,3 +255,36 @@ def test_a_chain_that_fails_is_powered_up_again(tmp_path, monkeypatch):
     ngspice.run(CHAINED, tmp_path, "diode")
     assert (tmp_path / "diode_seed_again.log").is_file()
     assert (tmp_path / "diode_seed_again.sp").read_text().count("\ntran ") == 2
+
+
+def test_stepping_is_traced_to_its_mark():
+    log = "chain_mark 3\nNote: Starting dynamic gmin stepping\nchain_mark 4\n"
+    assert ngspice.stepped(log) == 3
+    assert ngspice.stepped("chain_mark 3\nchain_mark 4\nNote: Starting source stepping\n") == 4
+    assert ngspice.stepped("chain_mark 3\n") is None
+    with pytest.raises(SimulationError, match="before its first"):
+        ngspice.stepped("Note: Starting dynamic gmin stepping\nchain_mark 3\n")
+    assert ngspice.after({1: 0, 2: 1, 3: 2, 6: 5}, 1) == [2, 3]
+    assert ngspice.after({1: 0, 2: 1, 3: 2, 6: 5}, 3) == []
+
+
+def test_a_mark_that_steps_is_powered_up_and_the_chain_goes_on(tmp_path, monkeypatch):
+    points = [{"code": str(code), "vdd": "1", "temp": "27", "zero": False} for code in range(5)]
+    chain = ngspice.seed_chain(points)
+    calls = []
+
+    def fake_run(deck, folder, name, timeout, outputs):
+        calls.append((name, sorted(outputs)))
+        for output in outputs:
+            (Path(folder) / output).write_text("No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n"
+                                               f"Values:\n 0\t{len(calls)}\n")
+        # the first chain steps at mark 2
+        return "chain_mark 0\nchain_mark 1\nchain_mark 2\nNote: Starting dynamic gmin stepping\n" \
+            if name == "d_chain" else ""
+
+    monkeypatch.setattr(ngspice, "_run", fake_run)
+    seeds = {0: {"a": 0.0}}
+    ngspice.solve_chain("* net\nvsup vdd 0 {vdd}\n", points, chain, ["a"], seeds, tmp_path, "d", 10)
+    assert [name for name, _ in calls] == ["d_chain", "d_seed_again", "d_chain_1"]
+    assert calls[1][1] == ["d_seed2.raw"] and calls[2][1] == ["d_seed3.raw", "d_seed4.raw"]
+    assert seeds[1] == {"a": 1.0} and seeds[2] == {"a": 2.0} and seeds[4] == {"a": 3.0}
