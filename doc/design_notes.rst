@@ -937,6 +937,218 @@ state reads as before to 0.01 uA, the least current of the 120 C right state
 at tt 114.257 against 114.251 uA. The seeds cost 1 to 3 s a mark, which the direct convergence pays
 back: the loops bench at tt took 23 s against 45 s before.
 
+Bias settling against DC
+------------------------
+
+A 1.5 us power-up of the macro at ss_cold showed d2 about 25 mV below its DC
+level from 300 to 620 ns, while the function bench passed. The bench judged
+each node against the mean of its own tone window, so a plateau that lasted
+through the window looked settled.
+
+The function bench now judges every node against its DC level. The DC level
+is the operating point at the corner and mid-scale code, and it is trusted
+only where that point and a 3 us power-up of the same circuit agree within
+1 mV: the operating point is solved from the nodesets of that power-up, so the
+two part wherever the power-up has not reached DC. The bench then powers the
+macro up from 0 V and fails when any node lies more than 1 mV from its DC level
+at the tone's start. Ten nodes of the extracted core are left out, each
+listed in the log. They are the bodies of the core's resistors (the six rsil
+units, the three gate resistors and R3), which Magic extracts as nets of their
+own with only capacitance on them, tied to ground through 1e15 ohm. The kit's
+resistor cards already carry that capacitance, and such a net has no DC level:
+the operating point puts it at 0 V and the ramp leaves it wherever its
+capacitive divider puts it (up to 0.40 V at tt).
+
+With the tone at 400 ns this failed at two corners (``signoff sim
+signoff/lna.toml function --samples 0``, run folder ``build/scratch/fn1``):
+
+- ss_cold: 17 nodes, the bleed gate 297 mV from DC and d2 58 mV below it.
+- ss_hot: 14 nodes, b1 and d1 2.95 mV below DC.
+
+Cause at ss_cold: at this corner the bleed runs at mid-scale, and the level
+loop reaches its operating point from the idle side. The M2 replica loop brings
+vg2 up only at 150 to 175 ns, d2 then falls to 0.633 V, 51 mV below its target
+of 0.6 vdd, and the level amplifier's output has to slew from vdd to 0.75 V on
+its 3.7 pF (``xco``) before the bleed turns on. With an input error of 51 mV the
+amplifier gives that capacitor about 7 uA, so the output takes from 227 to
+450 ns, and d2 settles at 560 ns after one overshoot. Cause at ss_hot: after
+the level loop has settled at 300 ns, the slope stage's translinear loops
+creep the last few millivolts, and d1 and b1 reach 1 mV only at 438 ns.
+
+Fix: the tone starts at 800 ns. The step grows freely during the power-up and
+is held to 2 ps only from the tone's start (section "CI time"), so the longer
+power-up costs little. Settling times within 1 mV, the slowest node of each
+run, from the same command with the tone at 800 ns (``build/scratch/fn800``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slowest node
+     - Settled at (ns)
+     - Tone gain (dB)
+   * - tt
+     - b1
+     - 303
+     - 13.126
+   * - ss_hot
+     - b1
+     - 438
+     - 10.194
+   * - ff_cold
+     - outp
+     - 214
+     - 15.772
+   * - ss_cold
+     - b2
+     - 560
+     - 12.047
+   * - ff, 120 C, 1.14 V
+     - b1
+     - 363
+     - 12.719
+
+The aim of 300 ns is missed at ss_hot, ss_cold and the crossing. One attempt:
+
+1. ``xco`` from 3.7 to 1.8 pF, for twice the slew of the level amplifier's
+   output (scratch runs with the tone at 1.5 us): ss_cold settled at 526 ns
+   against 556 ns, ss_hot at 432 ns, and the level loop's margin fell to
+   37.0 degrees at ff_cold (``loops`` at every corner), below the locked 45.
+   Not kept.
+
+The level loop reaches its operating point by slewing from the idle side,
+because the same loop leaves the bleed idle at other codes and corners, and
+the slope stage's loops run on a few microamperes in weak inversion. Both are
+reworked with the bleed in the noise work. The ss_cold tone gain now reads
+12.05 dB against the 12.14 dB that the old bench read off its DC level.
+
+Bias bench on the whole macro
+-----------------------------
+
+The bias bench used to retype a 48/40 um buffer and a stand-in core around
+lna_bias and read a fixed list of 26 devices. It now runs the macro itself
+(the extracted core, lna_buf and lna_bias) and reads VDS - VDsat of every MOS
+that the netlist gives for lna_bias, 173 devices, at codes 0, 8 and 15. M1, M3
+and M2 are the sums of their extracted fingers grouped by gate net. The
+exceptions are one table in ``joist_lna/biasbench.py``, each with its rule:
+the series switches of the IREF and trim units (their gates on vdd or a trim
+pin), trim units whose switch is off (below 10 nA), the translinear tail xrt,
+the start-up sense and start-up device, the level amplifier and the bleed
+mirror's diode while the bleed idles, the trim-pin pulls where a driver holds
+the pin at their own rail, and the follower sinks xnftrim and xnfcell.
+
+The follower sinks were drawn to be in triode only when hot, but the bench
+put them 101 and 105 mV into triode at tt, code 0. Each feeds a gate follower
+inside a translinear loop, which sets the follower's output whatever the sink
+carries, so triode only moves the follower's VGS; they are listed as triode by
+design. ``trim_error_pct`` reads 21.4% at tt against 10.2% with the stand-ins,
+because the core's drains now move with the load where the stand-ins held
+them at 1.0 V; its worst point is M1 at code 0.
+
+The bench also found xrb at code 15 (down to -7.7 mV at ff_cold) and its
+cascode xrbc at ss_hot (-90 mV at code 15) out of saturation. Both sit between
+loop_ref and loop_source, and the tail xrt, drawn wide to keep loop_ref below
+0.9 V, held loop_ref at only 0.36 V when hot.
+
+Fix: xrbc and xrcc four times wider (8 um), for about 50 mV less VGS under
+xrb and xrc, and xrt from 4 to 1.25 um wide, which lifts loop_ref. With xrt at
+1 um by 4 um loop_ref rose so far that xpref, the PMOS feeding it, left
+saturation at every corner (-161 mV at ss_hot) and the trim error rose to
+132%; at 1 um by 1 um xpref still missed at ss_hot, code 0 (-13 mV). At
+1.25 um xrb keeps 48 mV or more and xrbc 35 mV or more at every corner and
+code, xpref 102 mV or more, and the trim error moves from 28.0 to 30.1% at
+ss_hot (scratch runs of ``signoff sim signoff/lna.toml bias --corner
+tt,ss_hot,ff_cold,ss_cold --samples 0``).
+
+Still out of saturation after that change, at codes 0, 8 and 15:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+     - Least margin (mV)
+   * - xpfollower
+     - feed of the follower replica
+     - -11.3 at tt, -85.6 at ss_hot, -42.3 at ss_cold
+   * - xpcas
+     - feed of the cascode replica; vcas sits 70 to 120 mV under vdd at the
+       slow corners
+     - -35.2 at ss_hot, -31.0 at ss_cold
+   * - xnlevel1, xnlevel2
+     - tail units of the level amplifier, under a pair whose gates sit at
+       0.6 vdd
+     - -97.3 at ss_hot, -19.6 at ss_cold
+   * - xncascode
+     - IREF unit under the cell's cascode bias
+     - -28.7 at ss_hot
+   * - xm2rep, xshift2
+     - M2 replica and its shifter
+     - -15.9 and -19.9 at ss_hot, code 15
+   * - xcn2
+     - the constant-gm cell's wide device
+     - -20.3 at ff_cold
+
+Each IREF unit (1 um by 2 um at 9 uA) needs about 0.37 V at ss_hot, which the
+level amplifier's tail and the cell's cascode bias do not leave it. They stay
+on the pending list with the follower feed, which the buffer's rework takes
+up.
+
+CI time
+-------
+
+A clean-clone ``.ci/run`` took 64 minutes on 8 cores (a09680a). The
+function bench cost about 19 minutes of CPU at each corner, because it ran
+the whole macro at 2 ps steps over 464 ns, and it ran six times (four corners,
+the crossing and the buffer fault). The trim search cost about 110 s in every
+bench that repeats it, most of it in sixteen power-up seeds of 3 us, one a
+code. Two changes bring CI under the specification's aim of 30 minutes.
+
+The function bench runs its power-up with ngspice's ``nostepsizelimit`` set,
+so the step grows as far as the truncation error allows (466 points for the
+first 300 ns at tt). A ``stop when`` at the tone's start pauses the run, the
+bench writes every node there, unsets the variable and resumes. ngspice sets
+the transient up again on ``resume``, so from the tone's start the step is
+held to 2 ps. Against a run at 2 ps throughout, with the same tone and window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 2 ps throughout (dB)
+     - 2 ps from the tone (dB)
+     - Difference (dB)
+   * - tt, tone at 300 ns (scratch runs in ``/work``)
+     - 13.13953
+     - 13.13970
+     - 0.00017
+TWO_PS_ROWS
+
+Marks one code step apart are seeded from the operating point of the mark
+before them, in one deck that solves each in turn (``ngspice.solve_chain``).
+One code step moves every current by a few percent, and the operating point
+converges directly from its neighbour. Where the state changes between two
+codes, as where the bleed starts on a mismatch sample at tt, that operating
+point falls back to gmin stepping. The chain deck echoes each mark before its
+operating point, so the stepping note is traced to that mark, which is then
+powered up like a head of a chain, and the chain starts again from it. The
+trim search at tt went from 115 s of seeds to 9 s of one power-up and 19 s of
+chain, and its readings equal those of the power-up seeds to 1e-5 ohm
+(``build/scratch/chain1``: code 8 and 51.26 ohm at tt, code 10 and 53.102 ohm
+at ss_cold, and the crossing as before).
+
+Each ngspice run of the project's runner writes its CPU time as the last line
+of its log, and ``make cpu-time`` adds them up over the last sign-off run:
+
+.. literalinclude:: cpu_time.txt
+   :language: text
+
+The power bench is a plain deck that the sign-off command runs, and takes a
+few seconds. CI installs nothing large, so on 8 cores its time is about the
+CPU time over 8, plus the tail of the longest benches (the model bench at
+about 6 minutes a corner) and the two planted faults, which run after the
+spec check.
+
 Recorded runs of the review findings
 ------------------------------------
 

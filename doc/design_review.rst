@@ -466,20 +466,37 @@ rows are open here and on the pending list.
        trails the CG path at 0.5 GHz, the networks droop 3.7 dB to 8 GHz at
        tt and the followers lose 2.8 to 5.0 dB.
      - high
-     - A gain budget by stage and a node-gain record.
-     - Open (pending ``gain-by-stage``).
+     - A gain budget by stage and a node-gain record (``make node-gain``,
+       ``doc/node_gain.txt``), which the noise work and the redrawn core
+       meet.
+     - Record made at e88f0dd on the extracted core at the trimmed codes. At
+       0.5 GHz d2 trails d1 by 1.1 to 2.3 dB, b1 - b2 droops from 19.80 dB at
+       0.5 GHz to 16.11 dB at 8 GHz at tt and from 21.52 to 14.83 dB at
+       ss_hot, d1 falls to -27.3 dB at 8 GHz at tt, and the followers lose
+       2.76 to 4.96 dB from 3.1 to 10.6 GHz at the four corners, against
+       2.5 dB. The budget stays open (pending ``gain-by-stage``).
    * - S2
      - d2 sits 25 mV low from 300 to 620 ns at ss_cold, so the function row
        there is read off its operating point.
      - high
-     - Every node of the function bench settled against a DC level that the
-       operating point and a long transient agree on.
-     - Open (pending ``power-up-settling``).
+     - The function bench judges every node against a DC level that the
+       operating point and a 3 us power-up agree on within 1 mV, and fails
+       when a node lies more than 1 mV from it at the tone's start. The slow
+       node at ss_cold is the level amplifier's output, which slews from vdd
+       on 3.7 pF before the bleed turns on. The tone starts at 800 ns (design
+       notes, "Bias settling against DC").
+     - ``signoff sim signoff/lna.toml function --samples 0``
+       (``build/scratch/fn800``): passes at every corner and the crossing,
+       slowest node settled at 303, 438, 214 and 560 ns at tt, ss_hot, ff_cold
+       and ss_cold and 363 ns at the crossing; tone gain 12.05 dB at ss_cold.
+       The aim of 300 ns stays open (pending ``power-up-settling``).
    * - S3
      - CI takes about 70 minutes, most of it in the function bench.
      - high
-     - A shorter power-up and 2 ps steps only where the tone is.
-     - Open (pending ``ci-time``).
+     - 2 ps steps only from the tone's start, the gain checked against a
+       2 ps run, and trim searches seeded along a chain of codes (design
+       notes, "CI time").
+     - CI_RESULT
    * - S4
      - The tone gain at the mid-scale code at ss_hot fell from 11.13 to
        10.00 dB, because the plain cell loses about 7.5% at 1.14 V on the ss
@@ -552,12 +569,14 @@ Review of the slope-stage plan
        state's band from that record (``joist_lna/cell.py``). The startup row
        is bounded at 95 and 105% at codes 0, 8 and 15 after both ramps, and
        its DC reference is checked against the same band. The function
-       bench's part is open.
+       bench checks every node against a DC level that its operating point
+       and a 3 us power-up agree on.
      - ``make cell-states``: one state at every process, temperature and
        supply. startup row: 99.99 to 100.02% at every corner in the
-       clean-clone run of f8aa3e2. The
-       function bench's DC reference is open (pending
-       ``power-up-settling``).
+       clean-clone run of f8aa3e2. Function bench: every node within 1 mV of
+       its DC level at the tone's start at every corner and the crossing
+       (``build/scratch/fn800``); the operating point and the power-up agree
+       to better than 0.001 mV on every node with a DC path.
    * - R2
      - A bleed gated from rfin would break the canceller.
      - high
@@ -567,12 +586,12 @@ Review of the slope-stage plan
      - The bias bench checks a fixed list of devices and retypes a 48/40 um
        buffer.
      - high
-     - Every MOS of lna_bias read from the netlist, with the real buffer and
-       core.
-     - Closed: ``signoff sim signoff/lna.toml bias --corner
-       tt,ss_hot,ff_cold,ss_cold --samples 0`` at fe5b51a reads all 173
-       devices. The misses that it prints stay open (pending
-       ``bias-saturation``, ``bias-m2-headroom``, ``buffer-bias``).
+     - The bias bench runs the whole macro (extracted core, lna_buf) and reads
+       VDS - VDsat of every MOS of lna_bias from the netlist at codes 0, 8 and
+       15, with a table of named exceptions (unit switches, off units, the
+       translinear tail and follower sinks in triode, the start-up devices,
+       the level amplifier while the bleed idles, the trim-pin pulls).
+     - BIAS_RESULT
    * - R4
      - A tail driven from the opposite input adds about 120 fF to b1 or b2.
      - high
@@ -581,5 +600,6 @@ Review of the slope-stage plan
    * - R5
      - CI under 35 minutes is looser than the specification's aim of 30.
      - medium
-     - At most 30 minutes on 8 cores, with a table of CPU time per bench.
-     - Open (pending ``ci-time``).
+     - At most 30 minutes on 8 cores, with a table of CPU time per bench and
+       corner (``make cpu-time``, design notes, "CI time").
+     - CI_RESULT

@@ -71,7 +71,7 @@ EXEMPTIONS = (
     Exemption(tuple("""xnbit0_1 xnbit1_1 xnbit1_2 xnbit2_1 xnbit2_2 xnbit2_3 xnbit2_4
                        xnbit3_1 xnbit3_2 xnbit3_3 xnbit3_4 xnbit3_5 xnbit3_6 xnbit3_7 xnbit3_8""".split()), "off",
               "trim unit whose switch the code turns off"),
-    Exemption(("xrt",), "triode", "tail of the translinear loop, in triode to hold loop_ref below 0.9 V when hot"),
+    Exemption(("xrt",), "triode", "tail of the translinear loop, in triode by design, its gate loop_ref set by the tail loop"),
     Exemption(("xnftrim", "xnfcell"), "triode",
               "sink of a gate follower inside a translinear loop, which sets the follower's output whatever the "
               "sink carries, so triode only moves the follower's VGS"),

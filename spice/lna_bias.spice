@@ -149,10 +149,10 @@ xrb ref_low loop_trim loop_source vss sg13_lv_nmos w=160u l=0.5u ng=32 $ 16 time
 xrc cell_low loop_cell loop_source vss sg13_lv_nmos w=160u l=0.5u ng=32 $ as xrb
 xrd slope_low loop_cell vss vss sg13_lv_nmos w=80u l=0.5u ng=16 $ 8 times xra
 xrac trim_drain iref trim_low vss sg13_lv_nmos w=2u l=1u ng=2 $ narrow, so trim_low sits near 0.2 V and trim_drain clears it when hot
-xrbc loop_ref iref ref_low vss sg13_lv_nmos w=2u l=1u ng=2
-xrcc cell_drain iref cell_low vss sg13_lv_nmos w=2u l=1u ng=2 $ as xrbc
+xrbc loop_ref iref ref_low vss sg13_lv_nmos w=8u l=1u ng=8 $ wide, for a low VGS, so xrb keeps its VDS at code 15
+xrcc cell_drain iref cell_low vss sg13_lv_nmos w=8u l=1u ng=8 $ as xrbc, so xrb and xrc sit at the same VDS
 xrdc slope_small iref slope_low vss sg13_lv_nmos w=16u l=1u ng=16 $ 8 times xrac
-xrt loop_source loop_ref vss vss sg13_lv_nmos w=4u l=1u ng=1 $ tail, in triode, wide enough that loop_ref stays below 0.9 V when hot
+xrt loop_source loop_ref vss vss sg13_lv_nmos w=1.25u l=1u ng=1 $ tail, in triode; narrow enough that loop_ref keeps xrbc saturated when hot, wide enough for xpref at code 0
 xftrim vdd trim_drain loop_trim vss sg13_lv_nmos w=2u l=2u ng=1 $ long, so trim_drain clears the cascode when hot
 xnftrim loop_trim iref vss vss sg13_lv_nmos w=2u l=2u ng=1 $ two trim units; in triode at most corners, which the xra loop absorbs
 xfcell vdd cell_drain loop_cell vss sg13_lv_nmos w=2u l=2u ng=1

@@ -96,15 +96,24 @@ and the sign-off command `signoff`, which is installed on the machine and
 judges the design. Only `SIGNOFF PASS`, the last line of `signoff run`, is
 signed off; `SIGNOFF OPEN` means that everything missed is on the pending list.
 
-    make          # makes the venv, draws the core and prints the figures of every bench at tt
+    make          # the venv, the drawn core, and the benches of the main rows at tt
     make test     # runs the tests, then signoff run on signoff/lna_core.toml and signoff/lna.toml
+
+`make` runs `signoff sim signoff/lna.toml function power trim sparams noise
+linearity --corner tt --samples 0`, which prints every figure of those benches
+at tt and judges each row that uses them there. `--corner tt` also moves the
+two crossing rows (zin_trimmed_fast_hot and function_fast_hot, meant for the
+ff process at 120 C and 1.14 V) to the tt process at 120 C and 1.14 V. MAKE_TIME
+`make` stops with a non-zero exit while a row that it runs is missed, and
+today MAKE_MISSES
 
 `make layout` draws the core into `build/gds/lna_core.gds` with the kit's PCells
 (through `$PYTHON_EXE`, which has the klayout module) and gdstk, and
 `make layout-png` redraws `doc/lna_core_layout.png`. `make sparams`,
 `make noise`, `make linearity`, `make trim` and `make loops` run one bench at
-tt. Every bench that starts from an operating point (trim, sparams, noise,
-linearity, yin, model, sweep, loops, oppoint, noisebreak and nodegain) reads the current
+tt. Every bench that starts from an operating point (function, bias, trim,
+sparams, noise, linearity, yin, model, sweep, loops, oppoint, noisebreak and
+nodegain) reads the current
 of the constant-gm cell after each operating point, at 27 C and 1.2 V where
 the trim conditions are set and at the corner otherwise, and fails when it
 lies outside the right state's band for that process and temperature, because
@@ -123,7 +132,8 @@ noise to `doc/noise_breakdown.txt`, and still runs on the schematics.
 `make startup` writes the start-up record of the bias block to
 `doc/startup.txt`. `make node-gain` writes the gain from the pad to d1, d2,
 b1 - b2 and the output at seven frequencies, with the followers' own gain, at
-every corner and its trimmed code to `doc/node_gain.txt`. `make yin` records the core admittance at the pad at every corner, and
+every corner and its trimmed code to `doc/node_gain.txt`. `make yin` records
+the core admittance at the pad at every corner, and
 `make filter` fits the board filter to it and writes `spice/board.spice` and
 `spice/input_mim.spice`. `make gmid` writes the gm/ID tables to `build/gmid/`.
 
@@ -145,6 +155,9 @@ corner and steps two tones 100 MHz apart across the band, with three points
 repeated on transistors at tt, and writes `doc/linearity_sweep.txt` and
 `doc/linearity_sweep.csv`.
 
+`make cpu-time` adds up the CPU time of every ngspice run of the last whole
+sign-off run into `doc/cpu_time.txt`, a table of each bench at each corner.
+
 `make datasheet` reads the last whole sign-off run in `build/signoff/lna` and
 the sweep, and writes `doc/datasheet_tables.rst` and the plots in `doc/plots/`
 for `doc/datasheet.rst`. It does not start a run itself.
@@ -155,9 +168,9 @@ for `doc/datasheet.rst`. It does not start a run itself.
 |---|---|
 | spice/ | one block a file (`lna_cg`, `lna_cs`, `lna_core`, `lna_buf`, `lna_bias`), the macro `lna.spice` with the estimates of the wiring outside the core, the lumped passives and spirals, and the generated filter |
 | layout/ | the gdstk script of the core and the picture script |
-| benches/ | plain ngspice decks (function, power) |
+| benches/ | plain ngspice decks (power, and the rsil unit's capacitance) |
 | model/ | the Verilog-A model |
-| joist_lna/ | measurement code, the trim procedure and command benches (the bias and startup benches among them), the ngspice runner that solves each operating point from a power-up seed, the bias loop probe, the design records, the filter fit, the model's fit and bench, the linearity sweep, the datasheet generator, gm/ID tables |
+| joist_lna/ | measurement code, the trim procedure and command benches (the function, bias, startup and node-gain benches among them), the ngspice runner that solves each operating point from a power-up seed, the bias loop probe, the design records, the filter fit, the model's fit and bench, the linearity sweep, the datasheet generator, gm/ID tables |
 | tests/ | pytest, with the inputs the tests write in tests/cases/ and the planted layout and circuit faults in tests/faults/ |
 | signoff/ | `lna.toml` and `lna_core.toml`, the copies of the locked limits, the pending list |
 | doc/ | datasheet with its generated tables and plots, design review, design notes, the design records, the linearity sweep, the filter fit report and the layout picture |
