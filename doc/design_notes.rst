@@ -1122,7 +1122,13 @@ held to 2 ps. Against a run at 2 ps throughout, with the same tone and window:
      - 13.13953
      - 13.13970
      - 0.00017
-TWO_PS_ROWS
+   * - tt, tone at 800 ns, the bias of f4f27a8 (scratch runs in ``/work``)
+     - 13.1263
+     - 13.1263
+     - below 0.0001
+
+The same pair at ss_hot was not finished: the run at 2 ps throughout keeps
+every node at 400,000 time points and was killed for want of memory.
 
 Marks one code step apart are seeded from the operating point of the mark
 before them, in one deck that solves each in turn (``ngspice.solve_chain``).

@@ -8,7 +8,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from .bench import commit
-from .ngspice import CPU_LINE
+from .ngspice import CPU_LINE, record_exit
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
 SAMPLE = re.compile(r"^(\w+?)_sample_\d+$")
@@ -98,13 +98,7 @@ def main(argv=None):
     parser.add_argument("--command", required=True, help="the command that made the record, for its first line")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
-    try:
-        write(args.build, args.command, args.output)
-    except (ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"written: {args.output}")
-    return 0
+    return record_exit(lambda: write(args.build, args.command, args.output), args.output)
 
 
 if __name__ == "__main__":

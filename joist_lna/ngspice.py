@@ -448,3 +448,42 @@ def printed(text, name):
     if not found:
         raise SimulationError(f"the run printed no value of {name}")
     return float(found[-1])
+
+
+def logged_figures(log, names):
+    """{name: value} of the figures 'name = number' that a bench printed in its log; each name exactly once."""
+    path = Path(log)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    wanted = set(names)
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"^(\w+)\s*=\s*(.*?)\s*$", line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise ValueError(f"{path}: {name} is not a number: {text!r}") from error
+        if not math.isfinite(value):
+            raise ValueError(f"{path}: {name} is {value}")
+        if name in found:
+            raise ValueError(f"{path}: {name} is printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def record_exit(write, output):
+    """0 after write() has written a record to output, or 1 after printing why it could not."""
+    try:
+        write()
+    except (ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"written: {output}")
+    return 0
+

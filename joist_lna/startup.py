@@ -53,29 +53,7 @@ and 105%."""
 
 def figures(log, names=tuple(name for name, _, _ in FIGURES)):
     """{name: value} of the figures that the startup deck printed in its log; each name exactly once."""
-    path = Path(log)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    wanted = set(names)
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(.*?)\s*$", line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError as error:
-            raise ValueError(f"{path}: {name} is not a number: {text!r}") from error
-        if not math.isfinite(value):
-            raise ValueError(f"{path}: {name} is {value}")
-        if name in found:
-            raise ValueError(f"{path}: {name} is printed twice")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"{path} lacks {', '.join(missing)}")
-    return found
+    return ngspice.logged_figures(log, names)
 
 
 def farthest(readings):
@@ -231,13 +209,8 @@ def main(argv=None):
     parser.add_argument("--command", required=True, help="the command that made the record, for its first line")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
-    try:
-        write(args.run, [corner for corner in args.corners.split(",") if corner], args.command, args.output)
-    except (ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"written: {args.output}")
-    return 0
+    corners = [corner for corner in args.corners.split(",") if corner]
+    return ngspice.record_exit(lambda: write(args.run, corners, args.command, args.output), args.output)
 
 
 if __name__ == "__main__":

@@ -103,9 +103,14 @@ signed off; `SIGNOFF OPEN` means that everything missed is on the pending list.
 linearity --corner tt --samples 0`, which prints every figure of those benches
 at tt and judges each row that uses them there. `--corner tt` also moves the
 two crossing rows (zin_trimmed_fast_hot and function_fast_hot, meant for the
-ff process at 120 C and 1.14 V) to the tt process at 120 C and 1.14 V. MAKE_TIME
+ff process at 120 C and 1.14 V) to the tt process at 120 C and 1.14 V. On a
+clean clone with 8 cores it takes about 3 minutes, the venv and the layout
+included (2 min 33 s at d2dae80).
 `make` stops with a non-zero exit while a row that it runs is missed, and
-today MAKE_MISSES
+today two rows are missed there: noise_figure (5.71 dB at tt against 5.5 dB)
+and function_fast_hot, whose tone gain reads 11.66 dB on the tt process at
+120 C and 1.14 V. That is the bandwidth miss of the gain and function rows at
+ss_hot, where rsil is hot too.
 
 `make layout` draws the core into `build/gds/lna_core.gds` with the kit's PCells
 (through `$PYTHON_EXE`, which has the klayout module) and gdstk, and
