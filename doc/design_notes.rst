@@ -978,49 +978,55 @@ creep the last few millivolts, and d1 and b1 reach 1 mV only at 438 ns.
 Fix: the tone starts at 800 ns. The step grows freely during the power-up and
 is held to 2 ps only from the tone's start (section "CI time"), so the longer
 power-up costs little. Settling times within 1 mV, the slowest node of each
-run, from the same command with the tone at 800 ns (``build/scratch/fn800``):
+run, first with the bias as it was (f4f27a8, ``signoff sim signoff/lna.toml
+function --samples 0`` into ``build/scratch/fn800``) and then in the
+clean-clone sign-off run of d2dae80, after the translinear loop's change
+(section "Bias bench on the whole macro"):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Slowest node
-     - Settled at (ns)
-     - Tone gain (dB)
+     - f4f27a8: slowest node, settled at (ns)
+     - d2dae80: slowest node, settled at (ns)
+     - d2dae80: tone gain (dB)
    * - tt
-     - b1
-     - 303
-     - 13.126
+     - b1, 303
+     - bleed gate, 376
+     - 13.258
    * - ss_hot
-     - b1
-     - 438
-     - 10.194
+     - b1, 438
+     - b2, 472
+     - 10.414
    * - ff_cold
-     - outp
-     - 214
-     - 15.772
+     - outp, 214
+     - bleed gate, 321
+     - 15.867
    * - ss_cold
-     - b2
-     - 560
-     - 12.047
+     - b2, 560
+     - outn, 496
+     - 12.214
    * - ff, 120 C, 1.14 V
-     - b1
-     - 363
-     - 12.719
+     - b1, 363
+     - b1, 454
+     - 12.995
 
-The aim of 300 ns is missed at ss_hot, ss_cold and the crossing. One attempt:
+Every node lies within 0.01 mV of its DC level at the tone's start, and the
+operating point and the 3 us power-up agree to better than 0.001 mV on every
+node with a DC path. The aim of 300 ns is missed at every corner. One attempt:
 
 1. ``xco`` from 3.7 to 1.8 pF, for twice the slew of the level amplifier's
-   output (scratch runs with the tone at 1.5 us): ss_cold settled at 526 ns
-   against 556 ns, ss_hot at 432 ns, and the level loop's margin fell to
-   37.0 degrees at ff_cold (``loops`` at every corner), below the locked 45.
-   Not kept.
+   output (scratch runs with the tone at 1.5 us, bias of f4f27a8): ss_cold
+   settled at 526 ns against 556 ns, ss_hot at 432 ns, and the level loop's
+   margin fell to 37.0 degrees at ff_cold (``loops`` at every corner), below
+   the locked 45. Not kept.
 
 The level loop reaches its operating point by slewing from the idle side,
 because the same loop leaves the bleed idle at other codes and corners, and
 the slope stage's loops run on a few microamperes in weak inversion. Both are
-reworked with the bleed in the noise work. The ss_cold tone gain now reads
-12.05 dB against the 12.14 dB that the old bench read off its DC level.
+reworked with the bleed in the noise work. With the power-up judged against
+DC, the ss_cold tone gain read 12.05 dB (f4f27a8) against the 12.14 dB that
+the old bench read off its DC level.
 
 Bias bench on the whole macro
 -----------------------------
@@ -1133,11 +1139,13 @@ every node at 400,000 time points and was killed for want of memory.
 Marks one code step apart are seeded from the operating point of the mark
 before them, in one deck that solves each in turn (``ngspice.solve_chain``).
 One code step moves every current by a few percent, and the operating point
-converges directly from its neighbour. Where the state changes between two
-codes, as where the bleed starts on a mismatch sample at tt, that operating
-point falls back to gmin stepping. The chain deck echoes each mark before its
+converges directly from its neighbour. At a few codes it still falls back to
+gmin stepping (code 5 to 6 of one mismatch sample at tt, codes 7 to 9 of the
+corner sweep at ss_cold); the cause was not looked into. The chain deck echoes each mark before its
 operating point, so the stepping note is traced to that mark, which is then
-powered up like a head of a chain, and the chain starts again from it. The
+powered up like a head of a chain, and the chain starts again from it. A
+chain deck that stops on a vmax warning met while stepping is traced the
+same way (mismatch samples 13 and 20 of the run of d2dae80). The
 trim search at tt went from 115 s of seeds to 9 s of one power-up and 19 s of
 chain, and its readings equal those of the power-up seeds to 1e-5 ohm
 (``build/scratch/chain1``: code 8 and 51.26 ohm at tt, code 10 and 53.102 ohm
@@ -1149,10 +1157,11 @@ of its log, and ``make cpu-time`` adds them up over the last sign-off run:
 .. literalinclude:: cpu_time.txt
    :language: text
 
-The power bench is a plain deck that the sign-off command runs, and takes a
-few seconds. CI installs nothing large, so on 8 cores its time is about the
+The clean-clone ``.ci/run`` of d2dae80 took 14 min 24 s on 8 cores, with
+79.8 minutes of user CPU, against 63 min 47 s for a09680a. The power bench is
+a plain deck that the sign-off command runs, and takes a few seconds. CI installs nothing large, so on 8 cores its time is about the
 CPU time over 8, plus the tail of the longest benches (the model bench at
-about 6 minutes a corner) and the two planted faults, which run after the
+about 5 minutes a corner) and the two planted faults, which run after the
 spec check.
 
 Recorded runs of the review findings

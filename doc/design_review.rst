@@ -449,8 +449,8 @@ Review of the slope stage
 A reader ran a clean clone's CI, an independent deck of the macro with the
 extracted core, the node gains from the pad at every corner, a noise breakdown
 of the extracted netlist and a 1.5 us power-up at ss_cold. The gains, the
-power-up and the CI time are taken up by the next pieces of work, so their
-rows are open here and on the pending list.
+power-up and the CI time were taken up by the next pieces of work, and each
+row gives the run that answers it or the pending row that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -485,18 +485,22 @@ rows are open here and on the pending list.
        node at ss_cold is the level amplifier's output, which slews from vdd
        on 3.7 pF before the bleed turns on. The tone starts at 800 ns (design
        notes, "Bias settling against DC").
-     - ``signoff sim signoff/lna.toml function --samples 0``
-       (``build/scratch/fn800``): passes at every corner and the crossing,
-       slowest node settled at 303, 438, 214 and 560 ns at tt, ss_hot, ff_cold
-       and ss_cold and 363 ns at the crossing; tone gain 12.05 dB at ss_cold.
-       The aim of 300 ns stays open (pending ``power-up-settling``).
+     - Clean-clone run of d2dae80: every node within 0.01 mV of its DC level
+       at the tone's start at every corner and the crossing; the slowest node
+       settles at 376, 472, 321 and 496 ns at tt, ss_hot, ff_cold and ss_cold
+       and 454 ns at the crossing; tone gain 12.21 dB at ss_cold. The aim of
+       300 ns stays open (pending ``power-up-settling``).
    * - S3
      - CI takes about 70 minutes, most of it in the function bench.
      - high
      - 2 ps steps only from the tone's start, the gain checked against a
        2 ps run, and trim searches seeded along a chain of codes (design
        notes, "CI time").
-     - CI_RESULT
+     - Closed: the clean-clone ``.ci/run`` of d2dae80 took 14 min 24 s on 8
+       cores (79.8 minutes of user CPU). Against a 2 ps run the tone gain
+       differs by 0.00017 dB (tt, tone at 300 ns) and by less than 0.0001 dB
+       (tt, tone at 800 ns). ``make cpu-time`` gives 79.0 minutes of ngspice
+       CPU over that run's benches (``doc/cpu_time.txt``).
    * - S4
      - The tone gain at the mid-scale code at ss_hot fell from 11.13 to
        10.00 dB, because the plain cell loses about 7.5% at 1.14 V on the ss
@@ -575,8 +579,8 @@ Review of the slope-stage plan
        supply. startup row: 99.99 to 100.02% at every corner in the
        clean-clone run of f8aa3e2. Function bench: every node within 1 mV of
        its DC level at the tone's start at every corner and the crossing
-       (``build/scratch/fn800``); the operating point and the power-up agree
-       to better than 0.001 mV on every node with a DC path.
+       (clean-clone run of d2dae80); the operating point and the power-up
+       agree to better than 0.001 mV on every node with a DC path.
    * - R2
      - A bleed gated from rfin would break the canceller.
      - high
@@ -591,7 +595,14 @@ Review of the slope-stage plan
        15, with a table of named exceptions (unit switches, off units, the
        translinear tail and follower sinks in triode, the start-up devices,
        the level amplifier while the bleed idles, the trim-pin pulls).
-     - BIAS_RESULT
+     - ``signoff sim signoff/lna.toml bias --corner
+       tt,ss_hot,ff_cold,ss_cold --samples 0`` reads all 173 devices. After
+       the translinear loop's change xrb and xrbc are saturated everywhere;
+       the misses left are xpfollower (-85.6 mV at ss_hot), xpcas, the level
+       amplifier's tail units (-97.3 mV at ss_hot), xncascode, xm2rep and
+       xshift2 at ss_hot, code 15, and xcn2 at ff_cold (design notes, "Bias
+       bench on the whole macro"; pending ``bias-saturation``,
+       ``bias-m2-headroom``, ``buffer-bias``).
    * - R4
      - A tail driven from the opposite input adds about 120 fF to b1 or b2.
      - high
@@ -602,4 +613,8 @@ Review of the slope-stage plan
      - medium
      - At most 30 minutes on 8 cores, with a table of CPU time per bench and
        corner (``make cpu-time``, design notes, "CI time").
-     - CI_RESULT
+     - Closed: the clean-clone ``.ci/run`` of d2dae80 took 14 min 24 s on 8
+       cores (79.8 minutes of user CPU). Against a 2 ps run the tone gain
+       differs by 0.00017 dB (tt, tone at 300 ns) and by less than 0.0001 dB
+       (tt, tone at 800 ns). ``make cpu-time`` gives 79.0 minutes of ngspice
+       CPU over that run's benches (``doc/cpu_time.txt``).

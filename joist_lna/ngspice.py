@@ -315,8 +315,7 @@ def after(chain, mark):
 def solve_chain(netlist, points, chain, nodes, seeds, folder, name, timeout):
     """Seeds of the chained marks, from operating points one code step apart.
 
-    A mark whose operating point still falls back to stepping, where the
-    state changes between codes (the bleed starting, say), is powered up
+    A mark whose operating point still falls back to stepping is powered up
     instead, and the chain starts again from it; a head that steps fails.
     """
     remaining, attempt = dict(chain), 0

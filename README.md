@@ -27,7 +27,7 @@ range.
 ## Results
 
 Figures from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of commit
-a09680a, on the drawn core: the core is
+d2dae80, on the drawn core: the core is
 extracted by Magic (capacitance only) and the buffer and bias block are
 simulated from their schematics. The sign-off prints these rows as "on the
 schematic" because the buffer and bias stay schematic. RF figures are taken at
@@ -37,49 +37,59 @@ stand in `signoff/pending` with their reason.
 
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|---|
-| Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 12.43 | **10.59** | 13.44 | 12.17 | sparams |
-| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 13.13 | **10.20** | 15.77 | 12.14 | function |
-| S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.79 | -11.10 | -10.37 | -10.55 | sparams |
-| S11 at mid-scale code (printed) | at most -8 dB | -10.79 | -10.02 | -10.26 | -9.62 | sparams |
-| Noise figure, 3.1 to 10.6 GHz (worst) | at most 5.5 dB | **5.72** | **7.35** | 4.85 | 4.92 | noise |
-| Noise figure, 20 mismatch samples at tt (worst) | at most 5.5 dB | **5.76** | | | | noise |
-| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | 0.93 | -0.91 | 2.02 | -0.51 | linearity |
-| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 51.26 | 51.45 | 50.49 | 53.10 | trim |
-| Supply power with IREF, mid-scale code | at most 24 mW | 21.15 | | | | power |
-| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 8.08 | 11.56 | 6.12 | 8.02 | sparams |
+| Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 12.57 | **10.82** | 13.55 | 12.34 | sparams |
+| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 13.26 | **10.41** | 15.87 | 12.21 | function |
+| S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.80 | -11.31 | -10.37 | -10.56 | sparams |
+| S11 at mid-scale code (printed) | at most -8 dB | -10.80 | -10.27 | -10.23 | -9.82 | sparams |
+| Noise figure, 3.1 to 10.6 GHz (worst) | at most 5.5 dB | **5.71** | **7.26** | 4.86 | 4.91 | noise |
+| Noise figure, 20 mismatch samples at tt (worst) | at most 5.5 dB | **5.78** | | | | noise |
+| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | 0.88 | -0.96 | 1.98 | -0.55 | linearity |
+| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 50.43 | 50.16 | 49.84 | 52.06 | trim |
+| Supply power with IREF, mid-scale code | at most 24 mW | 20.51 | | | | power |
+| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 8.01 | 11.39 | 6.09 | 7.93 | sparams |
 | Rollett \|delta\|, 0.1 to 20 GHz, all 16 codes (most) | below 1 | 0.570 | 0.599 | 0.552 | 0.578 | sparams |
-| Phase margin of the bias loops, codes 0, 8 and 15 (least) | at least 45 deg | 66.4 | 68.9 | 62.6 | 65.7 | loops |
+| Phase margin of the bias loops, codes 0, 8 and 15 (least) | at least 45 deg | 66.5 | 68.9 | 64.4 | 67.0 | loops |
 | Bias currents after a 10 ns and a 1 ms supply ramp at codes 0, 8 and 15 (farthest from DC) | 95 to 105% | 100.02 | 99.99 | 100.01 | 100.00 | startup |
-| Model against the macro, gain at 6.5 GHz (model / extracted, dB) | within 1 dB | 12.79 / 13.14 | 10.97 / 11.09 | 14.36 / 14.68 | 12.71 / 13.04 | model |
+| Model against the macro, gain at 6.5 GHz (model / extracted, dB) | within 1 dB | 12.92 / 13.27 | 11.18 / 11.31 | 14.45 / 14.78 | 12.87 / 13.20 | model |
 
 The ff process at 120 C and 1.14 V, a crossing of the specification's ranges,
-is kept as two rows of the project's own: Re(Zin) after trim reads 52.97 ohm
-and the tone gain 12.72 dB there. The startup row is also the project's own.
+is kept as two rows of the project's own: Re(Zin) after trim reads 51.25 ohm
+and the tone gain 13.00 dB there. The startup row is also the project's own.
 The bias block holds gm over temperature: a constant-gm cell against rppd
 (with 9% of its resistor in rhigh) sets the temperature slope of the trimmed
 currents. The cell sits under cascodes with a wide-swing pMOS mirror, so its
 current moves at most 0.86% from 1.14 to 1.26 V (`make cell-states`), and the
-match now holds at every corner and at the crossing. ss_cold now meets the gain
-and function rows too. At ss_hot the gain still misses on bandwidth, with rsil
-at 1.47 times nominal, and the NF misses at tt and ss_hot; those rows are on the
-pending list with their analysis in `doc/design_notes.rst`.
+match holds at every corner and at the crossing. At ss_hot the gain still
+misses on bandwidth, with rsil at 1.47 times nominal, and the NF misses at tt
+and ss_hot; those rows are on the pending list with their analysis in
+`doc/design_notes.rst`.
+
+The function bench powers the macro up from 0 V and checks every node against
+its DC level before the tone starts at 800 ns: the DC level is the operating
+point where it agrees with a 3 us power-up within 1 mV, and every node must lie
+within 1 mV of it at the tone's start. The slowest node settles at 376 to
+496 ns at the corners and at 454 ns at the crossing, against an aim of 300 ns
+that stays on the pending list. The tone runs at 2 ps steps from its start
+only, which reads the gain to within 0.0001 dB of a run at 2 ps throughout
+(design notes, "CI time").
 
 The worst NF lies at 3.1 GHz at tt, ff_cold and ss_cold and at 10.6 GHz at
-ss_hot. The mismatch row ran all 20 samples, all of which read above 5.5 dB.
-The stretch NF of 4.5 dB is missed at every corner and the stretch IIP3 of
--5 dBm is met. The constant-gm cell's own positive loop stays at or below
--4.6 dB at every frequency (loops bench). The model row compares the Verilog-A
-model, fitted in the same run, with the assembled macro; the gap is 0.12 to
-0.34 dB. Both planted circuit faults (the buffer's coupling MIMs drawn a tenth
-of their area, and the M2 replica loop's compensation MIM a hundredth) are
-caught, by function_typical and bias_loop_stability. That `.ci/run` took
-64 minutes on 8 cores, against the specification's aim of 30. Every operating
-point in it was solved from nodesets at the end of a transient power-up, and
-none of the 367 logs of its sign-off runs holds a resistor vmax or jmax
-warning, which would fail the run (design notes, "Resistor vmax warnings in
-the bench logs"). Every figure reads as in the run of f8aa3e2 before that
-change. The datasheet
-(`doc/datasheet.rst`) still gives the figures of the earlier run that it names.
+ss_hot. The mismatch row ran all 20 samples, all of which read above 5.5 dB
+(5.62 to 5.78 dB). The stretch NF of 4.5 dB is missed at every corner and the
+stretch IIP3 of -5 dBm is met. The constant-gm cell's own positive loop stays
+at or below -4.6 dB at every frequency (loops bench). The model row compares
+the Verilog-A model, fitted in the same run, with the assembled macro; the gap
+is 0.13 to 0.35 dB. Both planted circuit faults (the buffer's coupling MIMs
+drawn a tenth of their area, and the M2 replica loop's compensation MIM a
+hundredth) are caught, by function_typical and bias_loop_stability. That
+`.ci/run` took 14 minutes 24 s on 8 cores, against the specification's aim of
+30 (`make cpu-time` tabulates its CPU time by bench and corner in
+`doc/cpu_time.txt`). No deck whose results the benches read holds a resistor
+vmax or jmax warning, which would fail the run. Two of the chain decks that
+seed the trim search (mismatch samples 13 and 20) stepped at one code and
+printed such warnings; that code was then seeded from a power-up of its own,
+as the design notes describe ("CI time"). The datasheet (`doc/datasheet.rst`) still
+gives the figures of the earlier run that it names.
 
 `signoff run signoff/lna_core.toml` signs off the drawn core alone: DRC clean
 in the kit's deck, LVS matched (16 devices, 12 ports), the planted layout fault
