@@ -1095,6 +1095,16 @@ Still out of saturation after that change, at codes 0, 8 and 15:
      - the constant-gm cell's wide device
      - -20.3 at ff_cold
 
+Attempts at xcn2, whose VDS at ff_cold is 0.128 V under a cascode gate at
+0.54 V (scratch runs of the bias bench at every corner):
+
+1. The cascode gate's diode ``xnvcn`` at 2 by 10 um, against 2 by 6 um: xcn2
+   keeps 55 mV at ff_cold and that corner has no miss, but xpvcn, the PMOS
+   that feeds the diode, leaves saturation at ss_hot (-40 mV), and the cell
+   current moves 1.01% from 1.14 to 1.26 V at ss_hot against 0.86%. Not kept.
+2. ``xnvcn`` at 1 by 8 um: xcn1c and xcn2c leave saturation at ss_hot (-78 and
+   -75 mV) and the cell moves 2.9% over the supply there. Not kept.
+
 Each IREF unit (1 um by 2 um at 9 uA) needs about 0.37 V at ss_hot, which the
 level amplifier's tail and the cell's cascode bias do not leave it. They stay
 on the pending list with the follower feed, which the buffer's rework takes
