@@ -1234,9 +1234,10 @@ at code 15. Attempts:
    design, section "Level loop out of bleed at ss_hot"). On the extracted core
    M2 and M2C now keep 102 mV or more at codes 0, 8 and 15 at every corner
    (``make oppoint``). The bias block's own devices still leave saturation at
-   the slow corners in the bias bench: -35 mV in xpcas at ss_hot, code 15, and
-   -31 mV in xpcas at ss_cold, code 0 (``signoff sim signoff/lna.toml bias
-   --corner tt,ss_hot,ff_cold,ss_cold``), so the item stays open.
+   the slow corners in the bias bench, which now reads every device of the
+   block: xpcas at -35.2 mV at ss_hot and -31.0 mV at ss_cold at every code,
+   and the M2 replica and its shifter at ss_hot, code 15 (section "Bias bench
+   on the whole macro"), so the item stays open.
 
 Attempts at missed limits
 -------------------------

@@ -469,10 +469,10 @@ row gives the run that answers it or the pending row that keeps it open.
      - A gain budget by stage and a node-gain record (``make node-gain``,
        ``doc/node_gain.txt``), which the noise work and the redrawn core
        meet.
-     - Record made at e88f0dd on the extracted core at the trimmed codes. At
-       0.5 GHz d2 trails d1 by 1.1 to 2.3 dB, b1 - b2 droops from 19.80 dB at
-       0.5 GHz to 16.11 dB at 8 GHz at tt and from 21.52 to 14.83 dB at
-       ss_hot, d1 falls to -27.3 dB at 8 GHz at tt, and the followers lose
+     - Record made at b884f60 on the extracted core at the trimmed codes. At
+       0.5 GHz d2 trails d1 by 1.2 to 2.5 dB, b1 - b2 droops from 19.91 dB at
+       0.5 GHz to 16.25 dB at 8 GHz at tt and from 21.69 to 15.06 dB at
+       ss_hot, d1 falls to -27.2 dB at 8 GHz at tt, and the followers lose
        2.76 to 4.96 dB from 3.1 to 10.6 GHz at the four corners, against
        2.5 dB. The budget stays open (pending ``gain-by-stage``).
    * - S2
