@@ -1066,7 +1066,17 @@ code, xpref 102 mV or more, and the trim error moves from 28.0 to 30.1% at
 ss_hot (scratch runs of ``signoff sim signoff/lna.toml bias --corner
 tt,ss_hot,ff_cold,ss_cold --samples 0``).
 
-Still out of saturation after that change, at codes 0, 8 and 15:
+The level amplifier's tail was two IREF units, which sat 53 to 97 mV in
+triode at ss_hot and up to 20 mV at ss_cold, because the pair's sources sit
+near 0.28 V when hot and an IREF unit (1 um by 2 um at 9 uA) needs about
+0.37 V there. Fix: the tail mirrors a diode of its own, 8 um by 1 um twice,
+eight times less dense than a unit and fed by two fingers of the untrimmed
+PMOS mirror, so it carries the same 18 uA. It keeps 85 mV or more at every
+corner and code, and the level loop's least margin is 60.9 degrees at ff_cold,
+code 15 (``signoff sim signoff/lna.toml bias loops startup --corner
+tt,ss_hot,ff_cold,ss_cold --samples 0``).
+
+Still out of saturation after these changes, at codes 0, 8 and 15:
 
 .. list-table::
    :header-rows: 1
@@ -1081,10 +1091,6 @@ Still out of saturation after that change, at codes 0, 8 and 15:
      - feed of the cascode replica; vcas sits 70 to 120 mV under vdd at the
        slow corners
      - -35.2 at ss_hot, -31.0 at ss_cold
-   * - xnlevel1, xnlevel2
-     - tail units of the level amplifier, under a pair whose gates sit at
-       0.6 vdd
-     - -97.3 at ss_hot, -19.6 at ss_cold
    * - xncascode
      - IREF unit under the cell's cascode bias
      - -28.7 at ss_hot
@@ -1105,10 +1111,9 @@ Attempts at xcn2, whose VDS at ff_cold is 0.128 V under a cascode gate at
 2. ``xnvcn`` at 1 by 8 um: xcn1c and xcn2c leave saturation at ss_hot (-78 and
    -75 mV) and the cell moves 2.9% over the supply there. Not kept.
 
-Each IREF unit (1 um by 2 um at 9 uA) needs about 0.37 V at ss_hot, which the
-level amplifier's tail and the cell's cascode bias do not leave it. They stay
-on the pending list with the follower feed, which the buffer's rework takes
-up.
+The cell's cascode bias leaves its IREF unit xncascode 0.35 V at ss_hot. The
+rows stay on the pending list with the follower feed, which the buffer's
+rework takes up.
 
 CI time
 -------

@@ -66,7 +66,7 @@ EXEMPTIONS = (
                        xsfix1 xsfix2 xsfix3 xsbit0_1 xsbit1_1 xsbit1_2 xsbit2_1 xsbit2_2 xsbit2_3 xsbit2_4
                        xsbit3_1 xsbit3_2 xsbit3_3 xsbit3_4 xsbit3_5 xsbit3_6 xsbit3_7 xsbit3_8
                        xsfixed1 xsfixed2 xsfixed3 xsfixed4 xsshift1 xsshift2 xsshift3 xsshift4
-                       xsrefcopy xscascode xslevel1 xslevel2""".split()), "switch",
+                       xsrefcopy xscascode""".split()), "switch",
               "series switch of an IREF or trim unit, in triode whenever it is on"),
     Exemption(tuple("""xnbit0_1 xnbit1_1 xnbit1_2 xnbit2_1 xnbit2_2 xnbit2_3 xnbit2_4
                        xnbit3_1 xnbit3_2 xnbit3_3 xnbit3_4 xnbit3_5 xnbit3_6 xnbit3_7 xnbit3_8""".split()), "off",

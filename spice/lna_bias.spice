@@ -229,10 +229,11 @@ xc2 vg2 vss cap_cmim w=40u l=40u $ 2.4 pF, this loop has the largest gm
 xrtop vdd level vss rppd w=1u l=57.6u b=0 $ 0.4 vdd
 xrbottom level vss vss rppd w=1u l=86.4u b=0 $ 0.6 vdd, about 30 uA
 xclevel level vss cap_cmim w=10u l=10u
-xslevel1 tail_level vdd level1_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnlevel1 level1_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1
-xslevel2 tail_level vdd level2_tap vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnlevel2 level2_tap iref vss vss sg13_lv_nmos w=1u l=2u ng=1 $ 18 uA tail, untrimmed
+* The pair's sources sit near 0.28 V at ss_hot, where an IREF unit needs about
+* 0.37 V, so the tail mirrors a diode eight times less dense than a unit.
+xpltail ltail_gate untrimmed vdd vdd sg13_lv_pmos w=32u l=0.26u ng=2 $ two fingers of the untrimmed mirror, 18 uA
+xnltd ltail_gate ltail_gate vss vss sg13_lv_nmos w=8u l=1u ng=2
+xnltail tail_level ltail_gate vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 18 uA tail, untrimmed
 xsense sense_mirror sense tail_level vss sg13_lv_nmos w=4u l=1u ng=2 $ L = 1 um for the gain that holds d2 within 5 mV
 xtarget level_out level tail_level vss sg13_lv_nmos w=4u l=1u ng=2
 xpsense sense_mirror sense_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ wide, so the sense side keeps its VDS at 1.14 V and 120 C

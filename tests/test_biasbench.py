@@ -75,7 +75,7 @@ def test_exception_table_matches_the_schematic():
     assert "xpfollower" not in table and "xpcas" not in table and "xrb" not in table
     assert table["xrt"].when == "triode" and table["xnftrim"].when == "triode"
     switches = [name for name, row in table.items() if row.when == "switch"]
-    assert len(switches) == 11 + 3 + 15 + 4 + 4 + 2 + 2
+    assert len(switches) == 11 + 3 + 15 + 4 + 4 + 2
 
 
 @pytest.mark.parametrize("rows, message", [
