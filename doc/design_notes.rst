@@ -980,36 +980,36 @@ is held to 2 ps only from the tone's start (section "CI time"), so the longer
 power-up costs little. Settling times within 1 mV, the slowest node of each
 run, first with the bias as it was (f4f27a8, ``signoff sim signoff/lna.toml
 function --samples 0`` into ``build/scratch/fn800``) and then in the
-clean-clone sign-off run of d2dae80, after the translinear loop's change
-(section "Bias bench on the whole macro"):
+clean-clone sign-off run of 3a3d059, after the translinear loop's and the
+level amplifier's changes (section "Bias bench on the whole macro"):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - f4f27a8: slowest node, settled at (ns)
-     - d2dae80: slowest node, settled at (ns)
-     - d2dae80: tone gain (dB)
+     - 3a3d059: slowest node, settled at (ns)
+     - 3a3d059: tone gain (dB)
    * - tt
      - b1, 303
-     - bleed gate, 376
-     - 13.258
+     - bleed gate, 377
+     - 13.260
    * - ss_hot
      - b1, 438
-     - b2, 472
-     - 10.414
+     - b1, 464
+     - 10.419
    * - ff_cold
      - outp, 214
-     - bleed gate, 321
+     - bleed gate, 317
      - 15.867
    * - ss_cold
      - b2, 560
-     - outn, 496
-     - 12.214
+     - outn, 494
+     - 12.222
    * - ff, 120 C, 1.14 V
      - b1, 363
-     - b1, 454
-     - 12.995
+     - b1, 445
+     - 12.997
 
 Every node lies within 0.01 mV of its DC level at the tone's start, and the
 operating point and the 3 us power-up agree to better than 0.001 mV on every
@@ -1160,7 +1160,8 @@ corner sweep at ss_cold); the cause was not looked into. The chain deck echoes e
 operating point, so the stepping note is traced to that mark, which is then
 powered up like a head of a chain, and the chain starts again from it. A
 chain deck that stops on a vmax warning met while stepping is traced the
-same way (mismatch samples 13 and 20 of the run of d2dae80). The
+same way (mismatch samples 13 and 20 of the run of d2dae80, and the corner
+sweep of sparams at ff_cold in the run of 3a3d059). The
 trim search at tt went from 115 s of seeds to 9 s of one power-up and 19 s of
 chain, and its readings equal those of the power-up seeds to 1e-5 ohm
 (``build/scratch/chain1``: code 8 and 51.26 ohm at tt, code 10 and 53.102 ohm
@@ -1173,7 +1174,8 @@ of its log, and ``make cpu-time`` adds them up over the last sign-off run:
    :language: text
 
 The clean-clone ``.ci/run`` of d2dae80 took 14 min 24 s on 8 cores, with
-79.8 minutes of user CPU, against 63 min 47 s for a09680a. The power bench is
+79.8 minutes of user CPU, and that of 3a3d059 13 min 45 s with 76.7 minutes,
+against 63 min 47 s for a09680a. The table above is from the run of 3a3d059. The power bench is
 a plain deck that the sign-off command runs, and takes a few seconds. CI installs nothing large, so on 8 cores its time is about the
 CPU time over 8, plus the tail of the longest benches (the model bench at
 about 5 minutes a corner) and the two planted faults, which run after the

@@ -485,10 +485,10 @@ row gives the run that answers it or the pending row that keeps it open.
        node at ss_cold is the level amplifier's output, which slews from vdd
        on 3.7 pF before the bleed turns on. The tone starts at 800 ns (design
        notes, "Bias settling against DC").
-     - Clean-clone run of d2dae80: every node within 0.01 mV of its DC level
+     - Clean-clone run of 3a3d059: every node within 0.01 mV of its DC level
        at the tone's start at every corner and the crossing; the slowest node
-       settles at 376, 472, 321 and 496 ns at tt, ss_hot, ff_cold and ss_cold
-       and 454 ns at the crossing; tone gain 12.21 dB at ss_cold. The aim of
+       settles at 377, 464, 317 and 494 ns at tt, ss_hot, ff_cold and ss_cold
+       and 445 ns at the crossing; tone gain 12.22 dB at ss_cold. The aim of
        300 ns stays open (pending ``power-up-settling``).
    * - S3
      - CI takes about 70 minutes, most of it in the function bench.
@@ -497,10 +497,11 @@ row gives the run that answers it or the pending row that keeps it open.
        2 ps run, and trim searches seeded along a chain of codes (design
        notes, "CI time").
      - Closed: the clean-clone ``.ci/run`` of d2dae80 took 14 min 24 s on 8
-       cores (79.8 minutes of user CPU). Against a 2 ps run the tone gain
-       differs by 0.00017 dB (tt, tone at 300 ns) and by less than 0.0001 dB
-       (tt, tone at 800 ns). ``make cpu-time`` gives 79.0 minutes of ngspice
-       CPU over that run's benches (``doc/cpu_time.txt``).
+       cores and that of 3a3d059 13 min 45 s. Against a 2 ps run the tone
+       gain differs by 0.00017 dB (tt, tone at 300 ns) and by less than
+       0.0001 dB (tt, tone at 800 ns). ``make cpu-time`` gives 75.9 minutes of
+       ngspice CPU over the benches of the run of 3a3d059
+       (``doc/cpu_time.txt``).
    * - S4
      - The tone gain at the mid-scale code at ss_hot fell from 11.13 to
        10.00 dB, because the plain cell loses about 7.5% at 1.14 V on the ss
@@ -579,7 +580,7 @@ Review of the slope-stage plan
        supply. startup row: 99.99 to 100.02% at every corner in the
        clean-clone run of f8aa3e2. Function bench: every node within 1 mV of
        its DC level at the tone's start at every corner and the crossing
-       (clean-clone run of d2dae80); the operating point and the power-up
+       (clean-clone run of 3a3d059); the operating point and the power-up
        agree to better than 0.001 mV on every node with a DC path.
    * - R2
      - A bleed gated from rfin would break the canceller.
@@ -598,8 +599,8 @@ Review of the slope-stage plan
      - ``signoff sim signoff/lna.toml bias --corner
        tt,ss_hot,ff_cold,ss_cold --samples 0`` reads all 173 devices. After
        the translinear loop's change xrb and xrbc are saturated everywhere;
-       the misses left are xpfollower (-85.6 mV at ss_hot), xpcas, the level
-       amplifier's tail units (-97.3 mV at ss_hot), xncascode, xm2rep and
+       so is the level amplifier's tail on a diode of its own; the misses
+       left are xpfollower (-85.6 mV at ss_hot), xpcas, xncascode, xm2rep and
        xshift2 at ss_hot, code 15, and xcn2 at ff_cold (design notes, "Bias
        bench on the whole macro"; pending ``bias-saturation``,
        ``bias-m2-headroom``, ``buffer-bias``).
@@ -614,7 +615,8 @@ Review of the slope-stage plan
      - At most 30 minutes on 8 cores, with a table of CPU time per bench and
        corner (``make cpu-time``, design notes, "CI time").
      - Closed: the clean-clone ``.ci/run`` of d2dae80 took 14 min 24 s on 8
-       cores (79.8 minutes of user CPU). Against a 2 ps run the tone gain
-       differs by 0.00017 dB (tt, tone at 300 ns) and by less than 0.0001 dB
-       (tt, tone at 800 ns). ``make cpu-time`` gives 79.0 minutes of ngspice
-       CPU over that run's benches (``doc/cpu_time.txt``).
+       cores and that of 3a3d059 13 min 45 s. Against a 2 ps run the tone
+       gain differs by 0.00017 dB (tt, tone at 300 ns) and by less than
+       0.0001 dB (tt, tone at 800 ns). ``make cpu-time`` gives 75.9 minutes of
+       ngspice CPU over the benches of the run of 3a3d059
+       (``doc/cpu_time.txt``).

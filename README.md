@@ -27,7 +27,7 @@ range.
 ## Results
 
 Figures from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of commit
-d2dae80, on the drawn core: the core is
+3a3d059, on the drawn core: the core is
 extracted by Magic (capacitance only) and the buffer and bias block are
 simulated from their schematics. The sign-off prints these rows as "on the
 schematic" because the buffer and bias stay schematic. RF figures are taken at
@@ -38,22 +38,22 @@ stand in `signoff/pending` with their reason.
 | Figure | Limit | tt | ss_hot | ff_cold | ss_cold | Bench |
 |---|---|---|---|---|---|---|
 | Voltage gain, pad to differential output, 3.1 to 10.6 GHz (worst) | at least 12 dB | 12.57 | **10.82** | 13.55 | 12.34 | sparams |
-| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 13.26 | **10.41** | 15.87 | 12.21 | function |
+| Tone gain at 6.5 GHz from power-up, mid-scale code | at least 12 dB | 13.26 | **10.42** | 15.87 | 12.22 | function |
 | S11 after trim, 3.1 to 10.6 GHz (worst) | at most -8 dB | -10.80 | -11.31 | -10.37 | -10.56 | sparams |
 | S11 at mid-scale code (printed) | at most -8 dB | -10.80 | -10.27 | -10.23 | -9.82 | sparams |
-| Noise figure, 3.1 to 10.6 GHz (worst) | at most 5.5 dB | **5.71** | **7.26** | 4.86 | 4.91 | noise |
-| Noise figure, 20 mismatch samples at tt (worst) | at most 5.5 dB | **5.78** | | | | noise |
-| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | 0.88 | -0.96 | 1.98 | -0.55 | linearity |
-| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 50.43 | 50.16 | 49.84 | 52.06 | trim |
-| Supply power with IREF, mid-scale code | at most 24 mW | 20.51 | | | | power |
-| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 8.01 | 11.39 | 6.09 | 7.93 | sparams |
+| Noise figure, 3.1 to 10.6 GHz (worst) | at most 5.5 dB | **5.71** | **7.27** | 4.86 | 4.91 | noise |
+| Noise figure, 20 mismatch samples at tt (worst) | at most 5.5 dB | **5.77** | | | | noise |
+| IIP3, tones at 3 and 4 GHz, product at 5 GHz | at least -10 dBm | 0.85 | -0.99 | 1.84 | -0.60 | linearity |
+| Re(Zin) at the pad at 6.5 GHz, after trim | 45 to 55 ohm | 50.43 | 50.15 | 49.84 | 52.06 | trim |
+| Supply power with IREF, mid-scale code | at most 24 mW | 20.53 | | | | power |
+| Rollett K, 0.1 to 20 GHz, all 16 codes (least) | above 1 | 8.02 | 11.39 | 6.09 | 7.94 | sparams |
 | Rollett \|delta\|, 0.1 to 20 GHz, all 16 codes (most) | below 1 | 0.570 | 0.599 | 0.552 | 0.578 | sparams |
-| Phase margin of the bias loops, codes 0, 8 and 15 (least) | at least 45 deg | 66.5 | 68.9 | 64.4 | 67.0 | loops |
+| Phase margin of the bias loops, codes 0, 8 and 15 (least) | at least 45 deg | 66.5 | 68.9 | 60.9 | 67.0 | loops |
 | Bias currents after a 10 ns and a 1 ms supply ramp at codes 0, 8 and 15 (farthest from DC) | 95 to 105% | 100.02 | 99.99 | 100.01 | 100.00 | startup |
-| Model against the macro, gain at 6.5 GHz (model / extracted, dB) | within 1 dB | 12.92 / 13.27 | 11.18 / 11.31 | 14.45 / 14.78 | 12.87 / 13.20 | model |
+| Model against the macro, gain at 6.5 GHz (model / extracted, dB) | within 1 dB | 12.92 / 13.27 | 11.18 / 11.31 | 14.45 / 14.78 | 12.87 / 13.21 | model |
 
 The ff process at 120 C and 1.14 V, a crossing of the specification's ranges,
-is kept as two rows of the project's own: Re(Zin) after trim reads 51.25 ohm
+is kept as two rows of the project's own: Re(Zin) after trim reads 51.24 ohm
 and the tone gain 13.00 dB there. The startup row is also the project's own.
 The bias block holds gm over temperature: a constant-gm cell against rppd
 (with 9% of its resistor in rhigh) sets the temperature slope of the trimmed
@@ -67,28 +67,28 @@ and ss_hot; those rows are on the pending list with their analysis in
 The function bench powers the macro up from 0 V and checks every node against
 its DC level before the tone starts at 800 ns: the DC level is the operating
 point where it agrees with a 3 us power-up within 1 mV, and every node must lie
-within 1 mV of it at the tone's start. The slowest node settles at 376 to
-496 ns at the corners and at 454 ns at the crossing, against an aim of 300 ns
+within 1 mV of it at the tone's start. The slowest node settles at 317 to
+494 ns at the corners and at 445 ns at the crossing, against an aim of 300 ns
 that stays on the pending list. The tone runs at 2 ps steps from its start
 only, which reads the gain to within 0.0001 dB of a run at 2 ps throughout
 (design notes, "CI time").
 
 The worst NF lies at 3.1 GHz at tt, ff_cold and ss_cold and at 10.6 GHz at
 ss_hot. The mismatch row ran all 20 samples, all of which read above 5.5 dB
-(5.62 to 5.78 dB). The stretch NF of 4.5 dB is missed at every corner and the
+(5.63 to 5.77 dB). The stretch NF of 4.5 dB is missed at every corner and the
 stretch IIP3 of -5 dBm is met. The constant-gm cell's own positive loop stays
 at or below -4.6 dB at every frequency (loops bench). The model row compares
 the Verilog-A model, fitted in the same run, with the assembled macro; the gap
 is 0.13 to 0.35 dB. Both planted circuit faults (the buffer's coupling MIMs
 drawn a tenth of their area, and the M2 replica loop's compensation MIM a
 hundredth) are caught, by function_typical and bias_loop_stability. That
-`.ci/run` took 14 minutes 24 s on 8 cores, against the specification's aim of
+`.ci/run` took 13 minutes 45 s on 8 cores, against the specification's aim of
 30 (`make cpu-time` tabulates its CPU time by bench and corner in
 `doc/cpu_time.txt`). No deck whose results the benches read holds a resistor
-vmax or jmax warning, which would fail the run. Two of the chain decks that
-seed the trim search (mismatch samples 13 and 20) stepped at one code and
-printed such warnings; that code was then seeded from a power-up of its own,
-as the design notes describe ("CI time"). The datasheet (`doc/datasheet.rst`) still
+vmax or jmax warning, which would fail the run. The chain decks that seed the
+sparams bench's sweep of the codes at ff_cold (in both configurations) stepped
+at one code and printed such warnings; that code was then seeded from a
+power-up of its own, as the design notes describe ("CI time"). The datasheet (`doc/datasheet.rst`) still
 gives the figures of the earlier run that it names.
 
 `signoff run signoff/lna_core.toml` signs off the drawn core alone: DRC clean
