@@ -37,8 +37,8 @@ def column(name):
 
 
 def collect(roots):
-    """{(configuration, bench): {column: [seconds, folders]}} over the run folders below each root's spec."""
-    table = defaultdict(lambda: defaultdict(lambda: [0.0, 0]))
+    """{(configuration, bench): {column: seconds}} over the run folders below each root's spec."""
+    table = defaultdict(lambda: defaultdict(float))
     plain = []
     for label, root in roots:
         spec = Path(root) / "spec"
@@ -50,9 +50,7 @@ def collect(roots):
                 if cpu is None:
                     plain.append(f"{label} {bench.name} {run.name}")
                     continue
-                cell = table[(label, bench.name)][column(run.name)]
-                cell[0] += cpu
-                cell[1] += 1
+                table[(label, bench.name)][column(run.name)] += cpu
     if not table:
         raise ValueError("no run folder holds a CPU time")
     return table, plain
@@ -80,10 +78,10 @@ def write(build, command, output):
     lines.append("configuration, bench".ljust(width) + "".join(name.rjust(12) for name in columns) + "total".rjust(10))
     grand = 0.0
     for (label, bench), cells in sorted(table.items()):
-        total = sum(cpu for cpu, _ in cells.values())
+        total = sum(cells.values())
         grand += total
         lines.append(f"{label} {bench}".ljust(width)
-                     + "".join((f"{cells[name][0]:.0f}" if name in cells else "").rjust(12) for name in columns)
+                     + "".join((f"{cells[name]:.0f}" if name in cells else "").rjust(12) for name in columns)
                      + f"{total:.0f}".rjust(10))
     lines += ["", f"total {grand:.0f} s, {grand / 60:.1f} min of CPU"]
     if plain:

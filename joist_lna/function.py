@@ -32,7 +32,6 @@ NAMED = (("d1", "xdut.d1"), ("d2", "xdut.d2"), ("outp", "outp"), ("outn", "outn"
 CORE_PATH = "xdut.xcore"
 
 
-
 def drive():
     return f"""* 50 ohm source through the board filter; the tone starts once the bias has settled
 vs emf 0 dc 0 sin(0 {EMF:g} {TONE:g} {TONE_START:g} 0 0)
@@ -139,7 +138,7 @@ def power_up(path):
     time = values[:, 0]
     if not math.isclose(time[-1], TONE_START, rel_tol=0, abs_tol=1e-12):
         raise ngspice.SimulationError(f"the power-up stopped at {time[-1] * 1e9:.3f} ns, not at the tone's start")
-    return time, ngspice.node_voltages(path)
+    return time, ngspice.voltages_of(variables, values, path)
 
 
 def judge(time, waves, levels):

@@ -223,7 +223,11 @@ def read_raw(path):
 
 def node_voltages(path):
     """{node: array over the points} of a raw file, without the scale and device-internal nodes."""
-    variables, values = read_raw(path)
+    return voltages_of(*read_raw(path), path)
+
+
+def voltages_of(variables, values, path):
+    """{node: array over the points} of what read_raw gave for path, without the scale and internal nodes."""
     voltages = {}
     for index, (label, kind) in enumerate(variables):
         if kind != "voltage" or "#" in label:
@@ -370,19 +374,15 @@ def seeded(deck_text, folder, name, timeout=1800):
     raws = [f"{name}_seed{index}.raw" for index in heads]
     _run(seed_deck(netlist, points, name, only=set(heads)), folder, f"{name}_seed", timeout, raws)
     seeds = {index: final_voltages(Path(folder) / raw) for index, raw in zip(heads, raws)}
-    for index in heads:
-        if sorted(seeds[index]) != sorted(seeds[heads[0]]):
-            raise SimulationError(f"the seed of mark {index} holds other nodes than the first")
     # ngspice turns the word 'probe' in a dot line into 'save', so a node named
     # with it takes no nodeset; the loop probes' nodes hang on a 0 V source from
     # a gate that has one.
     nodes = [node for node in sorted(seeds[heads[0]]) if "probe" not in node.lower()]
-
     if chain:
         solve_chain(netlist, points, chain, nodes, seeds, folder, name, timeout)
-        for index in chain:
-            if sorted(seeds[index]) != sorted(seeds[heads[0]]):
-                raise SimulationError(f"the seed of mark {index} holds other nodes than the first")
+    for index in powered:
+        if sorted(seeds[index]) != sorted(seeds[heads[0]]):
+            raise SimulationError(f"the seed of mark {index} holds other nodes than the first")
 
     lines, index = [], 0
     for line in control.splitlines():
