@@ -66,7 +66,7 @@ Pins
      - input
      - 0 V
      - The L3 down-bond in the package ties the pad to ground. The M1 source
-       current leaves the chip through it (0.72 mA at tt with code 7, in the
+       current leaves the chip through it (0.74 mA at tt with code 8, in the
        operating-point record), so the down-bond must be present.
    * - outp, outn
      - output
@@ -76,8 +76,12 @@ Pins
    * - iref
      - input
      - 100 uA into the pin
-     - The reference current is sunk by diode-connected devices in the bias
-       block. The pin voltage is not recorded.
+     - Diode-connected devices in the bias block sink the reference, each in
+       series with a switch whose gate is vdd. The pin therefore sinks the
+       reference only once vdd is up. IREF must come from a source on vdd
+       that cannot drive the pin above vdd (a pMOS mirror, for example), and
+       must never be applied while vdd is off. Every bench draws IREF from
+       vdd. The pin voltage is not recorded.
    * - trim3 to trim0
      - input, static
      - 0 V or vdd
@@ -99,7 +103,7 @@ Pins
 Operating conditions
 --------------------
 
-The corners below are those of the limits file, and every row holds at all of
+The corners below are those of the limits file, and every row applies at all of
 them unless the row names fewer. The mismatch row runs 20 fixed-seed samples at
 tt.
 
@@ -132,8 +136,20 @@ tt.
      - -40
      - wcs
 
+The specification's ranges also take in the ff process at 120 C and 1.14 V,
+which none of these corners holds. Re(Zin) after trim and the tone gain are
+run there as rows of the project's own and are met. The gain and
+noise-figure rows miss there, as the open items below say.
+
 The source is 50 ohm behind the board filter, and each output carries 150 fF
 of mixer input. The reference current is 100 uA.
+
+Every figure is taken with an ideal vdd and vss. The macro holds no
+decoupling, and its shunt spirals return to vdd, so vdd and vss carry signal
+current. The chip must give the macro a decoupled supply and a low-inductance
+ground, and the trim code must be read with both in place. With bond-wire
+inductance in vdd and vss and no decoupling, the amplifier is no longer
+unconditionally stable and can oscillate.
 
 Performance
 -----------
@@ -211,13 +227,14 @@ IIP3 is measured with two tones at 3 and 4 GHz and the product at 5 GHz, at
 whole band needs too much transient time for the sign-off, so ``make
 linearity-sweep`` runs it on the behavioural model, fitted at each corner in
 the same command, with two tones 100 MHz apart and the first stepped from 3.1
-to 10.4 GHz. The record (``doc/linearity_sweep.txt``) repeats three points on
-the transistors at tt. There the model reads 0.5 dB low at 3.3 GHz, 0.9 dB
-high at 6.8 GHz and 3.8 dB high at 10.6 GHz, where the macro gives -3.50 dBm.
-The model's two cubics are taken at mid-band, so it misses the way the
-transistors' own nonlinearity grows towards the top of the band. Even so the
-macro keeps more than 6 dB over the -10 dBm limit at 10.6 GHz at tt, and the
-sign-off rows at 3 to 5 GHz hold at every corner.
+to 10.4 GHz. The figures below are from its run at a1894d9, at the codes of
+the sign-off run. The record (``doc/linearity_sweep.txt``) repeats three
+points on the transistors at tt. There the model reads 0.3 dB low at 3.3 GHz,
+1.5 dB high at 6.8 GHz and 2.9 dB high at 10.6 GHz, where the macro gives
+-1.74 dBm. The model's two cubics are taken at mid-band, so it misses the way
+the transistors' own nonlinearity grows towards the top of the band. Even so
+the macro keeps more than 8 dB over the -10 dBm limit at 10.6 GHz at tt, and
+the sign-off rows at 3 to 5 GHz hold at every corner.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part sweep
@@ -234,69 +251,79 @@ through the filter (same record):
      - 6.5 GHz (dBm)
      - 10.6 GHz (dBm)
    * - tt
+     - -7.63
      - -7.79
-     - -7.95
-     - -9.00
+     - -8.15
    * - ss_hot
-     - -9.09
      - -9.41
-     - -9.89
+     - -9.52
+     - -9.54
    * - ff_cold
-     - -7.01
-     - -8.24
-     - -9.10
+     - -6.43
+     - -7.68
+     - -7.67
    * - ss_cold
-     - -9.46
-     - -9.66
-     - -11.39
+     - -8.84
+     - -9.06
+     - -9.61
+
+These are the model's figures, and the model holds no bias shift, because its
+cubics are memoryless. On transistors the bias shifts under a large tone and
+the part compresses at a lower input level, so the table is no bound for the
+part. No bench of the project measures the part's own compression.
 
 Noise breakdown
 ---------------
 
 The noise breakdown record (``doc/noise_breakdown.txt``) is written by ``make
-noise-breakdown`` with ``CORNERS=tt,ss_hot``. It runs the schematic netlists at
-the trimmed code, because the extracted core's devices are renumbered, and the
-schematic core has no wire loads. Its figures therefore read lower than the
-sign-off's at the top of the band (4.35 dB at 10.6 GHz at tt, against 5.59 dB
-in the sign-off run above).
+noise-breakdown`` with ``CORNERS=tt,ss_hot``, and the figures below are from
+its run at a1894d9. It runs the schematic netlists, because the extracted
+core's devices are renumbered, and the schematic core has no wire loads. The
+schematic core picks code 7 at tt and 9 at ss_hot, one code below the
+extracted core. Its figures therefore differ from the sign-off's: at tt it
+reads 5.78 dB at 3.1 GHz and 4.73 dB at 10.6 GHz.
 
-At tt the source resistor makes 28% of the output noise at 3.1 GHz and 41% at
-6.5 GHz. Below the middle of the band the largest device is the canceller M2
-(17% at 3.1 GHz), followed by RL1, the bias block's bleed and the boost device
-M3. At 6.5 GHz the buffer followers, tails and gate feeds become the largest
-group after the source (16%). At 10.6 GHz M1 rises to 11% and the spiral
-resistances to 7%.
+At tt the source resistor makes 26% of the output noise at 3.1 GHz and 38% at
+6.5 GHz. At 3.1 GHz the largest device is the canceller M2 (15%), followed by
+the bias block's bleed (10%), RL1 and the boost device M3. At 6.5 GHz the
+buffer followers, tails and gate feeds are the largest group after the source
+(16%). At 10.6 GHz M1 rises to 9% and the spiral resistances to 5%.
 
-At ss_hot the source share falls to 22% at 3.1 GHz and 25% at 10.6 GHz, which
-gives 6.63 dB and 6.12 dB in the record. The buffer group grows to 26% at 6.5
-GHz and M1 to 16% at 10.6 GHz, so these two are where the hot corner loses
-most.
+At ss_hot the source share falls to 21% at 3.1 GHz and 24% at 10.6 GHz, which
+gives 6.74 dB and 6.17 dB in the record. The bleed makes 13% at 3.1 GHz, the
+buffer group grows to 24% at 6.5 GHz and M1 to 13% at 10.6 GHz, so these are
+where the hot corner loses most.
 
 Operating points
 ----------------
 
 The operating-point record (``doc/operating_points.txt``) is written by ``make
-oppoint`` on the schematic netlists at every corner. Each device is read 500 ns
-after a 10 ns power-up ramp at the trimmed code and at codes 0, 8 and 15. Note
-that the schematic core picks code 7 at tt, 6 at ss_hot and ss_cold and 7 at
-ff_cold, one code below the extracted core at the last three corners.
+oppoint``, and the figures below are from its run at a1894d9. It reads the
+core as extracted, with the buffer and bias block as schematics, at every
+corner. Each device is read 1000 ns after a 10 ns power-up ramp at the trimmed
+code and at codes 0, 8 and 15. The trimmed codes are those of the sign-off
+run: 8 at tt, 10 at ss_hot and ss_cold, and 6 at ff_cold.
 
-At the trimmed code every device stays in saturation. The least margin (VDS -
-VDsat) is 10.4 mV in the buffer tails at ss_hot, and the canceller stack keeps
-39.8 mV (M2C at ss_hot). At code 15 the canceller stack runs out of headroom.
-M2C has 6.4 mV left at tt and leaves saturation at ss_hot (-211.3 mV), because
-the bleed runs out of current. No corner of the limits file picks a code above
-8.
+At every corner and at each of these codes the core devices, the followers,
+their tails and the bleed stay in saturation. The least margin (VDS - VDsat)
+is 10.4 mV, in the buffer tails at ss_hot. The canceller stack keeps 102.5 mV
+or more (M2C at ss_hot, code 15), so the bleed holds it in saturation up to
+the top code. The bias block's own devices are read by the bias bench, and a
+few of them leave saturation. They are listed under open items below.
 
 Power
 -----
 
-The power row of the sign-off gives 21.56 mW at tt with the mid-scale code,
-from the power bench on the extracted core. The split by block below is from
-the operating-point record at tt, code 8, on the schematic netlists, where the
-supply reads 21.57 mW. Each block's figure is its drain current from vdd times
-1.2 V, and the bias block's share is what the supply draws beyond the core and
-the buffer.
+At tt with the mid-scale code the macro draws 17.82 mA, or 21.39 mW, 1000 ns
+after the power-up ramp (operating-point record). The power row of the
+sign-off reads less, because its bench averages the supply current from 250 to
+300 ns, before it has settled. The current is still rising there, from 13.75 mA over 150 to 200 ns to 17.11 mA over 250 to 300 ns
+(``signoff sim signoff/lna.toml power --corner tt`` at a1894d9). The settled
+figure is the one to budget for, and it meets the 24 mW limit too.
+
+The split by block below is from the same record at tt, code 8. Each block's
+figure is its drain current from vdd times 1.2 V, and the bias block's share
+is what the supply draws beyond the core, the bleed and the buffer.
 
 .. list-table::
    :header-rows: 1
@@ -304,22 +331,22 @@ the buffer.
    * - Block
      - Power (mW)
    * - core, M1 branch
-     - 0.94
+     - 0.88
    * - core, M3 branch
-     - 2.08
+     - 1.94
    * - core, M2 stack through RL2
-     - 4.76
+     - 4.56
    * - bias block, bleed into the M2 stack
-     - 4.26
+     - 3.78
    * - buffer, both followers
      - 8.19
    * - bias block, reference, replicas and level loop with IREF
-     - 1.34
+     - 2.04
    * - supply
-     - 21.57
+     - 21.39
 
-The bleed follows the code, so the trimmed code at tt (code 7) draws 20.36 mW
-and code 15 draws 30.07 mW in the same record.
+The bleed follows the code, so code 0 draws 13.04 mW and code 15 draws
+28.78 mW in the same record.
 
 Layout
 ------

@@ -620,3 +620,23 @@ Review of the slope-stage plan
        0.0001 dB (tt, tone at 800 ns). ``make cpu-time`` gives 75.9 minutes of
        ngspice CPU over the benches of the run of 3a3d059
        (``doc/cpu_time.txt``).
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and result
+   * - D1
+     - The datasheet gave an earlier run, and no document stated the IREF
+       source, the decoupling, the model-only compression or the crossing's
+       gain and NF misses.
+     - medium
+     - Datasheet and README state them.
+     - Datasheet tables from a clean-clone sign-off run.

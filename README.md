@@ -54,15 +54,27 @@ stand in `signoff/pending` with their reason.
 
 The ff process at 120 C and 1.14 V, a crossing of the specification's ranges,
 is kept as two rows of the project's own: Re(Zin) after trim reads 51.24 ohm
-and the tone gain 13.00 dB there. The startup row is also the project's own.
+and the tone gain 13.00 dB there. The gain and noise-figure rows also miss at
+that crossing. At code 6, which the trim procedure picks on the ff process, and
+with the bcs passives, the least gain in band is 11.43 dB at 8.3 GHz and the
+worst NF is 6.88 dB at 3.1 GHz (`signoff sim signoff/lna.toml sparams --corner
+ff_cold --at temp=120 --at vdd=1.14 --samples 0`, and the same with noise, at
+a1894d9 with the core extracted).
+
+The startup row is also the project's own. The power row is averaged 250 to 300
+ns after the supply ramp, while the supply current still rises, so it reads
+low. The operating-point record (`make oppoint` at a1894d9) gives 21.39 mW at
+tt and code 8 at 1000 ns, still within the 24 mW limit (pending
+`power-settling`).
+
 The bias block holds gm over temperature: a constant-gm cell against rppd
 (with 9% of its resistor in rhigh) sets the temperature slope of the trimmed
 currents. The cell sits under cascodes with a wide-swing pMOS mirror, so its
 current moves at most 0.86% from 1.14 to 1.26 V (`make cell-states`), and the
 match holds at every corner and at the crossing. At ss_hot the gain still
 misses on bandwidth, with rsil at 1.47 times nominal, and the NF misses at tt
-and ss_hot; those rows are on the pending list with their analysis in
-`doc/design_notes.rst`.
+and ss_hot. Both rows also miss at the crossing, as above. They are on the
+pending list with their analysis in `doc/design_notes.rst`.
 
 The function bench powers the macro up from 0 V and checks every node against
 its DC level before the tone starts at 800 ns: the DC level is the operating
@@ -88,8 +100,9 @@ hundredth) are caught, by function_typical and bias_loop_stability. That
 vmax or jmax warning, which would fail the run. The chain decks that seed the
 sparams bench's sweep of the codes at ff_cold (in both configurations) stepped
 at one code and printed such warnings; that code was then seeded from a
-power-up of its own, as the design notes describe ("CI time"). The datasheet (`doc/datasheet.rst`) still
-gives the figures of the earlier run that it names.
+power-up of its own, as the design notes describe ("CI time"). The datasheet (`doc/datasheet.rst`) takes its tables
+from the same run and gives the conditions of use, among them the IREF source
+and the supply and ground that the macro needs.
 
 `signoff run signoff/lna_core.toml` signs off the drawn core alone: DRC clean
 in the kit's deck, LVS matched (16 devices, 12 ports), the planted layout fault
