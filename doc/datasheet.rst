@@ -177,9 +177,9 @@ picks, except the untrimmed S11 row (mid-scale code) and K and \|delta\|
 .. image:: plots/noise_figure.png
    :alt: Noise figure against frequency at every corner
 
-In the same run the worst gain lies between 7.7 and 8.5 GHz at every corner.
-The worst noise figure lies at 10.6 GHz at tt, ss_hot and ss_cold, and at 3.1
-GHz at ff_cold.
+In the same run the worst gain lies between 8.0 and 8.8 GHz at every corner.
+The worst noise figure lies at 3.1 GHz at tt, ff_cold and ss_cold, and at
+10.6 GHz at ss_hot.
 
 Trim
 ----
@@ -197,8 +197,8 @@ picked once, at 27 C and 1.2 V:
 The code is not changed with temperature or supply. The table below gives the
 readings at the trim conditions with each corner's process models, and the
 last line gives the chosen code's Re(Zin) at the corner itself. For example,
-a slow die picks code 7 at 48.5 ohm, and the same code reads 55.1 ohm at
-120 C and 1.14 V.
+a slow die picks code 10 at 49.7 ohm, and the same code reads 50.1 ohm at
+120 C and 1.14 V and 52.1 ohm at -40 C and 1.14 V.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part trim
@@ -280,8 +280,9 @@ noise-breakdown`` with ``CORNERS=tt,ss_hot``, and the figures below are from
 its run at a1894d9. It runs the schematic netlists, because the extracted
 core's devices are renumbered, and the schematic core has no wire loads. The
 schematic core picks code 7 at tt and 9 at ss_hot, one code below the
-extracted core. Its figures therefore differ from the sign-off's: at tt it
-reads 5.78 dB at 3.1 GHz and 4.73 dB at 10.6 GHz.
+extracted core. Its figures therefore differ from the sign-off's. At tt it
+reads 5.78 dB at 3.1 GHz and 4.73 dB at 10.6 GHz, against 5.71 dB and 5.41 dB
+in the sign-off run above.
 
 At tt the source resistor makes 26% of the output noise at 3.1 GHz and 38% at
 6.5 GHz. At 3.1 GHz the largest device is the canceller M2 (15%), followed by

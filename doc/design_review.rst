@@ -639,4 +639,4 @@ Review of the documents
        gain and NF misses.
      - medium
      - Datasheet and README state them.
-     - Datasheet tables from a clean-clone sign-off run.
+     - Tables from the clean-clone run of 8059a93.

@@ -27,7 +27,7 @@ range.
 ## Results
 
 Figures from `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of commit
-3a3d059, on the drawn core: the core is
+8059a93 (the same figures as the run of 3a3d059), on the drawn core: the core is
 extracted by Magic (capacitance only) and the buffer and bias block are
 simulated from their schematics. The sign-off prints these rows as "on the
 schematic" because the buffer and bias stay schematic. RF figures are taken at
@@ -93,16 +93,20 @@ at or below -4.6 dB at every frequency (loops bench). The model row compares
 the Verilog-A model, fitted in the same run, with the assembled macro; the gap
 is 0.13 to 0.35 dB. Both planted circuit faults (the buffer's coupling MIMs
 drawn a tenth of their area, and the M2 replica loop's compensation MIM a
-hundredth) are caught, by function_typical and bias_loop_stability. That
-`.ci/run` took 13 minutes 45 s on 8 cores, against the specification's aim of
-30 (`make cpu-time` tabulates its CPU time by bench and corner in
-`doc/cpu_time.txt`). No deck whose results the benches read holds a resistor
-vmax or jmax warning, which would fail the run. The chain decks that seed the
-sparams bench's sweep of the codes at ff_cold (in both configurations) stepped
-at one code and printed such warnings; that code was then seeded from a
-power-up of its own, as the design notes describe ("CI time"). The datasheet (`doc/datasheet.rst`) takes its tables
-from the same run and gives the conditions of use, among them the IREF source
-and the supply and ground that the macro needs.
+hundredth) are caught, by function_typical and bias_loop_stability. The
+`.ci/run` of 3a3d059 took 13 minutes 45 s on 8 cores, against the
+specification's aim of 30 (`make cpu-time` tabulates its CPU time by bench and
+corner in `doc/cpu_time.txt`). That of 8059a93, with the same decks, took 33
+minutes 37 s, because this machine ran them about 2.5 times slower (188.7
+minutes of ngspice CPU against 75.9), and it stays on the pending list
+(`ci-time`). No deck whose results the benches read holds a resistor vmax or
+jmax warning, which would fail the run. The chain decks that seed the sparams
+bench's sweep of the codes at ff_cold (in both configurations) stepped at one
+code and printed such warnings; that code was then seeded from a power-up of
+its own, as the design notes describe ("CI time"). The datasheet
+(`doc/datasheet.rst`) takes its tables from the same run and gives the
+conditions of use, among them the IREF source and the supply and ground that
+the macro needs.
 
 `signoff run signoff/lna_core.toml` signs off the drawn core alone: DRC clean
 in the kit's deck, LVS matched (16 devices, 12 ports), the planted layout fault
