@@ -80,7 +80,7 @@ Pins
        series with a switch whose gate is vdd. The pin therefore sinks the
        reference only once vdd is up. IREF must come from a source on vdd
        that cannot drive the pin above vdd (a pMOS mirror, for example), and
-       must never be applied while vdd is off. Every bench draws IREF from
+       must never be applied while vdd is off. The benches draw IREF from
        vdd. The pin voltage is not recorded.
    * - trim3 to trim0
      - input, static
@@ -155,14 +155,16 @@ Performance
 -----------
 
 Every figure in this section comes from one whole sign-off run of
-``signoff/lna.toml``, named in the first sentence of each table. The netlist
-column is read from each bench's ``cells.spice`` in the run folder, whose
-header names ``lna_core`` as extracted by Magic and the buffer and bias block
-as schematics. The sign-off's own tables call every row "schematic", because
-the buffer and bias block have no layout, so we take the label from the run
-folder instead. The RF rows are taken at the code that the trim procedure
-picks, except the untrimmed S11 row (mid-scale code) and K and \|delta\|
-(all 16 codes).
+``signoff/lna.toml``, named in the first sentence of each table. It is the
+clean-clone run of 8059a93 that the README quotes. The tables name the tree at
+which they were generated (6ecfc95), whose inputs are those of the run. The
+netlist column is read from each bench's ``cells.spice`` in the run folder,
+whose header names ``lna_core`` as extracted by Magic and the buffer and bias
+block as schematics. The sign-off's own tables call every row "schematic",
+because the buffer and bias block have no layout, so we take the label from the
+run folder instead. The RF rows are taken at the code that the trim procedure
+picks, except the untrimmed S11 row (mid-scale code) and K and \|delta\| (all
+16 codes).
 
 .. include:: datasheet_tables.rst
    :start-after: .. part rows
@@ -308,19 +310,20 @@ run: 8 at tt, 10 at ss_hot and ss_cold, and 6 at ff_cold.
 At every corner and at each of these codes the core devices, the followers,
 their tails and the bleed stay in saturation. The least margin (VDS - VDsat)
 is 10.4 mV, in the buffer tails at ss_hot. The canceller stack keeps 102.5 mV
-or more (M2C at ss_hot, code 15), so the bleed holds it in saturation up to
-the top code. The bias block's own devices are read by the bias bench, and a
-few of them leave saturation. They are listed under open items below.
+or more at every code shown, the least in M2C at ss_hot and code 15. The bias
+block's own devices are read by the bias bench, and a few of them leave
+saturation. They are listed under open items below.
 
 Power
 -----
 
 At tt with the mid-scale code the macro draws 17.82 mA, or 21.39 mW, 1000 ns
-after the power-up ramp (operating-point record). The power row of the
-sign-off reads less, because its bench averages the supply current from 250 to
-300 ns, before it has settled. The current is still rising there, from 13.75 mA over 150 to 200 ns to 17.11 mA over 250 to 300 ns
-(``signoff sim signoff/lna.toml power --corner tt`` at a1894d9). The settled
-figure is the one to budget for, and it meets the 24 mW limit too.
+after the power-up ramp (operating-point record). The power row of the sign-off
+reads less, because its bench averages the supply current from 250 to 300 ns,
+before it has settled. The current is still rising there, from 13.75 mA over
+150 to 200 ns to 17.11 mA over 250 to 300 ns (``signoff sim signoff/lna.toml
+power --corner tt`` at a1894d9). The settled figure is the one to budget for,
+and it meets the 24 mW limit too.
 
 The split by block below is from the same record at tt, code 8. Each block's
 figure is its drain current from vdd times 1.2 V, and the bias block's share
