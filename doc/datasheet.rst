@@ -318,7 +318,9 @@ Power
 -----
 
 At tt with the mid-scale code the macro draws 17.82 mA, or 21.39 mW, 1000 ns
-after the power-up ramp (operating-point record). The power row of the sign-off
+after the power-up ramp (operating-point record). By then every node is within
+1 mV of its DC level, which the function bench reaches by 377 ns at tt in the
+sign-off run. The power row of the sign-off
 reads less, because its bench averages the supply current from 250 to 300 ns,
 before it has settled. The current is still rising there, from 13.75 mA over
 150 to 200 ns to 17.11 mA over 250 to 300 ns (``signoff sim signoff/lna.toml

@@ -723,7 +723,7 @@ Fix: a node still outside 1 mV at the last sample before the tone now reads
 as not settled, which fails the bench, and the tone starts at 450 ns.
 
 Slope cell loop margin at code 15
---------------------------------
+---------------------------------
 
 The loops bench read 47.03 degrees at ff_cold in loop ``slope_cell`` at code
 15 (62.40 at code 0), and 55.64 degrees at tt, against our aim of 55 degrees
@@ -1180,6 +1180,20 @@ a plain deck that the sign-off command runs, and takes a few seconds. CI install
 CPU time over 8, plus the tail of the longest benches (the model bench at
 about 5 minutes a corner) and the two planted faults, which run after the
 spec check.
+
+Power read before the supply settles
+------------------------------------
+
+The power row read 20.53 mW at tt where the operating-point record, read at
+1000 ns, gives 21.39 mW at the same code. The power bench averages the supply
+from 250 to 300 ns after a 10 ns ramp, and the current is still rising there
+(13.75 mA over 150 to 200 ns, 17.11 mA over 250 to 300 ns and 17.82 mA at
+1000 ns, ``signoff sim signoff/lna.toml power --corner tt`` and ``make
+oppoint`` at a1894d9). The macro has not settled by then. In the sign-off
+run its slowest node comes within 1 mV of DC at 377 ns at tt ("Bias settling
+against DC"), and the function bench waits for it while the power deck does
+not. The fix is to read the supply after every node has settled, and it stays open
+(pending ``power-settling``). Both figures meet the 24 mW limit.
 
 Recorded runs of the review findings
 ------------------------------------
